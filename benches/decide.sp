@@ -1,0 +1,52 @@
+* cmp_core decision time at 1 mV overdrive
+.include ../cells/cmp_core.spice
+
+.param vdd=1.8 drop=0.15 od=1m
+.param cm={vdd-drop}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+itail vdd itail 2.5u
+vmid mid 0 {vdd/2}
+
+* CLOCK
+vclock clocksrc 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
+rclock clocksrc clk 50
+
+* INPUTS
+* The overdrive changes sign at every falling edge, so DEC toggles on every rising edge.
+vinp sourcep 0 pwl(0 {cm+od/2} 1.5u {cm+od/2} 1.502u {cm-od/2} 2.5u {cm-od/2} 2.502u {cm+od/2} 3.5u {cm+od/2} 3.502u {cm-od/2})
+vinn sourcen 0 pwl(0 {cm-od/2} 1.5u {cm-od/2} 1.502u {cm+od/2} 2.5u {cm+od/2} 2.502u {cm-od/2} 3.5u {cm-od/2} 3.502u {cm+od/2})
+rinp sourcep inp 1k
+rinn sourcen inn 1k
+cinp inp 0 0.5p
+cinn inn 0 0.5p
+
+* TRIM CODE 32 AND NORMAL MODE
+* Code 32 leaves +0.18 mV of offset, so the -1 mV case sees the smaller overdrive.
+vtest test 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 {vdd}
+
+* DEVICE UNDER TEST
+xcmp vdd 0 inp inn clk test trim0 trim1 trim2 trim3 trim4 trim5 itail dec cmp_core
+
+* NEXT STAGE
+xload dec 0 0 vdd vdd decbar sky130_fd_sc_hd__inv_1
+
+.control
+save v(clk) v(dec) v(mid)
+tran 0.1n 4.6u
+let half = v(mid)[0]
+meas tran rising trig v(clk) val=$&half rise=1 td=2.9u targ v(dec) val=$&half rise=1 td=2.9u
+meas tran falling trig v(clk) val=$&half rise=1 td=3.9u targ v(dec) val=$&half fall=1 td=3.9u
+let time_ns = rising * 1e9
+print time_ns
+let time_ns = falling * 1e9
+print time_ns
+.endc
+.end

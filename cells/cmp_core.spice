@@ -1,0 +1,168 @@
+.subckt cmp_core VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL DEC
+
+* TAIL REFERENCE AND TAIL
+Xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA, 4 fingers of 625 nA
+Xtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA, 32 fingers, vdsat 0.12 V
+
+* TRIM REFERENCE
+Xfeed FEED ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one finger of the reference, 625 nA
+Xfeeddiode FEED FEED VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 12.7, 1.3 % sigma for the pair
+Xfeedmirror TRIMREF FEED VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtrimref TRIMREF TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 units share 625 nA, 36.8 nA each
+
+* PREAMP
+Xinp OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm/ID 20 at 10 uA, 24 um2 for 0.7 mV sigma
+Xinn OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm/ID 20 at 10 uA, 24 um2 for 0.7 mV sigma
+Xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=64  $ 30.7 kohm, I RL 0.34 V, gain 6.2
+Xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=64  $ 30.7 kohm, I RL 0.34 V, gain 6.2
+Xcapn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 390 fF, 13 MHz pole, 0.086 mV input noise
+Xcapp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 390 fF, 13 MHz pole, 0.086 mV input noise
+
+* TRIM UNITS
+Xunit0_0 GROUP0 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 36.8 nA, 12 um2 for 2 % sigma
+Xunit1_0 GROUP1 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit1_1 GROUP1 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_0 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_1 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_2 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_3 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_0 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_1 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_2 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_3 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_4 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_5 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_6 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_7 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_0 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_1 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_2 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_3 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_4 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_5 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_6 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_7 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_8 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_9 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_10 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_11 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_12 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_13 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_14 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_15 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_0 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_1 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_2 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_3 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_4 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_5 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_6 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_7 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_8 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_9 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_10 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_11 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_12 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_13 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_14 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_15 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_16 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_17 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_18 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_19 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_20 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_21 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_22 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_23 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_24 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_25 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_26 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_27 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_28 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_29 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_30 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_31 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunith GROUPH TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half-step unit
+
+* TRIM STEERING
+Xleft0 OUTN TRIM0 GROUP0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger a unit, so every group node sits at the same voltage
+Xright0 OUTP TRIMB0 GROUP0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft1 OUTN TRIM1 GROUP1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright1 OUTP TRIMB1 GROUP1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft2 OUTN TRIM2 GROUP2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright2 OUTP TRIMB2 GROUP2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft3 OUTN TRIM3 GROUP3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright3 OUTP TRIMB3 GROUP3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft4 OUTN TRIM4 GROUP4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright4 OUTP TRIMB4 GROUP4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft5 OUTN TRIM5 GROUP5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright5 OUTP TRIMB5 GROUP5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xhalf OUTP TEST GROUPH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the right side, so the search stops at the nearest code
+
+* TRIM INVERTERS
+Xtrimn0 TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrimp0 TRIMB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrimn1 TRIMB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrimp1 TRIMB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrimn2 TRIMB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrimp2 TRIMB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrimn3 TRIMB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrimp3 TRIMB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrimn4 TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrimp4 TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrimn5 TRIMB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrimp5 TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* CLOCK BUFFER
+Xclkn0 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclkp0 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclkn1 CLKL CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclkp1 CLKL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* STRONGARM
+* The latch is sized for offset, not speed. Its mismatch moves with the supply and the trim at 1.8 V
+* cannot follow it, so every device that regenerates is at least 4 um2.
+Xsat LTAIL CLKL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 ns at 6 mV from the latch delay table
+Xsa1 X1 OUTP LTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2, 1.2 mV sigma, 0.19 mV over the preamp gain
+Xsa2 X2 OUTN LTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2, 1.2 mV sigma, 0.19 mV over the preamp gain
+Xsa3 Q1 Q2 X1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 1.7 mV sigma
+Xsa4 Q2 Q1 X2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 1.7 mV sigma
+Xsa5 Q1 Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 2.9 mV sigma
+Xsa6 Q2 Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 2.9 mV sigma
+Xsar1 Q1 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsar2 Q2 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsar3 X1 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsar4 X2 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* LATCH BUFFERS
+* Each StrongARM output drives two inverters, so its load does not depend on the state that the SR latch holds.
+Xsetn0 Q1B Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsetp0 Q1B Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsetn1 SETN Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsetp1 SETN Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xresetn0 Q2B Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xresetp0 Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xresetn1 RESETN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xresetp1 RESETN Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SR LATCH
+Xsrp1 SET SETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrp2 SET RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrn1 SET SETN SRM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrn2 SRM1 RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrp3 RESET RESETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrp4 RESET SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrn3 RESET RESETN SRM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsrn4 SRM2 SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecn DEC RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecp DEC RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* WIRE LOADS
+Cwire_outn OUTN VSS 20f  $ preamp to latch
+Cwire_outp OUTP VSS 20f  $ preamp to latch
+Cwire_tail TAIL VSS 10f
+Cwire_itail ITAIL VSS 30f  $ gate line across the trim array
+Cwire_q1 Q1 VSS 3f
+Cwire_q2 Q2 VSS 3f
+Cwire_dec DEC VSS 10f
+.ends

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and later read again for a second set of cases. Both worked by hand calculation and ran no simulation. Each finding below held for the plan as it stood. The last column names the test or run that covers it in this repository.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A coarse reference of four cells at 32 uA and a fine reference at 8 uA bring the total to 86 uA, 155 uW against 150 uW.
+     - high
+     - IREF (16 uA) enters a two-cell coarse reference directly, and the fine reference gets an 8 uA feed. The plan totals 61 uA.
+     - power row (``power.total_uw``)
+   * - R2
+     - A sign-only search with the inputs shorted stops next to the flip, up to a whole 0.34 mV step from zero, against 0.3 mV.
+     - high
+     - One extra trim unit loads one side in test mode only, which moves the flip by half a step, so the search returns the code nearest zero.
+     - ``tests/test_trim_search.py`` (offsets between two codes, both ways), offset_trimmed_27c over 20 samples
+   * - R3
+     - 3.2 uA over 63 units at 200 uS gives a 16 mV span and a 0.51 mV step.
+     - high
+     - A trim unit of about 35 nA, 2.2 uA for 63 units, from the gm/ID table of the pair.
+     - trim bench (``span_mv``, ``step_mv``), trim_span over 20 samples at three process corners
+   * - R4
+     - 150 mA sits 2 uA below code 152, so a DAC gain 1.3 % low moves the bobble to 152 and 160, which is 1.25 LSB off.
+     - high
+     - The references are copies of the unit cell, the gain from IREF is held within 0.5 %, and the track bench prints it.
+     - track bench (``gain_error_pct``), settled_error at every corner
+   * - R5
+     - Across the handover the loop bobbles on the 15 to 16 uA step, whose sigma was 0.124 LSB while both codes passed.
+     - medium
+     - The step errors are figures and rows, the fine unit is held to 1.5 % and its reference with its feed to 0.5 %.
+     - dac_coarse_step and dac_handover_step
+   * - R6
+     - Bias mirrors in the DAC gain path add about 0.95 %, which makes the 16 uA figure 0.18 LSB.
+     - high
+     - No mirror sits in the coarse gain path, the fine feed has its own budget, and every DAC figure is designed to 0.085 LSB.
+     - the six DAC rows at -40 C over 30 samples
+   * - R7
+     - Integrating the input-referred density counts a flat density up to 1 GHz, 0.32 to 0.43 mV.
+     - medium
+     - The output noise is integrated with the StrongARM as the load and divided by the low-frequency gain.
+     - noise row, ``tests/test_noise_integral.py`` (one-pole spectrum)
+   * - R8
+     - Without end stops the count wraps from 0 to 0xFF at no load and from 0xF8 to 0 beyond full scale.
+     - high
+     - The count saturates at 0 and 0xF8, FCODE is clamped on leaving test, and OVR flags full scale.
+     - ``tests/test_rtl.py`` (no load, 300 mA, FCODE 0x13 and 0xFF), idle clocks in the track bench
+   * - R9
+     - res_xhigh_po loads lose their temperature coefficient and noise in ngspice, and move the latch part of the offset.
+     - medium
+     - The loads and VT use res_high_po.
+     - offset_trimmed_temp, noise bench (load resistor noise share)
+   * - R10
+     - The CPU budget left out the planted faults and the cost of loading the kit for every trim run.
+     - medium
+     - Faults are budgeted, and each trim sample runs in one ngspice session.
+     - the run time that ``.ci/run`` prints
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A track bench that trims at its own corner hides the drift of the trimmed offset. At 125 C, 1.18 mV of drift and residual with a DAC 0.8 % low moves the bobble to 152 and 160.
+     - high
+     - CODE is the lower of the last two counts. The track bench trims at 27 C and 1.8 V and keeps that code at its corner.
+     - track bench (``trim_code``, ``error_lsb``), ``tests/test_rtl.py``
+   * - S2
+     - The production search takes one decision per bit. With about 0.12 mV of noise a deciding comparison 0.095 mV from the flip is wrong about one time in five.
+     - medium
+     - The search takes a majority of 63 decisions at each trial code.
+     - ``tests/test_trim_search.py`` (a comparator model with 0.12 mV rms noise)
+   * - S3
+     - A systematic error of the fine DAC (for example a fine feed 8 % high) passes every sigma row, because sigma removes the mean.
+     - high
+     - Project rows hold the mismatch-free error at 15 uA, 16 uA and the handover step within 0.1175 LSB at every corner, which leaves 4.5 sigma of 0.085 LSB within 0.5 LSB.
+     - dac_handover_15_systematic, dac_handover_16_systematic, dac_handover_step_systematic

@@ -1,0 +1,136 @@
+"""One ngspice session in this process, through libngspice, so a circuit keeps its mismatch draw across many runs."""
+
+import ctypes
+import ctypes.util
+import re
+from pathlib import Path
+
+ERROR = re.compile(r"(?im)^(?:stderr )?(?:error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                   r"no such vector|unable to open|undefined parameter|could not find a valid modelname|"
+                   r"too (?:few|many) parameters for subcircuit|unknown subckt")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _Vector(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def _library():
+    path = ctypes.util.find_library("ngspice") or "libngspice.so.0"
+    try:
+        return ctypes.CDLL(path)
+    except OSError as error:
+        raise SimulationError(f"libngspice can't be loaded: {error}") from None
+
+
+class Session:
+    """Load a deck once, then run commands. Every command's output is checked for errors."""
+
+    _live = None
+
+    def __init__(self, deck, log=None):
+        if Session._live is not None:
+            raise SimulationError("libngspice holds one circuit a process; close the other session first")
+        self.log = Path(log) if log else None
+        self.lines = []
+        self.exited = False
+        self._library = _library()
+        self._callbacks = (_SEND_CHAR(self._output), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
+        self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        self._library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        Session._live = self
+        lines = [line for line in Path(deck).read_text().split("\n")]
+        if not any(line.strip().lower() == ".end" for line in lines):
+            lines.append(".end")
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        start = len(self.lines)
+        if self._library.ngSpice_Circ(array) != 0:
+            raise SimulationError("ngspice refused the deck: " + self._tail(start))
+        self._check(start, f"loading {deck}")
+
+    def _output(self, text, _identity, _user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        if self.log:
+            with open(self.log, "a") as stream:
+                stream.write(line + "\n")
+        return 0
+
+    def _exit(self, status, _unload, _quit, _identity, _user):
+        self.exited = True
+        return 0
+
+    def _tail(self, start, count=6):
+        return " | ".join(self.lines[start:][-count:])
+
+    def _check(self, start, what):
+        found = [line for line in self.lines[start:] if ERROR.search(line)]
+        if found or self.exited:
+            raise SimulationError(f"ngspice failed while {what}: {found[0] if found else 'it exited'}")
+
+    def command(self, text):
+        """Run one or more commands; return what they printed."""
+        start = len(self.lines)
+        for line in text.strip().split("\n"):
+            if self._library.ngSpice_Command(line.strip().encode()) != 0:
+                raise SimulationError(f"ngspice refused '{line.strip()}': {self._tail(start)}")
+        self._check(start, f"running '{text.strip()[:80]}'")
+        return "\n".join(self.lines[start:])
+
+    def vector(self, name):
+        """The real values of a vector of the current plot, as a list."""
+        found = self._library.ngGet_Vec_Info(name.encode())
+        if not found or not found.contents.real:
+            raise SimulationError(f"no real vector {name} in the current plot")
+        return found.contents.real[:found.contents.length]
+
+    def close(self):
+        if Session._live is self:
+            self._library.ngSpice_Command(b"remcirc")
+            Session._live = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("crossings needs two equal series of two or more points")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def sample(times, values, at):
+    """Values at given times, by linear interpolation inside the run."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("sample needs two equal series of two or more points")
+    if any(later < earlier for earlier, later in zip(at, at[1:])):
+        raise ValueError("sample takes its times in ascending order")
+    result, index = [], 1
+    for moment in at:
+        if not times[0] <= moment <= times[-1]:
+            raise ValueError(f"{moment:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+        while times[index] < moment:
+            index += 1
+        span = times[index] - times[index - 1]
+        share = (moment - times[index - 1]) / span if span else 1.0
+        result.append(values[index - 1] + share * (values[index] - values[index - 1]))
+    return result

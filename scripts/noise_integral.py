@@ -1,0 +1,74 @@
+"""Input-referred noise of the preamp from the output spectrum that benches/noise.sp writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+SPECTRUM = "noise_spectrum.txt"
+LOW_HZ = 1e3
+HIGH_HZ = 1e9
+COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def read_spectrum(path):
+    """Rows of (frequency, output density, input density) from an ngspice wrdata file with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpectrumError(f"{path}: no spectrum")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
+        raise SpectrumError(f"{path}: the header is not {' '.join(COLUMNS)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            row = tuple(float(word) for word in words)
+        except ValueError:
+            raise SpectrumError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
+        if len(row) != 3 or not all(math.isfinite(value) and value > 0 for value in row):
+            raise SpectrumError(f"{path}, line {number}: expected three positive numbers")
+        rows.append(row)
+    if len(rows) < 10:
+        raise SpectrumError(f"{path}: only {len(rows)} points")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise SpectrumError(f"{path}: the frequencies do not rise")
+    if rows[0][0] > LOW_HZ * 1.001 or rows[-1][0] < HIGH_HZ * 0.999:
+        raise SpectrumError(f"{path}: the spectrum runs from {rows[0][0]:g} to {rows[-1][0]:g} Hz, not {LOW_HZ:g} to {HIGH_HZ:g}")
+    return rows
+
+
+def integrate(rows):
+    """Output noise in V rms from LOW_HZ to HIGH_HZ, the low-frequency gain, and the input noise in V rms.
+
+    The output density is integrated, and only then divided by the gain at the lowest frequency. Above the pole the
+    input-referred density stays flat, so integrating it would count noise that never reaches the latch.
+    """
+    rows = [row for row in rows if LOW_HZ * 0.999 <= row[0] <= HIGH_HZ * 1.001]
+    power = 0.0
+    for (f0, out0, _), (f1, out1, _) in zip(rows, rows[1:]):
+        # Trapezoids in log frequency, which are exact for a power law.
+        power += 0.5 * (out0 ** 2 * f0 + out1 ** 2 * f1) * math.log(f1 / f0)
+    gain = rows[0][1] / rows[0][2]
+    output = math.sqrt(power)
+    return output, gain, output / gain
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    try:
+        output, gain, noise = integrate(read_spectrum(Path(folder) / SPECTRUM))
+    except SpectrumError as error:
+        sys.exit(str(error))
+    print(f"preamp_gain = {gain:.4g}")
+    print(f"output_mv = {output * 1e3:.4g}")
+    print(f"input_mv = {noise * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    main()
