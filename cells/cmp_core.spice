@@ -121,14 +121,14 @@ Xclkp1 CLKL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.97
 
 * STRONGARM
 * The latch is sized for offset, not speed. Its mismatch moves with the supply and the trim at 1.8 V
-* cannot follow it, so every device that regenerates is at least 4 um2.
-Xsat LTAIL CLKL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 ns at 6 mV from the latch delay table
-Xsa1 X1 OUTP LTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2, 1.2 mV sigma, 0.19 mV over the preamp gain
-Xsa2 X2 OUTN LTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2, 1.2 mV sigma, 0.19 mV over the preamp gain
-Xsa3 Q1 Q2 X1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 1.7 mV sigma
-Xsa4 Q2 Q1 X2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 1.7 mV sigma
-Xsa5 Q1 Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 2.9 mV sigma
-Xsa6 Q2 Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, 2.9 mV sigma
+* cannot follow it, so every device that regenerates is at least 16 um2.
+Xsat LTAIL CLKL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the delay table leaves wide margin, decisions take 2 to 14 ns
+Xsa1 X1 OUTP LTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 32 um2, 0.6 mV sigma, 0.1 mV over the preamp gain
+Xsa2 X2 OUTN LTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 32 um2, 0.6 mV sigma, 0.1 mV over the preamp gain
+Xsa3 Q1 Q2 X1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 0.84 mV sigma
+Xsa4 Q2 Q1 X2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 0.84 mV sigma
+Xsa5 Q1 Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 1.5 mV sigma
+Xsa6 Q2 Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 1.5 mV sigma
 Xsar1 Q1 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsar2 Q2 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsar3 X1 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

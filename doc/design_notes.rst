@@ -36,8 +36,15 @@ Preamp noise
 VT sink in a narrow-width bin
    A 1/8 scaled copy of the coarse bottom device (1.25/10) gave 0.19 uA, not 1 uA. The sink is now 5/10, the fine unit's bottom device.
 
-Trimmed offset moved with the supply
-   The first latch (inputs 4/0.5, cross-coupled pairs 1/0.3) left a trimmed offset of +0.49 mV at 1.62 V and -0.35 mV at 1.98 V on one mismatch sample, against 0.3 mV. The sample without mismatch moved by only 0.12 mV over the same range, so the latch's mismatch, which changes with the supply, was the cause, and the trim at 1.8 V cannot follow it. The latch was enlarged to inputs of 8/1 and cross-coupled pairs of 4/1. On a scratch sample the trimmed offset's swing from 1.62 to 1.98 V fell from 0.69 mV to 0.32 mV.
+Latch offset
+   The first latch (inputs 4/0.5, cross-coupled pairs 1/0.3) left trimmed offsets of +0.49 mV and +0.31 mV at 1.62 V, and -0.35 mV at 1.98 V, on the first two samples of ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2``, against 0.3 mV. Those runs lacked the kit's compatibility mode (see the benches below), so their figures are not those of the signed-off samples. On the same grounds the latch was enlarged to inputs of 8/1 and cross-coupled pairs of 4/1, which lowers its offset over the preamp gain from about 0.54 mV to 0.19 mV for the input pair. The first latch was not simulated again with the compatibility mode.
+
+Trimmed offset over the supply
+   The specification's limit of 0.3 mV at 27 C from 1.62 to 1.98 V was missed on 1 of 180 values by the sign-off run before the second attempt (0.3164 mV at ff_hot sample 13, 1.62 V). The trim leaves up to half a step (0.18 mV) at 1.8 V, and the trimmed offset then moves by up to about 0.17 mV towards either end of the supply range, against the 0.05 mV that the plan allowed.
+
+   - Attempt 1, with the first cut: the larger latch described above. The 20 samples at each process corner of that run stayed within 0.2969 mV but for the one value above.
+   - Attempt 2: scratch runs of the trim deck at each sample's trim code, with a load 30 % larger (res_high_po l=84, gain about 8), with a latch of four times the area (inputs 16/2, cross-coupled pairs 8/2), and with both. On ff_hot 13 the swing from 1.62 to 1.98 V was 0.32 mV as built, 0.25 mV with the larger load and 0.19 mV with the larger latch. With both changes, on ff_hot 13 and 20, ss_cold 20 and tt 4, the offset was highest at both ends of the supply range (up to 0.30 mV above its value at 1.8 V on tt 4), which is no better. The larger latch alone was then run on the other three samples too, where it cut the swing from 0.34 to 0.41 mV down to 0.18 to 0.20 mV, so it was kept (inputs 16/2, cross-coupled pairs 8/2). The decision time rose to at most 14.2 ns (ss_hot, drop 0.3) and the noise estimate fell to 0.083 mV at tt (``signoff sim signoff/ragtrack.toml decide noise --corner tt,ss_hot,ss_cold``). With it, ``signoff sim signoff/ragtrack.toml trim`` (20 samples at tt, ss_cold and ff_hot) met the row at 0.2656 mV worst (ss_cold sample 15).
+   - Analysis from operating points without mismatch at code 31: over 1.62 to 1.98 V the tail current moves by 1.7 %, the pair's gm by 2.3 %, the trim reference by 3.4 % (its NMOS feed and PMOS mirror both see a drain voltage that follows the supply) and single trim units by 3.4 to 5.5 %, depending on their side. The trim voltage (trim current over gm) therefore follows the supply, and so does the imbalance of 31.5 units between the two sides. A trim reference whose devices see no supply-following drain voltage is the next attempt.
 
 Logic
 -----
@@ -51,8 +58,39 @@ Port order after synthesis
 Benches
 -------
 
+Supply ramp stopped with a time step too small
+   The first track bench fed IREF from an ideal 16 uA source. While the supply ramped, the coarse reference could not yet sink that current, the source drove IREF far above the rail, and ngspice stopped near 2.6 us (VDD about 0.46 V) with a time step too small. A PMOS mirror from the rail as the source cured it but read the DAC gain as -0.42 %, its own VSD error. The bench source is now the ideal current with a PMOS clamp to the rail, which is off in normal operation, and the gain reads +0.016 % at tt (``make track``).
+
 Run time of the trim bench
    With both DAC arrays switched off in the trim bench, a one-clock decision took 2.3 s, against 0.8 s with the reference cells alone. The trim bench now holds the reference cells of both DACs and no array.
 
+Command benches without the kit's compatibility mode
+   libngspice does not read the start-up file that signoff names in SPICE_USERINIT_DIR, so the first trim and track runs ran without ngbehavior=hsa and one thread a run. The same seed then gave another mismatch draw than the batch decks (trim code 31 against 30 on one sample). The session now sources that start-up file before it loads a deck.
+
 No pause inside a transient
    ngspice's stop and resume did not stop a transient that libngspice runs, so each bisection step is a transient of its own from a fresh operating point.
+
+Run budgets
+-----------
+
+These are counts from the whole sign-off run of the first cut, in which eight runs at a time shared eight cores. They are records, not limits of any test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Budget
+     - Measured
+   * - track, one corner
+     - 5 core-minutes
+     - 15 to 16 minutes of one core (missed, the standard cells on transistors cost about 5 s a clock)
+   * - trim, one sample
+     - 40 s, one ngspice session
+     - 80 to 115 s under the full load, one session (missed); 60 samples took 114 core-minutes in ``signoff sim signoff/ragtrack.toml trim``
+   * - dacmm, one sample
+     - 12 s
+     - about 2.6 s
+   * - signoff run, whole
+     - CI within 30 minutes on 8 cores
+     - 36.6 minutes and 230 core-minutes (missed)
+

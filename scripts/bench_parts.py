@@ -1,4 +1,14 @@
-"""Pieces of netlist that the command benches share."""
+"""Pieces that the command benches share."""
+
+import os
+
+
+def environment():
+    """The run folder, model header, cell netlist and corner that signoff hands to a command bench."""
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "temp", "vdd")}
+    except KeyError as missing:
+        raise SystemExit(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def reference_source(rail="rail", node="IREF", current="16u"):

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
 KIT_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = KIT / "verilog/sky130_fd_sc_hd__blackbox.v"
 

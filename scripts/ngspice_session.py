@@ -2,8 +2,11 @@
 
 import ctypes
 import ctypes.util
+import os
 import re
 from pathlib import Path
+
+DEFAULTS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 
 ERROR = re.compile(r"(?im)^(?:stderr )?(?:error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|undefined parameter|could not find a valid modelname|"
@@ -48,6 +51,8 @@ class Session:
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
         self._library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         Session._live = self
+        for line in self.startup():
+            self.command(line)
         lines = [line for line in Path(deck).read_text().split("\n")]
         if not any(line.strip().lower() == ".end" for line in lines):
             lines.append(".end")
@@ -56,6 +61,18 @@ class Session:
         if self._library.ngSpice_Circ(array) != 0:
             raise SimulationError("ngspice refused the deck: " + self._tail(start))
         self._check(start, f"loading {deck}")
+
+    @staticmethod
+    def startup():
+        """The lines of the start-up file that batch ngspice reads, which the library ignores, or the project's defaults."""
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder:
+            return DEFAULTS
+        path = Path(folder, ".spiceinit")
+        if not path.is_file():
+            raise SimulationError(f"SPICE_USERINIT_DIR names {folder}, which holds no .spiceinit")
+        lines = [line.strip() for line in path.read_text().split("\n")]
+        return [line for line in lines if line and not line.startswith("*")]
 
     def _output(self, text, _identity, _user):
         line = text.decode(errors="replace")

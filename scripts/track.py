@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from bench_parts import pins, reference_source
+from bench_parts import environment, pins, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import SettlingError, logic_level, settle, word
 from trim_search import TrimError, search
@@ -22,13 +22,6 @@ CLOCKS = 45                  # clocks after the step
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TRIM_VOTES = 1               # the simulation is noise-free, so one decision is the majority of any number
 GAIN_CODE = 152
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "temp", "vdd")}
-    except KeyError as missing:
-        raise SystemExit(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def deck(settings):

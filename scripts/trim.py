@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from bench_parts import pins, reference_source
+from bench_parts import environment, pins, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import SettlingError, logic_level
 from trim_search import TrimError, bisect, search
@@ -21,13 +21,6 @@ WIDEST = 40e-3
 RESOLUTION = 5e-6
 STEP = 0.36e-3               # expected trim step, a higher code lowers the offset
 VOTES = 1                    # noise-free simulation, so one decision stands for the production majority
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "temp", "vdd")}
-    except KeyError as missing:
-        raise SystemExit(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def deck(settings):

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl/ragtrack_ctrl.sv"
 BENCH = ROOT / "tests/rtl/tb_ragtrack_ctrl.sv"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+KIT_VERILOG = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 CASES = ["no_load", "overload", "handover", "test_0x13", "test_0xFF"]
 
 
