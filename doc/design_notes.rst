@@ -67,13 +67,19 @@ Run time of the trim bench
 Command benches without the kit's compatibility mode
    libngspice does not read the start-up file that signoff names in SPICE_USERINIT_DIR, so the first trim and track runs ran without ngbehavior=hsa and one thread a run. The same seed then gave another mismatch draw than the batch decks (trim code 31 against 30 on one sample). The session now sources that start-up file before it loads a deck.
 
+Track bench past its time-out
+   In the first CI run the track bench at ff_hot had not finished after 20 minutes while eight runs shared eight cores, so the settle and settled_error rows had no value there. Its time-out is now 45 minutes. The run time itself is recorded under the budgets below.
+
+Idle code glitch at ss_cold (open)
+   In the first CI run the track bench read CODE as 13 on one idle clock before the step at ss_cold, with the count at 0. A scratch rerun of that deck showed the slave node of one CODE flip-flop (a sky130_fd_sc_hd__dfrtn_1) turning high at a rising clock edge and back at the next falling edge, with D low, its master holding and RESET_B high. The tracking after the step was not affected, and tt, ss_hot and the mismatch samples read 0. The cause is not found yet, and the item stands in the pending list.
+
 No pause inside a transient
    ngspice's stop and resume did not stop a transient that libngspice runs, so each bisection step is a transient of its own from a fresh operating point.
 
 Run budgets
 -----------
 
-These are counts from the whole sign-off run of the first cut, in which eight runs at a time shared eight cores. They are records, not limits of any test.
+These are counts from the CI run that the README's results name (commit 42cb94b), in which eight runs at a time shared eight cores. They are records, not limits of any test.
 
 .. list-table::
    :header-rows: 1
@@ -81,16 +87,15 @@ These are counts from the whole sign-off run of the first cut, in which eight ru
    * - Run
      - Budget
      - Measured
-   * - track, one corner
+   * - track, one corner or sample
      - 5 core-minutes
-     - 15 to 16 minutes of one core (missed, the standard cells on transistors cost about 5 s a clock)
+     - 1090 to 1274 s of one core (missed, the standard cells on transistors cost about 5 s a clock)
    * - trim, one sample
      - 40 s, one ngspice session
-     - 80 to 115 s under the full load, one session (missed); 60 samples took 114 core-minutes in ``signoff sim signoff/ragtrack.toml trim``
+     - 109 to 124 s in one session (missed)
    * - dacmm, one sample
      - 12 s
-     - about 2.6 s
-   * - signoff run, whole
-     - CI within 30 minutes on 8 cores
-     - 36.6 minutes and 230 core-minutes (missed)
-
+     - 2 to 4 s
+   * - CI, whole
+     - 30 minutes on 8 cores
+     - 2787 s (missed)
