@@ -71,7 +71,7 @@ Track bench past its time-out
    In the first CI run the track bench at ff_hot had not finished after 20 minutes while eight runs shared eight cores, so the settle and settled_error rows had no value there. Its time-out is now 45 minutes. The run time itself is recorded under the budgets below.
 
 Idle code glitch at ss_cold (open)
-   In the first CI run the track bench read CODE as 13 on one idle clock before the step at ss_cold, with the count at 0. A scratch rerun of that deck showed the slave node of one CODE flip-flop (a sky130_fd_sc_hd__dfrtn_1) turning high at a rising clock edge and back at the next falling edge, with D low, its master holding and RESET_B high. The tracking after the step was not affected, and tt, ss_hot and the mismatch samples read 0. The cause is not found yet, and the item stands in the pending list.
+   In both CI runs the track bench read CODE as 13 on one idle clock before the step at ss_cold, with the count at 0. A scratch rerun of that deck showed the slave node of one CODE flip-flop (a sky130_fd_sc_hd__dfrtn_1) turning high at a rising clock edge and back at the next falling edge, with D low, its master holding and RESET_B high. The tracking after the step was not affected, and tt, ss_hot and the mismatch samples read 0. The cause is not found yet, and the item stands in the pending list.
 
 No pause inside a transient
    ngspice's stop and resume did not stop a transient that libngspice runs, so each bisection step is a transient of its own from a fresh operating point.
