@@ -33,12 +33,13 @@ Rf1 F1D F1 1k
 Rf2 F2D F2 1k
 
 * BLOCKS
-Xbias VDD 0 IREF VCN IFINE ITAIL bias
+Xbias VDD 0 IREF VCN IFINE ITAIL ITRIM bias
 Xcoarse VDD 0 IREF VCN VS C0 C1 C2 C3 C4 dac_coarse
 Xfine VDD 0 IFINE VCN VS F0 F1 F2 dac_fine
 
-* COMPARATOR TAIL INPUT
+* COMPARATOR TAIL AND TRIM INPUTS
 XMtail ITAIL ITAIL 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtrim ITRIM ITRIM 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .control
 * Every error is kept as a difference from its ideal current, because echo keeps only

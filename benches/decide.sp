@@ -7,6 +7,7 @@
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 itail vdd itail 2.5u
+itrim vdd itrim 625n
 vmid mid 0 {vdd/2}
 
 * CLOCK
@@ -33,7 +34,7 @@ vtrim4 trim4 0 0
 vtrim5 trim5 0 {vdd}
 
 * DEVICE UNDER TEST
-xcmp vdd 0 inp inn clk test trim0 trim1 trim2 trim3 trim4 trim5 itail dec cmp_core
+xcmp vdd 0 inp inn clk test trim0 trim1 trim2 trim3 trim4 trim5 itail itrim dec cmp_core
 
 * NEXT STAGE
 xload dec 0 0 vdd vdd decbar sky130_fd_sc_hd__inv_1

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF VCN IFINE ITAIL
+.subckt bias VDD VSS IREF VCN IFINE ITAIL ITRIM
 
 * MASTER
 * The master is a copy of the coarse unit, so its bottom device sits at the reference's VDS.
@@ -15,6 +15,10 @@ Xfine_cascode IFINE VPC PF VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18
 * COMPARATOR TAIL
 Xtail_top PT VPB VDD VDD sky130_fd_pr__pfet_01v8 w=112.5 l=2 ad=32.63 as=32.63 pd=225.6 ps=225.6  $ 2.5 uA, 5/16 of the master
 Xtail_cascode ITAIL VPC PT VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ the master's density
+
+* TRIM FEED
+Xtrim_top PR VPB VDD VDD sky130_fd_pr__pfet_01v8 w=28.125 l=2 ad=8.156 as=8.156 pd=56.83 ps=56.83  $ 625 nA, a quarter of the tail's
+Xtrim_cascode ITRIM VPC PR VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the master's density
 
 * CASCODE GATES
 * Both gate voltages are fed from IREF alone, so the bias has no loop of its own. A low VCN

@@ -1,14 +1,14 @@
-.subckt cmp_core VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL DEC
+.subckt cmp_core VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL ITRIM DEC
 
 * TAIL REFERENCE AND TAIL
 Xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA, 4 fingers of 625 nA
 Xtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA, 32 fingers, vdsat 0.12 V
 
 * TRIM REFERENCE
-Xfeed FEED ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one finger of the reference, 625 nA
-Xfeeddiode FEED FEED VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 12.7, 1.3 % sigma for the pair
-Xfeedmirror TRIMREF FEED VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtrimref TRIMREF TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 units share 625 nA, 36.8 nA each
+* ITRIM comes from a cascoded output of the bias, and the reference and every unit sit below cascodes
+* whose gates share ITAIL, so no trim current sees a drain voltage that follows the supply.
+Xtrimref TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 units share 625 nA, 36.8 nA each
+Xtrimcascode ITRIM ITAIL TRIMTAP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=17 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the units' cascode, so the reference sits at their VDS
 
 * PREAMP
 Xinp OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm/ID 20 at 10 uA, 24 um2 for 0.7 mV sigma
@@ -19,85 +19,95 @@ Xcapn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 390 fF, 13 MHz pole, 0.08
 Xcapp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 390 fF, 13 MHz pole, 0.086 mV input noise
 
 * TRIM UNITS
-Xunit0_0 GROUP0 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 36.8 nA, 12 um2 for 2 % sigma
-Xunit1_0 GROUP1 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit1_1 GROUP1 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit2_0 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit2_1 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit2_2 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit2_3 GROUP2 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_0 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_1 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_2 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_3 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_4 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_5 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_6 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit3_7 GROUP3 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_0 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_1 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_2 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_3 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_4 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_5 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_6 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_7 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_8 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_9 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_10 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_11 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_12 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_13 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_14 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit4_15 GROUP4 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_0 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_1 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_2 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_3 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_4 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_5 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_6 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_7 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_8 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_9 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_10 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_11 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_12 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_13 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_14 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_15 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_16 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_17 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_18 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_19 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_20 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_21 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_22 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_23 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_24 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_25 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_26 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_27 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_28 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_29 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_30 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunit5_31 GROUP5 TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xunith GROUPH TRIMREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half-step unit
+Xunit0_0 GROUP0 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 36.8 nA, 12 um2 for 2 % sigma
+Xunit1_0 GROUP1 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit1_1 GROUP1 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_0 GROUP2 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_1 GROUP2 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_2 GROUP2 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit2_3 GROUP2 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_0 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_1 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_2 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_3 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_4 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_5 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_6 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit3_7 GROUP3 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_0 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_1 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_2 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_3 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_4 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_5 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_6 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_7 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_8 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_9 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_10 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_11 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_12 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_13 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_14 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit4_15 GROUP4 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_0 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_1 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_2 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_3 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_4 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_5 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_6 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_7 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_8 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_9 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_10 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_11 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_12 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_13 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_14 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_15 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_16 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_17 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_18 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_19 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_20 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_21 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_22 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_23 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_24 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_25 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_26 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_27 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_28 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_29 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_30 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunit5_31 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xunith GROUPH ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half-step unit
+
+* TRIM CASCODES
+* One finger a unit at the reference's density, so every unit sits at the reference's VDS (0.10 V at ss and -40 C).
+Xcascode0 CASCODE0 ITAIL GROUP0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode1 CASCODE1 ITAIL GROUP1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode2 CASCODE2 ITAIL GROUP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode3 CASCODE3 ITAIL GROUP3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode4 CASCODE4 ITAIL GROUP4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode5 CASCODE5 ITAIL GROUP5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascodeh CASCODEH ITAIL GROUPH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIM STEERING
-Xleft0 OUTN TRIM0 GROUP0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger a unit, so every group node sits at the same voltage
-Xright0 OUTP TRIMB0 GROUP0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft1 OUTN TRIM1 GROUP1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright1 OUTP TRIMB1 GROUP1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft2 OUTN TRIM2 GROUP2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright2 OUTP TRIMB2 GROUP2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft3 OUTN TRIM3 GROUP3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright3 OUTP TRIMB3 GROUP3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft4 OUTN TRIM4 GROUP4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright4 OUTP TRIMB4 GROUP4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft5 OUTN TRIM5 GROUP5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright5 OUTP TRIMB5 GROUP5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xhalf OUTP TEST GROUPH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the right side, so the search stops at the nearest code
+Xleft0 OUTN TRIM0 CASCODE0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger a unit
+Xright0 OUTP TRIMB0 CASCODE0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft1 OUTN TRIM1 CASCODE1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright1 OUTP TRIMB1 CASCODE1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft2 OUTN TRIM2 CASCODE2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright2 OUTP TRIMB2 CASCODE2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft3 OUTN TRIM3 CASCODE3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright3 OUTP TRIMB3 CASCODE3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft4 OUTN TRIM4 CASCODE4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright4 OUTP TRIMB4 CASCODE4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft5 OUTN TRIM5 CASCODE5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xright5 OUTP TRIMB5 CASCODE5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xhalf OUTP TEST CASCODEH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the right side, so the search stops at the nearest code
 
 * TRIM INVERTERS
 Xtrimn0 TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -156,13 +166,4 @@ Xsrn3 RESET RESETN SRM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xsrn4 SRM2 SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdecn DEC RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdecp DEC RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-
-* WIRE LOADS
-Cwire_outn OUTN VSS 20f  $ preamp to latch
-Cwire_outp OUTP VSS 20f  $ preamp to latch
-Cwire_tail TAIL VSS 10f
-Cwire_itail ITAIL VSS 30f  $ gate line across the trim array
-Cwire_q1 Q1 VSS 3f
-Cwire_q2 Q2 VSS 3f
-Cwire_dec DEC VSS 10f
 .ends

@@ -2,13 +2,13 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 RANGE OVR DOUT
 
 * BIAS AND DACS
-Xbias VDD VSS IREF VCN IFINE ITAIL bias
+Xbias VDD VSS IREF VCN IFINE ITAIL ITRIM bias
 Xcoarse VDD VSS IREF VCN VS C0 C1 C2 C3 C4 dac_coarse
 Xfine VDD VSS IFINE VCN VS F0 F1 F2 dac_fine
 
 * COMPARATOR
 Xmux VDD VSS VS VL TEST IREF INP INN inmux
-Xcmp VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL DEC cmp_core
+Xcmp VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL ITRIM DEC cmp_core
 
 * LOGIC
 Xctrl VDD VSS CLK RST_N DEC TEST FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FCODE6 FCODE7

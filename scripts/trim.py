@@ -57,9 +57,9 @@ def deck(settings):
         *[f"Xfine_reference{index} IFINE IFINE VCN rail 0 dac_fine_unit" for index in range(8)],
         "",
         "* BLOCKS",
-        "Xbias rail 0 IREF VCN IFINE ITAIL bias",
+        "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
         "Xmux rail 0 VS VL TEST IREF INP INN inmux",
-        f"Xcmp rail 0 INP INN CLK TEST {trims} ITAIL DEC cmp_core",
+        f"Xcmp rail 0 INP INN CLK TEST {trims} ITAIL ITRIM DEC cmp_core",
         "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__inv_1",
         ".end",
     ]
