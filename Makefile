@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: build tables logic track trim test clean
+.PHONY: build tables logic layout layout_image track trim test clean
 
-build: tables logic
+build: tables logic layout
 
 tables: build/tables/nfet_01v8.csv build/tables/latch_delay.csv
 
@@ -16,7 +16,7 @@ build/tables/nfet_01v8.csv: scripts/sizing_tables.py
 build/tables/latch_delay.csv: scripts/latch_delay_table.py
 	$(PYTHON) scripts/latch_delay_table.py
 
-logic: build/ragtrack_ctrl.spice
+logic: build/ragtrack_ctrl.spice build/stdcells.spice
 
 build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl
 	yosys -q -c scripts/synth.tcl
@@ -24,9 +24,28 @@ build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl
 build/ragtrack_ctrl.spice: build/ragtrack_ctrl.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py build/ragtrack_ctrl.v $@ --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT
 
+# The benches include these extracted cells in place of the kit's plain SPICE, which has no junction areas.
+build/stdcells.spice: build/ragtrack_ctrl.spice
+	cells=$$(awk '/^X/ {print $$NF}' $< | sort -u); \
+	[ -n "$$cells" ] || { echo "no cells in $<" >&2; exit 1; }; \
+	$(SIGNOFF) extract signoff/ragtrack.toml $$cells -j 2 --out build/signoff/stdcells >/dev/null || exit 1; \
+	for cell in $$cells; do \
+	  grep -q "^\.subckt $$cell " build/extracted/$$cell.spice || { echo "no extracted $$cell" >&2; exit 1; }; \
+	  cat build/extracted/$$cell.spice; \
+	done > $@.part && mv $@.part $@
+
+layout: build/gds/cmp_core.gds
+
+build/gds/cmp_core.gds: layout/cmp_core.py cells/cmp_core.spice
+	$(PYTHON) layout/cmp_core.py --netlist cells/cmp_core.spice --out $@
+
+# The picture needs KLayout's Python module, which the EDA Python carries.
+layout_image: build/gds/cmp_core.gds layout/render.py
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/render.py build/gds/cmp_core.gds doc/cmp_core_layout.png
+
 track: logic
-	@$(SIGNOFF) sim signoff/ragtrack.toml track --corner tt; status=$$?; \
-	grep -h -E '^(clock|trim_code|gain_error_pct|idle_code_max|settle_clocks|error_lsb)' build/signoff/ragtrack.sim.track/spec/track/tt/command.log; \
+	@$(SIGNOFF) sim signoff/ragtrack.toml track --corner tt --samples 0; status=$$?; \
+	grep -h -E '^(clock|trim_code|gain_error_pct|idle_code_max|bad_steps|settle_clocks|error_lsb)' build/signoff/ragtrack.sim.track/spec/track/tt/command.log; \
 	exit $$status
 
 trim:

@@ -41,7 +41,7 @@ xload dec 0 0 vdd vdd decbar sky130_fd_sc_hd__inv_1
 
 .control
 save v(clk) v(dec) v(mid)
-tran 0.1n 4.6u
+tran 1n 4.6u
 let half = v(mid)[0]
 meas tran rising trig v(clk) val=$&half rise=1 td=2.9u targ v(dec) val=$&half rise=1 td=2.9u
 meas tran falling trig v(clk) val=$&half rise=1 td=3.9u targ v(dec) val=$&half fall=1 td=3.9u

@@ -39,9 +39,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 setplot noise2
-* ngspice has dropped the noise of some kit resistors, so the loads' share is printed to show that it is there.
-let loads = onoise_total_r.xcmp.xloadn.rbody^2 + onoise_total_r.xcmp.xloadn.rhead^2 + onoise_total_r.xcmp.xloadp.rbody^2 + onoise_total_r.xcmp.xloadp.rhead^2
-let load_noise_pct = 100 * loads / onoise_total^2
-print load_noise_pct
+* Extraction renames the load resistors, so every total is written and the post script finds them by kind.
+print all > noise_totals.txt
 .endc
 .end

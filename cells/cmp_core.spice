@@ -1,8 +1,8 @@
 .subckt cmp_core VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL ITRIM DEC
 
 * TAIL REFERENCE AND TAIL
-Xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA, 4 fingers of 625 nA
-Xtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA, 32 fingers, vdsat 0.12 V
+Xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA, 4 fingers of 625 nA
+Xtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 20 uA, 32 fingers, vdsat 0.24 V at ss and -40 C, 0.4 % from 1.62 to 1.98 V
 
 * TRIM REFERENCE
 * ITRIM comes from a cascoded output of the bias, and the reference and every unit sit below cascodes
@@ -15,8 +15,8 @@ Xinp OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58
 Xinn OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm/ID 20 at 10 uA, 24 um2 for 0.7 mV sigma
 Xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=64  $ 30.7 kohm, I RL 0.34 V, gain 6.2
 Xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=64  $ 30.7 kohm, I RL 0.34 V, gain 6.2
-Xcapn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 390 fF, 13 MHz pole, 0.086 mV input noise
-Xcapp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 390 fF, 13 MHz pole, 0.086 mV input noise
+Xcapn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 800 fF, 6.5 MHz pole, damps the latch's kickback
+Xcapp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 800 fF, 6.5 MHz pole, damps the latch's kickback
 
 * TRIM UNITS
 Xunit0_0 GROUP0 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 36.8 nA, 12 um2 for 2 % sigma
@@ -85,7 +85,7 @@ Xunit5_31 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.4
 Xunith GROUPH ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half-step unit
 
 * TRIM CASCODES
-* One finger a unit at the reference's density, so every unit sits at the reference's VDS (0.10 V at ss and -40 C).
+* One finger a unit at the reference's density, so every unit sits at the reference's VDS (0.27 V at ss and -40 C).
 Xcascode0 CASCODE0 ITAIL GROUP0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcascode1 CASCODE1 ITAIL GROUP1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcascode2 CASCODE2 ITAIL GROUP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -131,12 +131,15 @@ Xclkp1 CLKL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.97
 
 * STRONGARM
 * The latch is sized for offset, not speed. Its mismatch moves with the supply and the trim at 1.8 V
-* cannot follow it, so every device that regenerates is at least 16 um2.
-Xsat LTAIL CLKL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the delay table leaves wide margin, decisions take 2 to 14 ns
-Xsa1 X1 OUTP LTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 32 um2, 0.6 mV sigma, 0.1 mV over the preamp gain
-Xsa2 X2 OUTN LTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 32 um2, 0.6 mV sigma, 0.1 mV over the preamp gain
-Xsa3 Q1 Q2 X1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 0.84 mV sigma
-Xsa4 Q2 Q1 X2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 0.84 mV sigma
+* cannot follow it, so every device that regenerates is at least 16 um2. The NMOS cross-coupled pair's
+* offset, referred to the input, grows with the input pair's overdrive, which follows the supply through
+* the preamp's output common mode. The tail switch is therefore of minimum width, so that it limits the
+* current, and the input pair is wide. The switch keeps the logic row's length of 0.15 um, which the layout needs.
+Xsat LTAIL CLKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsa1 X1 OUTP LTAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 64 um2, 0.42 mV sigma, 0.07 mV over the preamp gain
+Xsa2 X2 OUTN LTAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 64 um2, 0.42 mV sigma, 0.07 mV over the preamp gain
+Xsa3 Q1 Q2 X1 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 32 um2, 0.6 mV sigma
+Xsa4 Q2 Q1 X2 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 32 um2, 0.6 mV sigma
 Xsa5 Q1 Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 1.5 mV sigma
 Xsa6 Q2 Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, 1.5 mV sigma
 Xsar1 Q1 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -45,6 +45,37 @@ Trimmed offset over the supply
    - Attempt 1, with the first cut: the larger latch described above. The 20 samples at each process corner of that run stayed within 0.2969 mV but for the one value above.
    - Attempt 2: scratch runs of the trim deck at each sample's trim code, with a load 30 % larger (res_high_po l=84, gain about 8), with a latch of four times the area (inputs 16/2, cross-coupled pairs 8/2), and with both. On ff_hot 13 the swing from 1.62 to 1.98 V was 0.32 mV as built, 0.25 mV with the larger load and 0.19 mV with the larger latch. With both changes, on ff_hot 13 and 20, ss_cold 20 and tt 4, the offset was highest at both ends of the supply range (up to 0.30 mV above its value at 1.8 V on tt 4), which is no better. The larger latch alone was then run on the other three samples too, where it cut the swing from 0.34 to 0.41 mV down to 0.18 to 0.20 mV, so it was kept (inputs 16/2, cross-coupled pairs 8/2). The decision time rose to at most 14.2 ns (ss_hot, drop 0.3) and the noise estimate fell to 0.083 mV at tt (``signoff sim signoff/ragtrack.toml decide noise --corner tt,ss_hot,ss_cold``). With it, ``signoff sim signoff/ragtrack.toml trim`` (20 samples at tt, ss_cold and ff_hot) met the row at 0.2656 mV worst (ss_cold sample 15).
    - Analysis from operating points without mismatch at code 31: over 1.62 to 1.98 V the tail current moves by 1.7 %, the pair's gm by 2.3 %, the trim reference by 3.4 % (its NMOS feed and PMOS mirror both see a drain voltage that follows the supply) and single trim units by 3.4 to 5.5 %, depending on their side. The trim voltage (trim current over gm) therefore follows the supply, and so does the imbalance of 31.5 units between the two sides. A trim reference whose devices see no supply-following drain voltage is the next attempt.
+   - Attempt 3: the trim reference named above. ITRIM comes from a cascoded PMOS output of the bias (Xtrim_top, Xtrim_cascode), and the 17 reference units and every trim unit sit below cascodes whose gates share ITAIL. Its first check, ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2``, gave codes 31 and 29 and, for sample 2, +0.074, +0.127 and +0.238 mV at 1.62, 1.8 and 1.98 V. That bench still drove the trim pins at 1.8 V at every supply (see the benches below). With the pins at the supply, the same samples read -0.045, -0.0725 and -0.0875 mV (sample 1) and +0.015, +0.1175 and +0.2225 mV (sample 2) in ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``, so sample 2 still moved by 0.21 mV.
+   - Analysis of attempt 3, from operating points of a scratch copy of the trim deck without mismatch (tt, 27 C, code 31, normal mode), and from the same deck with a 5 mV source in series with the gate of one StrongARM device, whose input offset the trim bench's approximation then found at 1.62 and 1.98 V. The trim currents are flat now (table below). What follows the supply is the StrongARM: the input offset that the threshold of one NMOS cross-coupled device causes grows by 58 % from 1.62 to 1.98 V, because the StrongARM input pair's gates sit at the preamp's output common mode (VDD - 0.35 V) and the strong tail switch (2/0.15) lets that pair's overdrive follow it. The input pair and the PMOS pair hardly move (0.155 to 0.151 and 0.035 to 0.032 mV for each mV). For tt sample 2 the preamp alone balanced its outputs at -0.211, -0.224 and -0.236 mV (operating points with its mismatch), so the latch's share was +0.23, +0.34 and +0.46 mV. The pair's gm still rises 2.3 % against flat trim units, which moves a trimmed offset by about 2 % of its trim voltage.
+
+   .. list-table:: Change from 1.62 to 1.98 V without mismatch (tt, 27 C, code 31)
+      :header-rows: 1
+
+      * - Quantity
+        - Attempt 3
+        - Attempts 4 and 6
+      * - Tail current (20.2 uA)
+        - +1.73 %
+        - +0.41 %
+      * - Pair's gm (211 uS a device)
+        - +2.30 %
+        - +1.17 %
+      * - ITAIL and ITRIM
+        - +0.02 %
+        - +0.02 %
+      * - Trim unit (38 nA)
+        - +0.08 %
+        - +0.04 %
+      * - Trim voltage, unit current over gm
+        - -2.17 %
+        - -1.12 %
+      * - Input offset for 1 mV on one NMOS cross-coupled device
+        - 0.125 to 0.197 mV
+        - 0.022 to 0.027 mV (attempt 4), 0.044 to 0.060 mV (attempt 6)
+
+   - Attempt 4: sizes only. The StrongARM tail switch went from 2/0.15 to 0.42/2, so that the switch's current, not the supply, sets the input pair's overdrive. The tail and its reference went from 2/4 to 0.5/8 with the same finger counts, because a narrow long device holds its current best at the tail's VDS (0.4 % against 1.7 %, and 1.4 % at 8/16). The weaker switch slowed the evaluation, and the latch's kickback then reached the input more through the 1 kohm sense source than through the 1 ohm load source. A mismatch-free offset read 0.020 mV higher with the load node fed through 1 ohm than through 1 kohm, a shift that test mode, with both inputs on VT, cannot see. MIM capacitors of 20 by 20 um (about 800 fF) on the preamp outputs bring it to 0.005 mV. With these sizes ``signoff sim signoff/ragtrack.toml trim --corner CORNER --samples 20 -j 2`` read a worst offset_27c_mv of 0.21 mV at tt and ss_cold and 0.205 mV at ff_hot (sample 17, 1.62 V, each time), an offset_temp_mv of at most 0.94 mV (ss_cold sample 17) and spans from 10.89 to 12.11 mV, and the decision time was 33.3 ns at ss_hot with drop 0.3. The layout generator of cmp_core puts every logic device outside the StrongARM pairs into one row of 0.15 um gates and stops on a 2 um tail switch, so this switch was not kept.
+   - Attempt 5, not kept: ITRIM 3.5 % lower (Xtrim_top w=27.14) on attempt 4, to bring the span into the plan's 10.5 to 11.5 mV and the half step down by about 6 uV. Scratch runs of the trim deck on tt samples 2, 7, 10, 14, 16 and 17 moved codes and residuals (sample 7 from 0.1625 to 0.1925 mV, sample 17 from 0.21 to 0.08 mV) and gave spans from 10.79 to 11.68 mV. The gain is smaller than the spread, and the smallest span would lose about 0.4 mV of its margin, so ITRIM stays at 625 nA.
+   - Attempt 6, kept: attempt 4 with the tail switch at the row's length, 0.42/0.15. Alone, that switch limits the current less (0.057 to 0.083 mV for each mV on an NMOS cross-coupled device). The StrongARM input pair went from 16/2 to 32/2, so that the switch holds the wider pair at a lower overdrive, and the NMOS cross-coupled pair from 8/2 to 16/2, which cuts its threshold sigma by 1.4. For the same threshold sigma per area, the supply-dependent part of the latch's share is then about a sixth of attempt 3's and twice attempt 4's. The kickback shift reads 0.010 mV. The decision time is at most 10.4 ns (ss_hot, drop 0.0, ``signoff sim signoff/ragtrack.toml decide --corner tt,ss_hot,ss_cold,ff_hot -j 2``), the noise estimate 0.065 mV (``signoff sim signoff/ragtrack.toml noise --corner tt``), and the layout generator draws the core at 365.5 by 100 um (``python3 layout/cmp_core.py --netlist cells/cmp_core.spice`` into a scratch file). The bias is unchanged.
 
 Logic
 -----
@@ -54,6 +85,63 @@ Tolerance on transistors
 
 Port order after synthesis
    read_slang writes the module's ports in another order, so the converter takes the port order of the SPICE subcircuit as an argument.
+
+Flip-flop upsets on the kit's plain cells
+   At ss_cold the track bench read CODE 13 on an idle clock with the count at 0 in both CI runs, and the count skipped 112 after the step in the review's CI run. A scratch batch run of the first 16 us of the track deck at ss_cold (trim code 31, the kit's plain cells) read CODE 13 from 14.1 to 14.6 us. There the storage nodes of three CODE flip-flops (dfrtn_1, slave side) rose from 0 to 1.53 V within one time step of 2.4 ns, 45 ns after the rising clock edge, while CLK, D, RESET_B and the rail stood still.
+
+   - One dfrtn_1 alone, driven with the pin waveforms of that run (CLK, D, RESET_B and the rail), held its state, as the plain cell and as the extracted one.
+   - The same deck with ngspice's Sparse solver in place of KLU upset a count flip-flop 50 ns after the same edge instead, and CODE read 3.
+   - CLK reaches all 19 clock pins on one net with 1.2 ns from 20 to 80 %, within the 1.5 ns for which the cells are characterised.
+
+   The upsets are therefore numerical, in the solve of the whole circuit, on storage nodes that the plain cells hold by gate capacitance alone, and not a race in the circuit or the logic. The benches now simulate the standard cells from their extracted layouts, with junction areas and wiring capacitance, which ``make logic`` extracts into ``build/stdcells.spice`` for every cell of the synthesised netlist. The same 16 us with those cells read 0 on every idle clock, and ``signoff sim signoff/ragtrack.toml track --corner CORNER --samples 0`` read bad_steps 0 and idle_code_max 0 at tt, ss_cold, ss_hot and ff_hot (the runs of the budget table below).
+
+Layout
+------
+
+The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write ``build/gds/cmp_core.gds``. The script reads every device's nets, width, length and finger count from ``cells/cmp_core.spice``, and it stops if a device of the netlist is not drawn or a drawn one is not in the netlist. Every finger is a column of diffusion under a horizontal gate strip, so the fingers of a row share one strip, and their source and drain contacts face the channels above and below. A met1 drop runs from each contact to its met2 track, met3 risers join the tracks of one net, and a global channel between the trim array and the lower row carries the nets that several blocks share. ``make layout_image`` renders ``doc/cmp_core_layout.png``.
+
+- The 64 trim units, the half-step unit and the 17 reference units form one row of 81 slots at a 3 um pitch, with two dummy units at each end and a row of dummies above. Each group is mirrored about the centre slot, so every group of two or more units has its centroid there, and the single units of group 0 and of the half step sit next to it. The cascode and the steering switches of each unit sit below it in the same slot.
+- The preamp input pair is one row in the order ABBAABBA, in fingers of 6 um, with a dummy at each end. The tail and its reference share one row, with the reference fingers placed symmetrically and two dummies at each end.
+- The StrongARM inputs are drawn ABBAABBA and both cross-coupled pairs ABBA, with dummies.
+- Each load resistor is four 16 um segments of res_high_po, interleaved with the other load's between two dummy segments and joined in series in metal.
+- Each MIM capacitor has its bottom plate (VSS) on met3 and its top plate brought out on met4 to a met3 riser.
+- Every NMOS block sits in a p-tap ring, and the PMOS in an n-tap ring inside their well. Tap strips also cross the channels of the trim array, the preamp and the latch inputs.
+
+The trim units have dummies on three sides only, because the cascode row takes the fourth. The layout fault (the first finger of Xright5 wired to OUTN) is caught by LVS.
+
+.. list-table:: Drawn core, from ``signoff run -j 1 signoff/cmp_core.toml`` on the netlist with 20 um MIM capacitors
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Area of the bounding box
+     - 36546 um2 (365.5 by 100.0 um)
+     - check lvs
+   * - Wiring capacitance, C only
+     - 2200 fF
+     - check pex
+   * - Wiring capacitance on OUTN and OUTP
+     - 180 fF and 206 fF
+     - the same extracted netlist
+   * - Decision time at 1 mV overdrive
+     - 15.15 ns worst
+     - ss_hot, drop 0.3 V (8.4 ns best, ff_hot)
+
+Latch-up distance in the trim array
+   With guard rings alone, Magic's full rules found 234 n-diffusions farther than 15 um from a p-tap (LU.2), all in the trim array, which is 255 um wide and 42 um tall (``signoff run signoff/cmp_core.toml --only drc,lvs``). P-tap strips now cross the three channels of the trim array and the channels of the preamp and the latch inputs, joined to the rings at both ends. The met1 drops pass over them.
+
+Implant spacing under the dummy row
+   A 0.6 um gap between the dummy row and the trim units left 0.35 um between their nsdm, against the 0.38 um of KLayout's deck (nsdm.1, same run). The gap is now 0.8 um.
+
+Drops of one net side by side
+   A source drop of the preamp pair and a drain drop of the tail landed on the TAIL track 0.27 um apart, which broke the met1 and via spacing in both decks (m1.2 and via.2, same run). Drops of one net that land closer than a line and a space now share one via and are bridged in met1.
+
+Open nets in the first extraction
+   The first LVS found every global net of the lower row open, because the block risers had no via2 onto the global channel, and found the second contact of every dummy floating, because the script drew one drop where a dummy has two with the same net and direction (``signoff run signoff/cmp_core.toml --only lvs``). Both were mended in the script.
+
+Unequal wiring on the preamp outputs (open)
+   OUTP carries 25 fF more wiring than OUTN (206 against 180 fF, about 3 % of the 800 fF MIM capacitor), from the different lengths of their tracks in the trim array and the global channel. The offset and trim rows have not yet been run on the extracted core, so its effect on the trimmed offset is not measured.
 
 Benches
 -------
@@ -70,11 +158,36 @@ Command benches without the kit's compatibility mode
 Track bench past its time-out
    In the first CI run the track bench at ff_hot had not finished after 20 minutes while eight runs shared eight cores, so the settle and settled_error rows had no value there. Its time-out is now 45 minutes. The run time itself is recorded under the budgets below.
 
-Idle code glitch at ss_cold (open)
-   In both CI runs the track bench read CODE as 13 on one idle clock before the step at ss_cold, with the count at 0. A scratch rerun of that deck showed the slave node of one CODE flip-flop (a sky130_fd_sc_hd__dfrtn_1) turning high at a rising clock edge and back at the next falling edge, with D low, its master holding and RESET_B high. The tracking after the step was not affected, and tt, ss_hot and the mismatch samples read 0. The cause is not found yet, and the item stands in the pending list.
+Idle code glitch at ss_cold
+   In both CI runs the track bench read CODE as 13 on one idle clock before the step at ss_cold, with the count at 0. A scratch rerun of that deck showed the slave node of one CODE flip-flop (a sky130_fd_sc_hd__dfrtn_1) turning high at a rising clock edge and back at the next falling edge, with D low, its master holding and RESET_B high. The cause was numerical and is described under the logic above, with its fix.
 
 No pause inside a transient
-   ngspice's stop and resume did not stop a transient that libngspice runs, so each bisection step is a transient of its own from a fresh operating point.
+   ngspice's stop and resume did not stop a transient that libngspice runs, so each bisection step is a transient of its own from a fresh operating point. A condition on time does pause it: ``stop when time > T`` halts the run after its first point past T, and ``resume`` carries on. A toy RC deck gave equal values at its settled points with and without three such pauses. The condition must be cleared (``delete all``) before the next one is set, or the run halts again at once.
+
+Trim pins held at 1.8 V
+   The first trim bench set TRIM and TEST once, at 1.8 V, and then changed only the supply, for the points at 1.62 and 1.98 V and for the temperature points at the ss_cold and ff_hot supplies. The set TRIM pins then sat 0.18 V above or below the rail, while the other side's steering switches took their gates from the core's own inverters at the rail. On tt sample 1 with the cells of attempt 3 above, a scratch session of that bench read +0.0195 mV at 1.62 V after its 1.8 V search, and -0.045 mV with the pins at 1.62 V. Every 1.62 V, 1.98 V and corner-supply figure of the earlier trim runs carries this error, attempts 1 to 3 included. The bench now drives every pin from the present supply.
+
+Decisions inside one transient
+   The first trim bench ran every decision as a transient of its own from a fresh operating point, and each bisection decided its two ends twice. On tt sample 1 with the cells of attempt 3, a scratch run of it took 90 transients and 165,121 Newton iterations, 170 s of one core next to other jobs. Timed scratch transients of its deck gave this profile: an operating point takes 400 to 900 iterations of dynamic gmin stepping, and a clock about 1,000 iterations, most of them within 25 ns of either clock edge, so the number of decisions sets the run time.
+
+   The sense, TEST and TRIM sources are now external sources of the session. Inside one transient the bench reads DEC 450 ns after each rising edge, hands the decision to the search or approximation in hand, and moves the inputs of the next clock 550 ns after the edge, with the latch in reset. Every decision is checked against DEC at 0.9 of its clock, so one that was not final when read fails the run, as a read at 200 ns did on a scratch latch with 16/4 cross-coupled pairs. Each offset is a successive approximation to 5 uV in a window placed from earlier results, and a flip at a window's end reruns it in a window four times as wide, from a new operating point. The bench selects KLU, which took 0.6 to 0.9 of the sparse solver's time an iteration on this deck in back-to-back scratch runs, with the same decisions. An offset read in a running clock sits about 5 uV above the first decision after an operating point (tt sample 1, 1.8 V, a staircase of 2.5 uV steps), which is within the resolution. The deck loads DEC with a clkinv_1 from ``build/stdcells.spice``, the first cell that DEC drives in the logic, in place of the kit's plain inv_1, and fails when that file has not been built.
+
+Run time of the track bench
+   Timed scratch transients of the track deck at tt, with the extracted cells and ngspice's ``rusage all``, gave this profile:
+
+   - The circuit has 7829 equations. The device load takes about 75 % of a run and the linear solves under 5 %. An iteration took 10.6 ms, 7.5 ms with the kit's plain cells and 1.7 ms with the logic replaced by two inverters, so the logic's 1143 transistors and the 4771 wiring capacitors of its cells take about 85 % of the load.
+   - Nearly all time points lie within a few ns of a clock edge. The rising edge of a trim decision took 252 points at 3.7 Newton iterations each, and 30 % of the points were rejected. The rail rings near 5 GHz after every edge (2 nH against the chip's own rail capacitance) and half of those points follow that ringing: the same edge took 129 points with the rail fed through 0.2 ohm alone, and 142 with 100 pF and 4.5 ohm in series across the rail.
+   - In the final runs of the budget table below, a trim decision cost 24 to 32 s and a clock of the step 13 to 20 s.
+
+   The bench also repeated work that told nothing. Each of the six trim decisions ran 1.1 us, through a falling edge after the decision. The DAC gain, a DC figure, took a 3 us transient (91 s at tt), where an operating point gives the same current to five digits in 3.6 s. The clock ran through the 10 us ramp while the logic was held in reset, 45 clocks followed the step although the code held its band from clock 34, and every transient printed its initial solution of about 8000 lines into the session log.
+
+   Each trim decision now ends 20 ns after DOUT is read in the high half of the first clock, the gain comes from an operating point, and the clock starts 0.1 us after the ramp. The step transient pauses after each reading from the fifth on and ends once the settling count has its hold of five clocks (38 clocks after the step at every corner), or after 45. The option noinit keeps the initial solution out of the log. A run still takes 774 to 1077 s (the budget table below), 144 to 189 s for the trim and 604 to 870 s for the ramp and the step, against 400 s. The same command at ss_cold took 998 s earlier, when the machine was busier, so these counts move by about a quarter with the load. The budget is therefore missed. A damped decoupling capacitor on the rail would cut the points of every edge by about 40 % (the 142 points above), which is a change to the top level and was not made.
+
+Power bench
+   The power bench ramped the supply and tracked from reset to the 20 mA point before it averaged ten clocks, and its print step of 5 ns capped the time step at 5 ns (632 s for 45 us in the review's CI run). It now starts from an operating point with the supply up. RST_N is released before the first edge, and TEST is high for half a clock around the third falling edge, which steps the count from FCODE (16 uA) to 24. From the fourth rising edge on every decision and step belongs to the 16/24 uA bobble, and the average covers one period of it, two clocks from 3.85 to 5.85 us. TEST is low at every rising edge, so no decision is taken with the inputs shorted, and the time step is capped at 50 ns.
+
+Kit cells in a plain deck
+   signoff replaces a deck's own copies of kit cells with the kit's plain SPICE, so the power deck runs the logic on plain cells although it includes ``build/stdcells.spice``. This was seen in the deck and cell files that ``signoff sim`` wrote for a copy of the power bench. The deck that ``signoff sim signoff/ragtrack.toml power --corner tt`` wrote read 111.4 uW in 94 s when it was run in batch ngspice with the extracted cells in place of the kit's, against 110.7 uW on the plain cells (budget table below). The command benches include the library themselves and are not affected.
 
 Run budgets
 -----------
@@ -99,3 +212,27 @@ These are counts from the CI run that the README's results name (commit 42cb94b)
    * - CI, whole
      - 30 minutes on 8 cores
      - 2787 s (missed)
+
+The runs below were single runs of the present benches, timed with ``/usr/bin/time`` (user and system time of the whole command) while up to four other simulations shared the eight cores. Every track run read trim code 31, settle_clocks 34, error_lsb 0.75, bad_steps 0 and idle_code_max 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Budget
+     - Measured
+   * - ``signoff sim signoff/ragtrack.toml track --corner tt --samples 0``
+     - 400 core-seconds
+     - 1077 s (missed)
+   * - the same at ss_cold
+     - 400 core-seconds
+     - 774 s (missed)
+   * - the same at ss_hot
+     - 400 core-seconds
+     - 973 s (missed)
+   * - the same at ff_hot
+     - 400 core-seconds
+     - 970 s (missed)
+   * - ``signoff sim signoff/ragtrack.toml power --corner tt``
+     - 150 core-seconds
+     - 103 s, 110.7 uW

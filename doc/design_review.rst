@@ -93,3 +93,38 @@ Second review
      - high
      - Project rows hold the mismatch-free error at 15 uA, 16 uA and the handover step within 0.1175 LSB at every corner, which leaves 4.5 sigma of 0.085 LSB within 0.5 LSB.
      - dac_handover_15_systematic, dac_handover_16_systematic, dac_handover_step_systematic
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a netlist and rerun on a clean clone, with the code sequence of every track run and load cases beyond the locked step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss_cold the track bench skipped code 112 after the step and read 13 on an idle clock with the count at 0. The kit's plain standard-cell SPICE has no junction areas.
+     - high
+     - FIXME
+     - project rows bad_steps and idle_code_max at every corner, ``tests/test_settling.py`` (bad step count)
+   * - R12
+     - CI took 1804 s on 8 cores and about 2.75 core-hours, so a 2-core machine would pass the 120-minute limit once the core is extracted and the model bench exists.
+     - high
+     - FIXME
+     - the CPU and wall times that ``.ci/run`` prints, the run budgets in the design notes
+   * - R13
+     - The trimmed offset had 11 % margin over the supply on the schematic, because the trim currents followed the supply faster than the pair's gm.
+     - medium
+     - ITRIM comes from a cascoded output of the bias block, and the trim reference and every trim unit sit below cascodes biased from ITAIL, so no trim current sees a drain voltage that follows the supply.
+     - offset_trimmed_27c on the extracted core, 20 samples at tt, ss_cold and ff_hot
+   * - R14
+     - A simulator output file (bsim4v5.out) was tracked at the root.
+     - low
+     - Removed, and ``.gitignore`` keeps ``*.out`` out of the tree.
+     - ``.gitignore`` alone, no test

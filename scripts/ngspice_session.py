@@ -22,9 +22,22 @@ class _Vector(ctypes.Structure):
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
 
 
+class _Value(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("real", ctypes.c_double), ("imaginary", ctypes.c_double),
+                ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
+
+
+class _Point(ctypes.Structure):
+    _fields_ = [("count", ctypes.c_int), ("index", ctypes.c_int), ("values", ctypes.POINTER(ctypes.POINTER(_Value)))]
+
+
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(_Point), ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double, ctypes.c_char_p,
+                           ctypes.c_int, ctypes.c_void_p)
 
 
 def _library():
@@ -36,7 +49,11 @@ def _library():
 
 
 class Session:
-    """Load a deck once, then run commands. Every command's output is checked for errors."""
+    """Load a deck once, then run commands. Every command's output is checked for errors.
+
+    A source written as 'external' in the deck takes its value from source(name, time) while a run goes on,
+    and listener, when set, gets every accepted point of a run as a dict of the saved vectors.
+    """
 
     _live = None
 
@@ -46,10 +63,16 @@ class Session:
         self.log = Path(log) if log else None
         self.lines = []
         self.exited = False
+        self.source = None
+        self.listener = None
+        self._fault = None
+        self._identity = ctypes.c_int(0)
         self._library = _library()
-        self._callbacks = (_SEND_CHAR(self._output), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
+        self._callbacks = (_SEND_CHAR(self._output), _SEND_STAT(lambda *_: 0), _EXIT(self._exit), _SEND_DATA(self._point),
+                           _SEND_INIT(lambda *_: 0), _SOURCE(self._source))
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
-        self._library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        self._library.ngSpice_Init(*self._callbacks[:5], None, None)
+        self._library.ngSpice_Init_Sync(self._callbacks[5], None, None, ctypes.byref(self._identity), None)
         Session._live = self
         for line in self.startup():
             self.command(line)
@@ -86,6 +109,30 @@ class Session:
         self.exited = True
         return 0
 
+    def _point(self, point, _count, _identity, _user):
+        # An exception can't cross the library, so the first one is kept and raised when the command returns.
+        if self.listener is None or self._fault:
+            return 0
+        try:
+            values = point.contents
+            self.listener({values.values[index].contents.name.decode(): values.values[index].contents.real
+                           for index in range(values.count)})
+        except Exception as error:
+            self._fault = error
+        return 0
+
+    def _source(self, volts, time, name, _identity, _user):
+        volts[0] = 0.0
+        if self._fault:
+            return 0
+        try:
+            if self.source is None:
+                raise SimulationError(f"source {name.decode()} is external, and no source function is set")
+            volts[0] = self.source(name.decode().lower(), time)
+        except Exception as error:
+            self._fault = error
+        return 0
+
     def _tail(self, start, count=6):
         return " | ".join(self.lines[start:][-count:])
 
@@ -97,9 +144,12 @@ class Session:
     def command(self, text):
         """Run one or more commands; return what they printed."""
         start = len(self.lines)
+        self._fault = None
         for line in text.strip().split("\n"):
             if self._library.ngSpice_Command(line.strip().encode()) != 0:
                 raise SimulationError(f"ngspice refused '{line.strip()}': {self._tail(start)}")
+            if self._fault:
+                raise self._fault
         self._check(start, f"running '{text.strip()[:80]}'")
         return "\n".join(self.lines[start:])
 

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 SPECTRUM = "noise_spectrum.txt"
+TOTALS = "noise_totals.txt"
 LOW_HZ = 1e3
 HIGH_HZ = 1e9
 COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
@@ -41,6 +42,33 @@ def read_spectrum(path):
     return rows
 
 
+def resistor_share(path):
+    """Percent of the integrated output noise power that the poly resistors' bodies and heads make.
+
+    ngspice has dropped the noise of some kit resistors, so this share shows that the loads make theirs.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpectrumError(f"{path}: no noise totals")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split("=")
+        try:
+            totals[words[0].strip().lower()] = float(words[1])
+        except (IndexError, ValueError):
+            raise SpectrumError(f"{path}, line {number}: not a name = number line") from None
+    total = totals.get("onoise_total")
+    if not total or not math.isfinite(total) or total <= 0:
+        raise SpectrumError(f"{path}: no positive onoise_total")
+    parts = [value for name, value in totals.items()
+             if name.startswith("onoise_total_r.") and name.endswith((".rbody", ".rhead"))]
+    if not parts or not all(math.isfinite(value) for value in parts):
+        raise SpectrumError(f"{path}: no resistor body or head among the totals, or one is not finite")
+    return 100 * sum(value ** 2 for value in parts) / total ** 2
+
+
 def integrate(rows):
     """Output noise in V rms from LOW_HZ to HIGH_HZ, the low-frequency gain, and the input noise in V rms.
 
@@ -63,8 +91,10 @@ def main():
         sys.exit("SIGNOFF_DIR is not set")
     try:
         output, gain, noise = integrate(read_spectrum(Path(folder) / SPECTRUM))
+        share = resistor_share(Path(folder) / TOTALS)
     except SpectrumError as error:
         sys.exit(str(error))
+    print(f"load_noise_pct = {share:.4g}")
     print(f"preamp_gain = {gain:.4g}")
     print(f"output_mv = {output * 1e3:.4g}")
     print(f"input_mv = {noise * 1e3:.4g}")

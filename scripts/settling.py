@@ -35,6 +35,25 @@ def settle(codes, target, hold=HOLD):
     return first + 1, worst
 
 
+def legal_step(before, after):
+    """True when the code holds or moves by one LSB of its range. The handover 15 <-> 16 is one LSB."""
+    if before == after or {before, after} == {HANDOVER - FINE_LSB, HANDOVER}:
+        return True
+    if before < HANDOVER and after < HANDOVER:
+        return abs(after - before) == FINE_LSB
+    if before >= HANDOVER and after >= HANDOVER:
+        return abs(after - before) == COARSE_LSB
+    return False
+
+
+def bad_steps(codes):
+    """The number of clocks on which the code moves by anything but 0 or one LSB of its range."""
+    codes = list(codes)
+    if len(codes) < 2 or any(not isinstance(code, int) or not 0 <= code <= 255 for code in codes):
+        raise SettlingError(f"steps need two or more whole codes from 0 to 255, got {codes[:8]}")
+    return sum(not legal_step(before, after) for before, after in zip(codes, codes[1:]))
+
+
 def word(bits):
     """A code from its bits, least significant first."""
     if not bits or any(bit not in (0, 1) for bit in bits):

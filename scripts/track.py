@@ -1,32 +1,33 @@
 """Load step of the whole circuit at one corner, after the production trim at 27 C and 1.8 V in the same session."""
 
-import os
+import resource
 import sys
 from pathlib import Path
 
 from bench_parts import environment, pins, reference_source
 from ngspice_session import Session, SimulationError, sample
-from settling import SettlingError, logic_level, settle, word
+from settling import HOLD, SettlingError, bad_steps, logic_level, settle, word
 from trim_search import TrimError, search
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
-FIRST_EDGE = 0.1e-6          # first rising clock edge
+FIRST_EDGE = 0.1e-6          # first rising clock edge after the supply is up
+DECISION = 0.4e-6            # DOUT is read this long after a rising edge, while the StrongARM holds
 RAMP = 10e-6                 # supply ramp, shows start-up
 RESET = 10.7e-6              # RST_N released
 STEP = 15.3e-6               # load step starts, between clock edges
 STEP_RISE = 100e-9
 LOAD = 0.150                 # A
 TARGET = 150                 # uA of sense current at balance
-CLOCKS = 45                  # clocks after the step
+CLOCKS = 45                  # most clocks after the step
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TRIM_VOTES = 1               # the simulation is noise-free, so one decision is the majority of any number
 GAIN_CODE = 152
+MAX_STEP = "50n"
 
 
 def deck(settings):
     vdd = float(settings["vdd"])
-    cells = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     ports = " ".join([f"FCODE{bit}" for bit in range(8)] + [f"TRIM{bit}" for bit in range(6)] + [f"CODE{bit}" for bit in range(8)])
     lines = [
         "* ragtrack load step",
@@ -34,8 +35,8 @@ def deck(settings):
         f".include {settings['netlist']}",
         f".include {ROOT}/cells/ragtrack.spice",
         f".include {ROOT}/build/ragtrack_ctrl.spice",
-        f".include {cells}",
-        ".option klu",
+        f".include {ROOT}/build/stdcells.spice",
+        ".option klu noinit",
         "",
         "* SUPPLY, 0.2 OHM AND 2 NH",
         f"Vsupply source 0 pulse(0 {vdd} 0 {RAMP} {RAMP} 1 2)",
@@ -51,7 +52,7 @@ def deck(settings):
         *reference_source(),
         "",
         "* CLOCK, RESET AND MODE PINS",
-        f"Vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})",
+        f"Vclock clock_source 0 pulse(0 {vdd} {RAMP + FIRST_EDGE} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})",
         "Rclock clock_source CLK 50",
         f"Vreset reset_source 0 pwl(0 0 {RESET} 0 {RESET + 2e-9} {vdd})",
         "Rreset reset_source RST_N 1k",
@@ -73,14 +74,20 @@ def deck(settings):
     return "\n".join(lines) + "\n"
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 class Chip:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
 
     def supply(self, vdd, ramp):
-        start = 0 if ramp else vdd
+        """A steady supply with the clock running from FIRST_EDGE, or a ramp with the clock held low until it ends."""
+        start, clock = (0, RAMP + FIRST_EDGE) if ramp else (vdd, FIRST_EDGE)
         self.session.command(f"alter @vsupply[pulse] = [ {start} {vdd} 0 {RAMP} {RAMP} 1 2 ]")
-        self.session.command(f"alter @vclock[pulse] = [ 0 {vdd} {FIRST_EDGE} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD} ]")
+        self.session.command(f"alter @vclock[pulse] = [ 0 {vdd} {clock} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD} ]")
         self.session.command(f"alter @vreset[pwl] = [ 0 0 {RESET} 0 {RESET + 2e-9} {vdd} ]")
         self.vdd = vdd
 
@@ -91,11 +98,41 @@ class Chip:
     def level(self, name, at):
         return [logic_level(volts, self.vdd) for volts in sample(self.session.vector("time"), self.session.vector(name), at)]
 
+    def codes(self, at):
+        bits = [self.level(f"code{bit}", at) for bit in range(8)]
+        return [word([bits[bit][index] for bit in range(8)]) for index in range(len(at))]
+
     def decisions(self, code, votes):
-        """DOUT in the low half of each clock, in test mode with the supply steady."""
+        """DOUT in the high half of each clock, in test mode with the supply steady.
+
+        The run ends soon after the last decision, since the falling edge that follows it tells nothing.
+        """
         self.drive("trim", 6, code)
-        self.session.command(f"tran 50n {FIRST_EDGE + votes * PERIOD}")
-        return self.level("dout", [FIRST_EDGE + (index + 0.9) * PERIOD for index in range(votes)])
+        readings = [FIRST_EDGE + index * PERIOD + DECISION for index in range(votes)]
+        self.session.command(f"tran 50n {readings[-1] + 20e-9} 0 {MAX_STEP}")
+        return self.level("dout", readings)
+
+
+def load_step(session, chip, readings):
+    """Codes at the readings after the step, from one transient that stops once the code has held for HOLD clocks.
+
+    The transient pauses after each reading from the HOLD-th on and is resumed only while the settling count
+    still lacks its hold, so a run that settles early skips the clocks that would tell nothing more.
+    """
+    end = readings[-1] + 20e-9
+    codes = []
+    for index in range(HOLD - 1, len(readings)):
+        session.command("delete all")
+        session.command(f"stop when time > {readings[index]}")
+        session.command(f"tran 50n {end} 0 {MAX_STEP}" if index == HOLD - 1 else "resume")
+        codes = chip.codes(readings[:index + 1])
+        try:
+            settle(codes, TARGET)
+        except SettlingError:
+            continue
+        break
+    session.command("delete all")
+    return codes
 
 
 def main():
@@ -108,39 +145,42 @@ def main():
         session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
 
         # TRIM AT 27 C AND 1.8 V
+        started = cpu_seconds()
         session.command(f"option temp={TRIM_TEMP}")
         chip.supply(TRIM_VDD, ramp=False)
         session.command(f"alter vtest dc = {TRIM_VDD}")
         code = search(chip.decisions, votes=TRIM_VOTES)
         print(f"trim_code = {code}")
+        print(f"cpu of the trim search: {cpu_seconds() - started:.0f} s")
 
         # DAC GAIN FROM IREF AT THE CORNER
+        # The DAC code comes from FCODE through the test mux alone, so an operating point holds all that the gain needs.
         session.command(f"option temp={corner_temp}")
         chip.supply(corner_vdd, ramp=False)
         session.command(f"alter vtest dc = {corner_vdd}")
         chip.drive("trim", 6, code)
         chip.drive("fcode", 8, GAIN_CODE)
-        session.command("tran 50n 3u")
-        current = (sample(session.vector("time"), session.vector("rail"), [3e-6])[0]
-                   - sample(session.vector("time"), session.vector("vs"), [3e-6])[0]) / 1e3
+        session.command("op")
+        current = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
         print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
 
         # LOAD STEP
+        started = cpu_seconds()
         chip.drive("fcode", 8, 0)
         session.command("alter vtest dc = 0")
         chip.supply(corner_vdd, ramp=True)
-        end = STEP + (CLOCKS + 1) * PERIOD
-        session.command(f"tran 50n {end}")
-        edges = [FIRST_EDGE + PERIOD / 2 + index * PERIOD for index in range(int(end / PERIOD) + 1)]
-        readings = [edge + 0.9 * PERIOD for edge in edges if edge + 0.9 * PERIOD < end]
-        bits = [chip.level(f"code{bit}", readings) for bit in range(8)]
-        codes = [word([bits[bit][index] for bit in range(8)]) for index in range(len(readings))]
-        after = [code for reading, code in zip(readings, codes) if reading - 0.9 * PERIOD > STEP]
-        before = [code for reading, code in zip(readings, codes) if RESET + 2 * PERIOD < reading < STEP]
-        for index, code in enumerate(after, 1):
+        edges = [RAMP + FIRST_EDGE + PERIOD / 2 + index * PERIOD for index in range(int(STEP / PERIOD) + CLOCKS)]
+        idle = [edge + 0.9 * PERIOD for edge in edges if RESET + 2 * PERIOD < edge + 0.9 * PERIOD < STEP]
+        between = [edge + 0.9 * PERIOD for edge in edges if STEP < edge + 0.9 * PERIOD and edge < STEP]
+        after = [edge + 0.9 * PERIOD for edge in edges if edge > STEP][:CLOCKS]
+        codes = load_step(session, chip, after)
+        before = chip.codes(idle + between)
+        for index, code in enumerate(codes, 1):
             print(f"clock {index:2d}  code {code:3d}")
-        print(f"idle_code_max = {max(before)}")
-        clocks, error = settle(after, TARGET)
+        print(f"cpu of the load step: {cpu_seconds() - started:.0f} s for {len(codes)} clocks after the step")
+        print(f"idle_code_max = {max(before[:len(idle)])}")
+        print(f"bad_steps = {bad_steps(before + codes)}")
+        clocks, error = settle(codes, TARGET)
         print(f"settle_clocks = {clocks}")
         print(f"error_lsb = {error:.4f}")
 

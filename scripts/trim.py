@@ -1,30 +1,53 @@
-"""Production trim of one mismatch sample at 27 C and 1.8 V, then its offset by bisection over supply, temperature and code."""
+"""Production trim of one mismatch sample at 27 C and 1.8 V, then its offset over supply, temperature and code."""
 
-import os
+import math
+import re
 import sys
+import time
 from pathlib import Path
 
-from bench_parts import environment, pins, reference_source
+from bench_parts import environment, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import SettlingError, logic_level
-from trim_search import TrimError, bisect, search
+from trim_search import Approximation, CodeSearch, Flip, TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
 FIRST_EDGE = 0.1e-6
+STEP = 50e-9                 # largest time step, at most the time from READ to APPLY
+READ = 0.45e-6               # DEC is read this long after each rising edge
+APPLY = 0.55e-6              # and the inputs of the next clock move this long after it, with the latch in reset
+EDGE = 2e-9
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
-SUPPLIES = (1.62, 1.8, 1.98)
-TEMPERATURES = (-40.0, 125.0)
+SUPPLIES = (1.62, 1.98)
+COLD, HOT = -40.0, 125.0
 DROP = 0.15                  # input common mode below VDD, the 150 mA point
-WINDOW = 0.5e-3              # first bisection window about the expected offset
-WIDEST = 40e-3
 RESOLUTION = 5e-6
-STEP = 0.36e-3               # expected trim step, a higher code lowers the offset
+WIDEST = 40e-3
+TRIM_STEP = 0.365e-3         # expected trim step, a higher code lowers the offset
 VOTES = 1                    # noise-free simulation, so one decision stands for the production majority
+
+# HALF WINDOWS ABOUT EACH GUESS
+# A flip outside its window costs a new transient with a window four times as wide.
+TRIMMED_WINDOW = 0.32e-3
+FIRST_SUPPLY_WINDOW = 80e-6
+SECOND_SUPPLY_WINDOW = 40e-6
+COLD_WINDOW = 0.32e-3
+HOT_WINDOW = 0.16e-3
+NEAR_END_WINDOW = 0.64e-3
+FAR_END_WINDOW = 0.16e-3
+
+# DRIFT GUESSES
+# The trim voltage follows temperature, so the drift is roughly in proportion to the untrimmed offset,
+# (code - 31.5) steps. Both figures come from the first runs of this bench at tt, ss_cold and ff_hot.
+COLD_SLOPE = 0.13            # drift from 27 C to -40 C over the untrimmed offset
+HOT_RATIO = -1.75            # drift from 27 C to 125 C over the drift from 27 C to -40 C
 
 
 def deck(settings):
-    cells = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    cells = ROOT / "build" / "stdcells.spice"
+    if not cells.is_file():
+        raise SimulationError("build/stdcells.spice is missing, and make logic extracts it")
     vdd = TRIM_VDD
     trims = " ".join(f"TRIM{bit}" for bit in range(6))
     lines = [
@@ -39,17 +62,18 @@ def deck(settings):
         *reference_source(),
         "",
         "* SENSE AND LOAD NODES",
+        "* The sense, test and trim sources are external, and the bench sets each clock's inputs from the last decision.",
         f"Vload load_source 0 {vdd - DROP}",
         "Rload load_source VL 1",
-        f"Vsense sense_source 0 {vdd - DROP}",
+        "Vsense sense_source 0 external",
         "Rsense sense_source VS 1k",
         "",
         "* CLOCK AND MODE PINS",
-        f"Vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})",
+        f"Vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         "Rclock clock_source CLK 50",
-        "Vtest test_source 0 0",
+        "Vtest test_source 0 external",
         "Rtest test_source TEST 1k",
-        *pins("trim", 6),
+        *[f"Vtrim{bit} trim_source{bit} 0 external\nRtrim{bit} trim_source{bit} TRIM{bit} 1k" for bit in range(6)],
         "",
         "* DAC REFERENCES",
         "* The reference cells alone stand for the DACs, whose switched-off arrays would triple the run time.",
@@ -60,58 +84,142 @@ def deck(settings):
         "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
         "Xmux rail 0 VS VL TEST IREF INP INN inmux",
         f"Xcmp rail 0 INP INN CLK TEST {trims} ITAIL ITRIM DEC cmp_core",
-        "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__inv_1",
+        "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__clkinv_1",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-class Core:
+class Search:
+    """The production search in test mode, with the differential input at zero."""
+
+    def __init__(self, votes):
+        self.steps = CodeSearch(votes)
+        self.pending = []
+
+    def setting(self):
+        code = self.steps.trial()
+        return None if code is None else (True, code, 0.0)
+
+    def remaining(self):
+        return self.steps.remaining() - len(self.pending)
+
+    def record(self, decision):
+        self.pending.append(decision)
+        if len(self.pending) == self.steps.votes:
+            self.steps.record(self.pending)
+            self.pending = []
+
+
+class Offset:
+    """The input offset in normal mode at one trim code. The code and the guess may be functions of earlier results."""
+
+    def __init__(self, code, guess, window):
+        self.code, self.guess, self.window = code, guess, window
+        self.flip = None
+
+    def setting(self):
+        if self.flip is None:
+            self.code = self.code() if callable(self.code) else self.code
+            guess = self.guess() if callable(self.guess) else self.guess
+            self.flip = Flip(guess, self.window, RESOLUTION, WIDEST)
+        volts = self.flip.trial()
+        return None if volts is None else (False, self.code, volts)
+
+    def remaining(self):
+        return Approximation.count(2 * self.window, RESOLUTION) if self.flip is None else self.flip.remaining()
+
+    def record(self, decision):
+        self.flip.record(decision)
+
+    def result(self):
+        return self.flip.result()
+
+
+class Bench:
+    """One decision a clock inside a running transient.
+
+    DEC is read at READ after each rising edge, the job in hand records it, and the sources move to the next
+    setting at APPLY. A transient lasts as many clocks as the jobs plan, and a job that needs more, such as an
+    offset whose window is widened, goes on in a new transient from a fresh operating point.
+    """
+
     def __init__(self, session):
         self.session, self.vdd = session, TRIM_VDD
+        self.transients = self.decisions = 0
+        self.settings, self.taken, self.queue, self.clocks, self.last, self.carry = [], [], [], 0, None, None
+        session.source, session.listener = self.level, self.point
 
     def conditions(self, vdd, temp):
         self.session.command(f"option temp={temp}")
         self.session.command(f"alter vsupply dc = {vdd}")
-        self.session.command(f"alter @vclock[pulse] = [ 0 {vdd} {FIRST_EDGE} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD} ]")
+        self.session.command(f"alter @vclock[pulse] = [ 0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD} ]")
+        self.session.command(f"alter vload dc = {vdd - DROP}")
         self.vdd = vdd
-        self.differential(0.0)
 
-    def mode(self, test):
-        self.session.command(f"alter vtest dc = {self.vdd if test else 0}")
+    def run(self, *jobs):
+        self.queue = list(jobs)
+        setting = self.next_setting()
+        while setting is not None:
+            setting = self.transient(setting)
 
-    def code(self, value):
-        for bit in range(6):
-            self.session.command(f"alter vtrim{bit} dc = {self.vdd if value >> bit & 1 else 0}")
+    def next_setting(self):
+        while self.queue:
+            setting = self.queue[0].setting()
+            if setting is not None:
+                return setting
+            self.queue.pop(0)
+        return None
 
-    def differential(self, volts):
-        self.session.command(f"alter vload dc = {self.vdd - DROP}")
-        self.session.command(f"alter vsense dc = {self.vdd - DROP + volts}")
+    def transient(self, setting):
+        self.clocks = max(1, sum(job.remaining() for job in self.queue))
+        self.settings, self.taken, self.last, self.carry = [self.levels(setting)], [], None, None
+        self.session.command(f"tran {STEP} {FIRST_EDGE + self.clocks * PERIOD} 0 {STEP}")
+        self.transients += 1
+        self.decisions += len(self.taken)
+        if len(self.taken) != self.clocks:
+            raise TrimError(f"{len(self.taken)} decisions were read in a transient of {self.clocks} clocks")
 
-    def clocks(self, count):
-        """DEC in the low half of each clock."""
-        self.session.command(f"tran 50n {FIRST_EDGE + count * PERIOD}")
-        at = [FIRST_EDGE + (index + 0.9) * PERIOD for index in range(count)]
-        return [logic_level(volts, self.vdd) for volts in sample(self.session.vector("time"), self.session.vector("dec"), at)]
+        # DECISIONS HELD THROUGH THE LOW HALF
+        at = [FIRST_EDGE + (index + 0.9) * PERIOD for index in range(self.clocks)]
+        held = [logic_level(volts, self.vdd) for volts in sample(self.session.vector("time"), self.session.vector("dec"), at)]
+        if held != self.taken:
+            raise TrimError(f"DEC read {self.taken} after the rising edges and {held} in the low halves")
+        return self.carry
 
-    def trial(self, code, votes):
-        self.code(code)
-        return self.clocks(votes)
+    def point(self, values):
+        now, dec = values["time"], values["dec"]
+        index = len(self.taken)
+        read = FIRST_EDGE + index * PERIOD + READ
+        if index < self.clocks and now >= read and self.last is not None:
+            before, volts = self.last
+            share = (read - before) / (now - before) if now > before else 1.0
+            decision = logic_level(volts + share * (dec - volts), self.vdd)
+            self.taken.append(decision)
+            if self.queue:
+                self.queue[0].record(decision)
+            self.carry = self.next_setting()
+            self.settings.append(self.levels(self.carry) if self.carry else self.settings[-1])
+        self.last = (now, dec)
 
-    def decide(self, volts):
-        self.differential(volts)
-        return self.clocks(1)[0]
+    def levels(self, setting):
+        test, code, differential = setting
+        levels = {"vsense": self.vdd - DROP + differential, "vtest": self.vdd if test else 0.0}
+        levels.update({f"vtrim{bit}": self.vdd if code >> bit & 1 else 0.0 for bit in range(6)})
+        return levels
 
-    def offset(self, expected=0.0):
-        """Bisection in a narrow window about the expected offset, widened until the decision flips inside it."""
-        window = WINDOW
-        while True:
-            low, high = expected - window, expected + window
-            if self.decide(low) == 0 and self.decide(high) == 1:
-                return bisect(self.decide, low, high, RESOLUTION)
-            if window >= WIDEST:
-                raise TrimError(f"the decision does not flip within {WIDEST * 1e3:g} mV of {expected * 1e3:.3g} mV")
-            window *= 4
+    def level(self, name, now):
+        clock = 0 if now < FIRST_EDGE + APPLY else math.floor((now - FIRST_EDGE - APPLY) / PERIOD) + 1
+        if clock >= len(self.settings):
+            raise SimulationError(f"the inputs of clock {clock + 1} were asked for at {now:g} s, before its setting was known")
+        if name not in self.settings[clock]:
+            raise SimulationError(f"the bench drives no external source {name}")
+        volts = self.settings[clock][name]
+        share = (now - FIRST_EDGE - (clock - 1) * PERIOD - APPLY) / EDGE if clock else 1.0
+        if share >= 1.0:
+            return volts
+        earlier = self.settings[clock - 1][name]
+        return earlier + (volts - earlier) * max(0.0, share)
 
 
 def main():
@@ -120,44 +228,74 @@ def main():
     corner_vdd = float(settings["vdd"])
     (folder / "trim.sp").write_text(deck(settings))
     with Session(folder / "trim.sp", log=folder / "ngspice.log") as session:
-        core = Core(session)
+        bench = Bench(session)
         session.command("save dec")
 
-        # PRODUCTION SEARCH IN TEST MODE
-        core.conditions(TRIM_VDD, TRIM_TEMP)
-        core.mode(test=True)
-        code = search(core.trial, votes=VOTES)
-        core.mode(test=False)
-        core.code(code)
+        # KLU loads and solves this deck in about two thirds of the time of the default sparse solver.
+        session.command("option klu")
+
+        # SEARCH, TRIMMED OFFSET AND SPAN AT 27 C AND 1.8 V
+        # The end of the trim range nearer the found code goes first, and its step places the window of the other end.
+        search = Search(VOTES)
+        trimmed = Offset(lambda: search.steps.code, 0.0, TRIMMED_WINDOW)
+
+        def near_code():
+            return 0 if search.steps.code < 32 else 63
+
+        def far_guess():
+            code, near = search.steps.code, near_code()
+            step = (near_end.result() - trimmed.result()) / (code - near) if code != near else TRIM_STEP
+            return trimmed.result() - (63 - near - code) * step
+
+        near_end = Offset(near_code, lambda: trimmed.result() + (search.steps.code - near_code()) * TRIM_STEP, NEAR_END_WINDOW)
+        far_end = Offset(lambda: 63 - near_code(), far_guess, FAR_END_WINDOW)
+        bench.conditions(TRIM_VDD, TRIM_TEMP)
+        bench.run(search, trimmed, near_end, far_end)
+        code = search.steps.code
         print(f"trim_code = {code}")
 
         # OFFSET AT 27 C OVER THE SUPPLY RANGE
-        trimmed = {}
-        for vdd in sorted(SUPPLIES, key=lambda volts: abs(volts - TRIM_VDD)):
-            core.conditions(vdd, TRIM_TEMP)
-            trimmed[vdd] = core.offset(trimmed.get(TRIM_VDD, 0.0))
-            print(f"offset at {vdd:g} V, 27 C: {trimmed[vdd] * 1e3:+.4f} mV")
-            print(f"offset_27c_mv = {abs(trimmed[vdd]) * 1e3:.4f}")
+        # The second supply's window is placed by a straight line through the first two offsets.
+        offsets = {TRIM_VDD: trimmed.result()}
+        for vdd, window in zip(SUPPLIES, (FIRST_SUPPLY_WINDOW, SECOND_SUPPLY_WINDOW)):
+            if len(offsets) == 1:
+                guess = offsets[TRIM_VDD]
+            else:
+                (near, far) = sorted(offsets, key=lambda volts: abs(volts - vdd))
+                guess = offsets[near] + (offsets[near] - offsets[far]) * (vdd - near) / (near - far)
+            bench.conditions(vdd, TRIM_TEMP)
+            job = Offset(code, guess, window)
+            bench.run(job)
+            offsets[vdd] = job.result()
+        for vdd in (TRIM_VDD, *SUPPLIES):
+            print(f"offset at {vdd:g} V, 27 C: {offsets[vdd] * 1e3:+.4f} mV")
+            print(f"offset_27c_mv = {abs(offsets[vdd]) * 1e3:.4f}")
 
         # OFFSET OVER TEMPERATURE AT THE CORNER SUPPLY
-        nearest = min(trimmed, key=lambda volts: abs(volts - corner_vdd))
-        for temp in TEMPERATURES:
-            core.conditions(corner_vdd, temp)
-            found = core.offset(trimmed[nearest])
-            print(f"offset at {corner_vdd:g} V, {temp:g} C: {found * 1e3:+.4f} mV")
-            print(f"offset_temp_mv = {abs(found) * 1e3:.4f}")
+        reference = offsets[min(offsets, key=lambda volts: abs(volts - corner_vdd))]
+        bench.conditions(corner_vdd, COLD)
+        cold = Offset(code, reference + COLD_SLOPE * (code - 31.5) * TRIM_STEP, COLD_WINDOW)
+        bench.run(cold)
+        bench.conditions(corner_vdd, HOT)
+        hot = Offset(code, reference + (cold.result() - reference) * HOT_RATIO, HOT_WINDOW)
+        bench.run(hot)
+        for temp, job in ((COLD, cold), (HOT, hot)):
+            print(f"offset at {corner_vdd:g} V, {temp:g} C: {job.result() * 1e3:+.4f} mV")
+            print(f"offset_temp_mv = {abs(job.result()) * 1e3:.4f}")
 
         # TRIM SPAN AT 27 C AND 1.8 V
-        core.conditions(TRIM_VDD, TRIM_TEMP)
-        ends = []
-        for value in (0, 63):
-            core.code(value)
-            ends.append(core.offset(trimmed[TRIM_VDD] - (value - code) * STEP))
-        bottom, top = ends
-        span = abs(top - bottom) / 2
-        print(f"offset at codes 0 and 63: {bottom * 1e3:+.4f} mV, {top * 1e3:+.4f} mV")
+        bottom, top = (near_end, far_end) if near_code() == 0 else (far_end, near_end)
+        span = abs(top.result() - bottom.result()) / 2
+        print(f"offset at codes 0 and 63: {bottom.result() * 1e3:+.4f} mV, {top.result() * 1e3:+.4f} mV")
         print(f"span_mv = {span * 1e3:.4f}")
         print(f"step_mv = {2 * span / 63 * 1e3:.4f}")
+        iterations = re.search(r"Total iterations = (\d+)", session.command("rusage totiter"))
+        if iterations is None:
+            raise SimulationError("ngspice printed no iteration count")
+        print(f"decisions = {bench.decisions}")
+        print(f"transients = {bench.transients}")
+        print(f"iterations = {iterations.group(1)}")
+        print(f"cpu_s = {time.process_time():.1f}")
 
 
 if __name__ == "__main__":

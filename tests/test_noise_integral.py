@@ -27,6 +27,21 @@ def one_pole(folder, points_per_decade=20):
     return path
 
 
+def totals(folder, lines=None):
+    lines = lines if lines is not None else [
+        "onoise_total = 1.000000e-04",
+        "onoise_total_r.xcmp.x154.x0.rbody = 3.000000e-05",
+        "onoise_total_r.xcmp.x154.x0.rbody_thermal = 3.000000e-05",
+        "onoise_total_r.xcmp.x154.x0.rhead = 0.000000e+00",
+        "onoise_total_r.xcmp.x253.x0.rbody = 4.000000e-05",
+        "onoise_total_m.xcmp.x12.msky130_fd_pr__nfet_01v8 = 8.000000e-05",
+        "inoise_total = 1.600000e-05",
+    ]
+    path = folder / noise_integral.TOTALS
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def expected_input_v():
     band = math.atan(1e9 / POLE_HZ) - math.atan(1e3 / POLE_HZ)
     return DENSITY * math.sqrt(POLE_HZ * band)
@@ -52,10 +67,35 @@ def test_flat_input_density_is_not_integrated(tmp_path):
 
 def test_printed_figure(tmp_path):
     one_pole(tmp_path)
+    totals(tmp_path)
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["input_mv"]) == pytest.approx(expected_input_v() * 1e3, rel=0.005)
+    assert float(figures["load_noise_pct"]) == pytest.approx(25.0)
+
+
+def test_resistor_share_counts_bodies_and_heads_once(tmp_path):
+    assert noise_integral.resistor_share(totals(tmp_path)) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["onoise_total_r.xcmp.x154.x0.rbody = 3e-05"],
+    ["onoise_total = 1e-04", "onoise_total_m.xcmp.x12.msky130_fd_pr__nfet_01v8 = 8e-05"],
+    ["onoise_total = 1e-04", "onoise_total_r.xcmp.x154.x0.rbody = nan?"],
+    ["onoise_total = 0", "onoise_total_r.xcmp.x154.x0.rbody = 3e-05"],
+])
+def test_garbled_totals_fail(tmp_path, lines):
+    with pytest.raises(noise_integral.SpectrumError):
+        noise_integral.resistor_share(totals(tmp_path, lines))
+
+
+def test_missing_totals_fail(tmp_path):
+    one_pole(tmp_path)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "input_mv" not in done.stdout
 
 
 def test_missing_spectrum_fails(tmp_path):

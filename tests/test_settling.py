@@ -1,6 +1,6 @@
 import pytest
 
-from settling import SettlingError, logic_level, lsb, settle, word
+from settling import SettlingError, bad_steps, logic_level, lsb, settle, word
 
 RAMP = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112,
         120, 128, 136, 144, 152, 144, 152, 144, 152, 144, 152]
@@ -63,3 +63,40 @@ def test_logic_levels():
     assert logic_level(1.75, 1.8) == 1
     with pytest.raises(SettlingError):
         logic_level(0.9, 1.8)
+
+
+# STEP CHECK
+
+def test_ramp_has_no_bad_steps():
+    assert bad_steps(RAMP) == 0
+    assert bad_steps(list(reversed(RAMP))) == 0
+
+
+def test_handover_is_one_lsb_both_ways():
+    assert bad_steps([14, 15, 16, 24, 16, 15, 14]) == 0
+    assert bad_steps([15, 16, 15, 16]) == 0
+
+
+@pytest.mark.parametrize("codes, count", [
+    ([3, 4, 6, 7], 1),                   # fine skip up
+    ([7, 5, 4], 1),                      # fine skip down
+    ([96, 104, 120, 128], 1),            # coarse skip up, the ss_cold fault
+    ([128, 112, 104], 1),                # coarse skip down
+    ([14, 16, 24], 1),                   # handover skip up
+    ([24, 16, 14], 1),                   # handover skip down
+    ([15, 24], 1),
+    ([24, 15], 1),
+    ([16, 8], 1),
+    ([8, 16], 1),
+    ([16, 17], 1),                       # a fine step in the coarse range
+    ([0, 0, 13, 0, 0], 2),               # idle glitch, out and back
+    ([0, 1, 3, 2, 16, 24, 40, 32, 31], 4),
+])
+def test_skips_are_counted(codes, count):
+    assert bad_steps(codes) == count
+
+
+@pytest.mark.parametrize("codes", [[], [5], [1.0, 2], [0, 256], [-1, 0], ["8", "16"]])
+def test_garbled_steps_fail(codes):
+    with pytest.raises(SettlingError):
+        bad_steps(codes)

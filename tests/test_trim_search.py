@@ -2,7 +2,7 @@ import random
 
 import pytest
 
-from trim_search import TrimError, bisect, majority, search
+from trim_search import Approximation, CodeSearch, Flip, TrimError, bisect, flip, majority, search
 
 STEP = 0.35e-3
 
@@ -84,3 +84,156 @@ def test_bisect_inverted_decision_fails():
 def test_bisect_bad_window_fails():
     with pytest.raises(TrimError):
         bisect(lambda volts: int(volts > 0), 10e-3, -10e-3, 1e-6)
+
+
+# FLIP FROM A LIST OF DECISIONS
+
+def staircase(flip, low, high, step):
+    count = round((high - low) / step)
+    return [(low + index * step, int(low + index * step > flip)) for index in range(count + 1)]
+
+
+def test_flip_reads_a_staircase():
+    records = staircase(0.2e-3, -0.5e-3, 0.5e-3, 5e-6)
+    assert flip(records, 5e-6) == pytest.approx(0.2e-3, abs=2.5e-6)
+
+
+def test_flip_keeps_the_sign():
+    assert flip(staircase(-0.2e-3, -0.5e-3, 0.5e-3, 5e-6), 5e-6) == pytest.approx(-0.2e-3, abs=2.5e-6)
+
+
+def test_flip_in_any_order():
+    records = staircase(0.123e-3, -0.5e-3, 0.5e-3, 5e-6)
+    ahead = flip(records)
+    assert flip(list(reversed(records))) == ahead
+    shuffled = records[:]
+    random.Random(3).shuffle(shuffled)
+    assert flip(shuffled) == ahead
+
+
+@pytest.mark.parametrize("records", [[(0.0, 0), (1e-3, 0)], [(0.0, 1), (1e-3, 1)]])
+def test_flip_without_a_flip_fails(records):
+    with pytest.raises(TrimError, match="does not flip"):
+        flip(records)
+
+
+@pytest.mark.parametrize("records", [
+    [(0.0, 0), (1e-3, 1), (2e-3, 0), (3e-3, 1)],
+    [(0.0, 1), (1e-3, 0)],
+])
+def test_flip_with_two_flips_or_a_swapped_edge_fails(records):
+    with pytest.raises(TrimError, match="not monotonic"):
+        flip(records)
+
+
+@pytest.mark.parametrize("records", [[], [(0.0, "1"), (1e-3, 1)], [(0.0, 0), (1e-3, 2)], [(0.0, 0), (1e-3, None)],
+                                     [(float("nan"), 0), (1e-3, 1)], [("0", 0), (1e-3, 1)]])
+def test_flip_with_garbled_records_fails(records):
+    with pytest.raises(TrimError):
+        flip(records)
+
+
+def test_flip_coarser_than_the_resolution_fails():
+    with pytest.raises(TrimError, match="known to"):
+        flip([(0.0, 0), (20e-6, 1)], 5e-6)
+
+
+# SUCCESSIVE APPROXIMATION
+
+def run(steps, flip_at, inverted=False):
+    while (volts := steps.trial()) is not None:
+        steps.record(int((volts > flip_at) != inverted))
+    return steps
+
+
+@pytest.mark.parametrize("flip_at", [0.1e-3, 0.2e-3, -0.1e-3, -0.2e-3, 0.3e-3])
+def test_approximation_finds_the_flip(flip_at):
+    steps = run(Approximation(-0.32e-3, 0.32e-3, 5e-6), flip_at)
+    assert steps.bracketed()
+    assert steps.result() == pytest.approx(flip_at, abs=2.5e-6)
+
+
+def test_approximation_counts_its_steps():
+    assert Approximation(-0.32e-3, 0.32e-3, 5e-6).steps == 7
+    assert Approximation(-0.64e-3, 0.64e-3, 5e-6).steps == 8
+    assert Approximation(-40e-6, 40e-6, 5e-6).steps == 4
+    assert Approximation(0.0, 1e-3, 1e-3).steps == 1
+
+
+@pytest.mark.parametrize("flip_at", [0.5e-3, -0.5e-3])
+def test_approximation_outside_the_window_is_not_bracketed(flip_at):
+    steps = run(Approximation(-0.32e-3, 0.32e-3, 5e-6), flip_at)
+    assert not steps.bracketed()
+    with pytest.raises(TrimError):
+        steps.result()
+
+
+def test_approximation_with_a_swapped_edge_is_not_bracketed():
+    assert not run(Approximation(-0.32e-3, 0.32e-3, 5e-6), 0.1e-3, inverted=True).bracketed()
+
+
+def test_approximation_refuses_extra_and_garbled_decisions():
+    steps = run(Approximation(-0.32e-3, 0.32e-3, 5e-6), 0.1e-3)
+    with pytest.raises(TrimError, match="already ended"):
+        steps.record(1)
+    with pytest.raises(TrimError):
+        Approximation(-0.32e-3, 0.32e-3, 5e-6).record(2)
+    with pytest.raises(TrimError):
+        Approximation(0.32e-3, -0.32e-3, 5e-6)
+    with pytest.raises(TrimError, match="to go"):
+        Approximation(-0.32e-3, 0.32e-3, 5e-6).result()
+
+
+# APPROXIMATION IN A WIDENING WINDOW
+
+def test_flip_inside_the_first_window_takes_its_steps_only():
+    steps = run(Flip(0.1e-3, 0.32e-3, 5e-6, 40e-3), 0.15e-3)
+    assert steps.decisions == 7
+    assert steps.result() == pytest.approx(0.15e-3, abs=2.5e-6)
+
+
+@pytest.mark.parametrize("flip_at", [1.0e-3, -1.0e-3, 3.0e-3])
+def test_flip_outside_is_found_in_a_wider_window(flip_at):
+    steps = run(Flip(0.0, 0.32e-3, 5e-6, 40e-3), flip_at)
+    assert steps.window > 0.32e-3
+    assert steps.result() == pytest.approx(flip_at, abs=2.5e-6)
+
+
+def test_flip_beyond_the_widest_window_fails():
+    with pytest.raises(TrimError, match="does not flip within"):
+        run(Flip(0.0, 0.32e-3, 5e-6, 5e-3), 30e-3)
+
+
+def test_flip_with_a_swapped_edge_fails():
+    with pytest.raises(TrimError, match="does not flip within"):
+        run(Flip(0.0, 0.32e-3, 5e-6, 5e-3), 0.1e-3, inverted=True)
+
+
+# SEARCH ONE TRIAL AT A TIME
+
+def test_code_search_plans_its_decisions():
+    steps = CodeSearch(votes=3)
+    assert steps.remaining() == 18
+    steps.record([0, 0, 1])
+    assert steps.remaining() == 15
+
+
+def test_code_search_checks_code_0():
+    steps = CodeSearch(votes=1)
+    for _ in range(6):
+        steps.record([1])
+    assert steps.trial() == 0 and steps.remaining() == 1
+    steps.record([0])
+    assert steps.code == 0 and steps.trial() is None
+
+
+def test_code_search_refuses_extra_and_short_decisions():
+    steps = CodeSearch(votes=3)
+    with pytest.raises(TrimError, match="needs 3 decisions"):
+        steps.record([1])
+    steps = CodeSearch(votes=1)
+    for _ in range(6):
+        steps.record([1])
+    steps.record([0])
+    with pytest.raises(TrimError, match="already ended"):
+        steps.record([0])

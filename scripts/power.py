@@ -1,0 +1,68 @@
+"""Power while tracking, from benches/power.sp with the logic as extracted standard cells, in batch ngspice."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from bench_parts import environment
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/power.sp"
+INCLUDES = ("cells/ragtrack.spice", "build/ragtrack_ctrl.spice", "build/stdcells.spice")
+FIGURES = ("total_uw", "dout_down", "dout_up", "code_at_end")
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+ERROR = re.compile(r"(?im)^(?:error|fatal)\b|timestep too small|no such vector|unknown subckt")
+
+
+class PowerError(RuntimeError):
+    pass
+
+
+def deck(settings, text):
+    """The power deck behind the corner's header and cell netlist, with its own includes made absolute."""
+    lines = text.split("\n")
+    own = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    if sorted(Path(path).as_posix().removeprefix("../") for path in own) != sorted(INCLUDES):
+        raise PowerError(f"{DECK.name} includes {own}, expected {list(INCLUDES)}")
+    body = [line for line in lines[1:] if not line.lower().startswith((".include", ".param vdd"))]
+    head = [f".include {settings['header']}", f".include {settings['netlist']}"]
+    head += [f".include {ROOT / path}" for path in INCLUDES]
+    return "\n".join([lines[0], *head, *body]) + "\n"
+
+
+def figures(output):
+    """The measured values that the deck prints, each exactly once."""
+    found = [line for line in output.split("\n") if ERROR.search(line)]
+    if found:
+        raise PowerError(f"ngspice reported: {found[0].strip()}")
+    values = {}
+    for name, value in MEASURE.findall(output):
+        if name in FIGURES:
+            if name in values:
+                raise PowerError(f"{name} is printed twice")
+            values[name] = float(value)
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise PowerError(f"no value for {', '.join(missing)}")
+    return values
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["dir"])
+    path = folder / "power.sp"
+    path.write_text(deck(settings, DECK.read_text()))
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise PowerError(f"ngspice exited with {run.returncode}")
+    for name, value in figures(run.stdout + run.stderr).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except PowerError as error:
+        sys.exit(f"power: {error}")

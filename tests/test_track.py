@@ -1,0 +1,65 @@
+import pytest
+
+from settling import HOLD, SettlingError, settle
+from track import load_step
+
+RAMP = [0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 128, 136, 144, 152, 144, 152, 144,
+        152, 144, 152, 144]
+
+
+class Session:
+    """Records commands and how far the run has got."""
+
+    def __init__(self):
+        self.commands, self.reached = [], None
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("stop when time > "):
+            self.reached = float(text.split()[-1])
+
+
+class Chip:
+    def __init__(self, session, codes, readings):
+        self.session, self.all = session, dict(zip(readings, codes))
+
+    def codes(self, at):
+        if any(moment > self.session.reached for moment in at):
+            raise AssertionError("a reading beyond the pause was asked for")
+        return [self.all[moment] for moment in at]
+
+
+def run(codes):
+    readings = [float(index) for index in range(1, len(codes) + 1)]
+    session = Session()
+    return load_step(session, Chip(session, codes, readings), readings), session.commands
+
+
+def test_stops_once_the_hold_is_met():
+    codes, commands = run(RAMP)
+    assert codes == RAMP[:21 + HOLD]
+    assert RAMP[21] == 144 and RAMP[20] == 136
+    assert sum(command == "resume" for command in commands) == 21
+    assert sum(command.startswith("tran ") for command in commands) == 1
+
+
+def test_first_pause_is_the_hold_th_reading():
+    _, commands = run(RAMP)
+    stops = [command for command in commands if command.startswith("stop when")]
+    assert stops[0] == f"stop when time > {float(HOLD)}"
+    assert commands.index(stops[0]) < [index for index, command in enumerate(commands) if command.startswith("tran ")][0]
+
+
+def test_late_excursion_runs_on():
+    codes = RAMP[:24] + [160] + RAMP[25:]
+    result, _ = run(codes)
+    assert result == codes[:25 + HOLD]
+
+
+def test_never_settled_runs_to_the_end():
+    codes = RAMP[:20]
+    result, commands = run(codes)
+    assert result == codes
+    assert commands[-1] == "delete all"
+    with pytest.raises(SettlingError):
+        settle(result, 150)
