@@ -48,7 +48,7 @@ track: logic
 	grep -h -E '^(clock|trim_code|gain_error_pct|idle_code_max|bad_steps|settle_clocks|error_lsb)' build/signoff/ragtrack.sim.track/spec/track/tt/command.log; \
 	exit $$status
 
-trim:
+trim: logic
 	$(SIGNOFF) sim signoff/ragtrack.toml trim --corner tt
 
 test: build

@@ -77,6 +77,32 @@ Trimmed offset over the supply
    - Attempt 5, not kept: ITRIM 3.5 % lower (Xtrim_top w=27.14) on attempt 4, to bring the span into the plan's 10.5 to 11.5 mV and the half step down by about 6 uV. Scratch runs of the trim deck on tt samples 2, 7, 10, 14, 16 and 17 moved codes and residuals (sample 7 from 0.1625 to 0.1925 mV, sample 17 from 0.21 to 0.08 mV) and gave spans from 10.79 to 11.68 mV. The gain is smaller than the spread, and the smallest span would lose about 0.4 mV of its margin, so ITRIM stays at 625 nA.
    - Attempt 6, kept: attempt 4 with the tail switch at the row's length, 0.42/0.15. Alone, that switch limits the current less (0.057 to 0.083 mV for each mV on an NMOS cross-coupled device). The StrongARM input pair went from 16/2 to 32/2, so that the switch holds the wider pair at a lower overdrive, and the NMOS cross-coupled pair from 8/2 to 16/2, which cuts its threshold sigma by 1.4. For the same threshold sigma per area, the supply-dependent part of the latch's share is then about a sixth of attempt 3's and twice attempt 4's. The kickback shift reads 0.010 mV. The decision time is at most 10.4 ns (ss_hot, drop 0.0, ``signoff sim signoff/ragtrack.toml decide --corner tt,ss_hot,ss_cold,ff_hot -j 2``), the noise estimate 0.065 mV (``signoff sim signoff/ragtrack.toml noise --corner tt``), and the layout generator draws the core at 365.5 by 100 um (``python3 layout/cmp_core.py --netlist cells/cmp_core.spice`` into a scratch file). The bias is unchanged.
 
+   .. list-table:: Attempt 6 on the schematic, ``signoff sim signoff/ragtrack.toml trim --corner CORNER --samples 20 -j 2 --schematic``
+      :header-rows: 1
+
+      * - Corner
+        - offset_27c_mv, worst
+        - offset_temp_mv, worst
+        - span_mv
+      * - tt
+        - 0.1975 (samples 2 and 19)
+        - 0.86 (sample 17)
+        - 10.898 to 12.089
+      * - ss_cold
+        - 0.1975 (sample 19)
+        - 0.915 (sample 17)
+        - 10.906 to 12.076
+      * - ff_hot
+        - 0.2175 (sample 19, 1.98 V)
+        - 0.7975 (sample 17)
+        - 10.891 to 12.107
+
+   - What is left on the schematic: by design the trim leaves up to half a step (0.17 to 0.19 mV) at 1.8 V, and the latch's kickback adds about 0.01 mV that test mode does not see (ff_hot sample 19 reads 0.2025 mV at 1.8 V). The trim voltage still moves by about 1.1 % from 1.62 to 1.98 V (1.5 % on sample 17, whose trim voltage is 3.8 mV), because the pair's source follows the input common mode and its body effect raises gm/ID with the supply, while the trim units stay flat. No size in the fixed topology makes the units follow gm. With the units' cascodes or the PMOS feed's cascode at 0.15 um the units still moved by 0.1 % (scratch operating points), and a tail of 0.5/12 gains 0.08 %. A worst offset of 0.2 mV on every sample therefore needs a topology change, such as trim units biased from a copy of the pair that follows its gm, or a finer step with a seventh trim bit.
+
+Trimmed offset of the extracted core
+   The drawn core moves the trimmed offset with the supply far more than its schematic. Scratch runs of the trim bench with the cmp_core netlist that signoff extracted for ``signoff/cmp_core.toml`` read -0.165, -0.1625 and -0.3125 mV at 1.62, 1.8 and 1.98 V on tt sample 1, against 0.3 mV, and +0.075, +0.0775 and -0.2025 mV on ff_hot sample 1. Without mismatch (tt, code 31) the same netlist read +0.1375, +0.0225 and -0.0875 mV, a systematic 0.6 mV per volt, where the schematic reads 0.1775 to 0.1725 mV. The preamp's own offset stays flat (+0.265 to +0.259 mV on tt sample 1, operating points), and a 1 kohm load source in place of 1 ohm leaves -0.3 mV at 1.98 V, so the source is capacitive imbalance around the latch. The extracted netlist couples 12.8 fF from OUTP to Q1 against 0.06 fF from OUTN to Q2, 5.5 fF from OUTN to INP against 1.7 fF from OUTP to INN, 9.7 fF from X1 to LTAIL against 2.5 fF from X2, and Q2 carries about 18 fF more to the rails than Q1. These asymmetries belong to the layout and are not fixed here. Mirrored routing of Q1, Q2, X1 and X2 past OUTP and OUTN is where a fix would start.
+
+
 Logic
 -----
 
@@ -172,6 +198,11 @@ Decisions inside one transient
 
    The sense, TEST and TRIM sources are now external sources of the session. Inside one transient the bench reads DEC 450 ns after each rising edge, hands the decision to the search or approximation in hand, and moves the inputs of the next clock 550 ns after the edge, with the latch in reset. Every decision is checked against DEC at 0.9 of its clock, so one that was not final when read fails the run, as a read at 200 ns did on a scratch latch with 16/4 cross-coupled pairs. Each offset is a successive approximation to 5 uV in a window placed from earlier results, and a flip at a window's end reruns it in a window four times as wide, from a new operating point. The bench selects KLU, which took 0.6 to 0.9 of the sparse solver's time an iteration on this deck in back-to-back scratch runs, with the same decisions. An offset read in a running clock sits about 5 uV above the first decision after an operating point (tt sample 1, 1.8 V, a staircase of 2.5 uV steps), which is within the resolution. The deck loads DEC with a clkinv_1 from ``build/stdcells.spice``, the first cell that DEC drives in the logic, in place of the kit's plain inv_1, and fails when that file has not been built.
 
+   A sample on the schematic now takes 5 or 6 transients, 49 to 57 decisions and 53,000 to 71,000 iterations, 39 to 80 s of one core in the runs of attempt 6 above (two samples at a time, with other jobs on the machine), against 90 transients and 165,121 iterations before. With the cells of attempt 4 it took 30 to 33 s a sample on tt samples 1 and 2 while the machine was quieter (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
+
+Trim bench on the extracted core
+   The extracted cmp_core holds 500 transistors, 102 of them dummies with every terminal on one net, and 697 capacitors, against 139 instances in the schematic. An iteration of the trim deck then costs 4 to 4.4 ms instead of about 1 ms. With the layout in ``signoff/ragtrack.toml``, ``signoff sim signoff/ragtrack.toml trim --corner ff_hot --samples 20 -j 2`` stopped samples 1 to 6 at the bench's time-out of 5 minutes, and scratch runs without a time-out took 270 s (tt sample 1, 61,362 iterations) and 382 s (ff_hot sample 1, 93,996 iterations in 9 transients, since its offsets fell outside their windows). The time-out and the netlist are not part of the bench, so both stand as found.
+
 Run time of the track bench
    Timed scratch transients of the track deck at tt, with the extracted cells and ngspice's ``rusage all``, gave this profile:
 
@@ -205,7 +236,7 @@ These are counts from the CI run that the README's results name (commit 42cb94b)
      - 1090 to 1274 s of one core (missed, the standard cells on transistors cost about 5 s a clock)
    * - trim, one sample
      - 40 s, one ngspice session
-     - 109 to 124 s in one session (missed)
+     - 109 to 124 s in one session (missed). Since the decisions run inside one transient, 39 to 80 s on the schematic with other jobs on the machine, 30 to 33 s with the cells of attempt 4 when it was quieter, and 270 to 382 s on the extracted core (the benches above)
    * - dacmm, one sample
      - 12 s
      - 2 to 4 s

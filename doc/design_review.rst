@@ -111,18 +111,18 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
    * - R11
      - At ss_cold the track bench skipped code 112 after the step and read 13 on an idle clock with the count at 0. The kit's plain standard-cell SPICE has no junction areas.
      - high
-     - FIXME
-     - project rows bad_steps and idle_code_max at every corner, ``tests/test_settling.py`` (bad step count)
+     - The track and power benches simulate the logic's standard cells from their extracted layouts, with junction areas and internal wiring. The upset was numerical: one flip-flop driven with the failing clock's pin waveforms held its state, and CLK reaches the 19 clock pins with a 1.2 ns edge, within the cells' characterised transition, so the logic was left as it was.
+     - project rows track_bad_steps and track_idle_code at every corner, ``tests/test_settling.py`` (bad step count)
    * - R12
      - CI took 1804 s on 8 cores and about 2.75 core-hours, so a 2-core machine would pass the 120-minute limit once the core is extracted and the model bench exists.
      - high
-     - FIXME
+     - The profile put about 85 % of every Newton iteration of the track bench in the logic. The track bench takes the DAC gain from an operating point, holds the clock low while the supply ramps, ends each trim decision once it is read and stops the step five clocks after settling. The power bench starts from an operating point and averages one bobble period. The trim bench finds each offset within one transient. The track bench still misses its budget (design notes, run budgets).
      - the CPU and wall times that ``.ci/run`` prints, the run budgets in the design notes
    * - R13
      - The trimmed offset had 11 % margin over the supply on the schematic, because the trim currents followed the supply faster than the pair's gm.
      - medium
      - ITRIM comes from a cascoded output of the bias block, and the trim reference and every trim unit sit below cascodes biased from ITAIL, so no trim current sees a drain voltage that follows the supply.
-     - offset_trimmed_27c on the extracted core, 20 samples at tt, ss_cold and ff_hot
+     - offset_trimmed_27c over 20 samples at tt, ss_cold and ff_hot, still on the schematic of cmp_core (the extracted core stands in the pending list)
    * - R14
      - A simulator output file (bsim4v5.out) was tracked at the root.
      - low

@@ -21,9 +21,9 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 |---|---|---|
 | dac_coarse | `cells/dac_coarse.spice` | 31 unit cells of 8 uA and a two-cell reference that IREF enters directly |
 | dac_fine | `cells/dac_fine.spice` | 7 unit cells of 1 uA and an eight-cell reference fed 8 uA by the bias |
-| bias | `cells/bias.spice` | cascoded PMOS mirrors of the coarse reference, cascode gate voltages |
+| bias | `cells/bias.spice` | cascoded PMOS mirrors of the coarse reference (fine feed, comparator tail, trim feed), cascode gate voltages |
 | inmux | `cells/inmux.spice` | PMOS pass and test gates, VT = VDD - 0.1 V in test |
-| cmp_core | `cells/cmp_core.spice` | NMOS preamp with res_high_po loads, offset-binary 6-bit trim and half-step test unit, StrongARM and SR latch |
+| cmp_core | `cells/cmp_core.spice`, `layout/cmp_core.py` | NMOS preamp with res_high_po loads, offset-binary 6-bit trim below cascodes and half-step test unit, StrongARM and SR latch. This block is drawn |
 | ragtrack_ctrl | `rtl/ragtrack_ctrl.sv` | counter with end stops, range handover, test mux, output register |
 | ragtrack | `cells/ragtrack.spice` | top level |
 
@@ -95,23 +95,25 @@ make track    # the 0 to 150 mA step at the typical corner, printing the code ea
 make test     # the unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make build` writes the sizing tables and the logic's standard-cell netlist into `build/`, and `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner.
+`make build` writes the sizing tables, the logic's standard-cell netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner and sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with libngspice, which the trim and track benches drive from Python.
 - Yosys with read_slang, and Icarus Verilog.
-- The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest.
+- Magic, netgen and KLayout, which signoff runs for the drawn core, and KLayout's Python module in `PYTHON_EXE` for the layout picture.
+- The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
+| `layout/` | the gdstk generator of the cmp_core layout and its picture renderer |
 | `rtl/` | the control logic |
 | `benches/` | ngspice decks |
 | `scripts/` | sizing tables, synthesis, the trim search, bisection, settling and noise measurements, the track and trim benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, the Icarus testbench and test inputs |
+| `tests/` | pytest tests, the Icarus testbench, test inputs and the planted faults |
 | `doc/` | design review and design notes |
