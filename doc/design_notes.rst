@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and fix. Figures name the run that made them.
+Each entry is a design failure met while building the circuit, with its cause and fix. Figures name the run that made them.
 
 DACs and bias
 -------------
@@ -201,7 +201,7 @@ Decisions inside one transient
    A sample on the schematic now takes 5 or 6 transients, 49 to 57 decisions and 53,000 to 71,000 iterations, 39 to 80 s of one core in the runs of attempt 6 above (two samples at a time, with other jobs on the machine), against 90 transients and 165,121 iterations before. With the cells of attempt 4 it took 30 to 33 s a sample on tt samples 1 and 2 while the machine was quieter (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
 
 Trim bench on the extracted core
-   The extracted cmp_core holds 500 transistors, 102 of them dummies with every terminal on one net, and 697 capacitors, against 139 instances in the schematic. An iteration of the trim deck then costs 4 to 4.4 ms instead of about 1 ms. With the layout in ``signoff/ragtrack.toml``, ``signoff sim signoff/ragtrack.toml trim --corner ff_hot --samples 20 -j 2`` stopped samples 1 to 6 at the bench's time-out of 5 minutes, and scratch runs without a time-out took 270 s (tt sample 1, 61,362 iterations) and 382 s (ff_hot sample 1, 93,996 iterations in 9 transients, since its offsets fell outside their windows). The time-out and the netlist are not part of the bench, so both stand as found.
+   The extracted cmp_core holds 500 transistors, 102 of them dummies with every terminal on one net, and 697 capacitors, against 139 instances in the schematic. An iteration of the trim deck then costs 4 to 4.4 ms instead of about 1 ms. With the layout in ``signoff/ragtrack.toml``, ``signoff sim signoff/ragtrack.toml trim --corner ff_hot --samples 20 -j 2`` stopped samples 1 to 6 at the bench's time-out of 5 minutes, and scratch runs without a time-out took 270 s (tt sample 1, 61,362 iterations) and 382 s (ff_hot sample 1, 93,996 iterations in 9 transients, since its offsets fell outside their windows). The whole design's configuration therefore runs the schematic of cmp_core for now, and the drawn core stands in the pending list, because its trimmed offset also moves with the supply (the entry above).
 
 Run time of the track bench
    Timed scratch transients of the track deck at tt, with the extracted cells and ngspice's ``rusage all``, gave this profile:
@@ -218,12 +218,44 @@ Power bench
    The power bench ramped the supply and tracked from reset to the 20 mA point before it averaged ten clocks, and its print step of 5 ns capped the time step at 5 ns (632 s for 45 us in the review's CI run). It now starts from an operating point with the supply up. RST_N is released before the first edge, and TEST is high for half a clock around the third falling edge, which steps the count from FCODE (16 uA) to 24. From the fourth rising edge on every decision and step belongs to the 16/24 uA bobble, and the average covers one period of it, two clocks from 3.85 to 5.85 us. TEST is low at every rising edge, so no decision is taken with the inputs shorted, and the time step is capped at 50 ns.
 
 Kit cells in a plain deck
-   signoff replaces a deck's own copies of kit cells with the kit's plain SPICE, so the power deck runs the logic on plain cells although it includes ``build/stdcells.spice``. This was seen in the deck and cell files that ``signoff sim`` wrote for a copy of the power bench. The deck that ``signoff sim signoff/ragtrack.toml power --corner tt`` wrote read 111.4 uW in 94 s when it was run in batch ngspice with the extracted cells in place of the kit's, against 110.7 uW on the plain cells (budget table below). The command benches include the library themselves and are not affected.
+   signoff replaces a deck's own copies of kit cells with the kit's plain SPICE, so the power deck runs the logic on plain cells although it includes ``build/stdcells.spice``. This was seen in the deck and cell files that ``signoff sim`` wrote for a copy of the power bench. The deck that ``signoff sim signoff/ragtrack.toml power --corner tt`` wrote read 111.4 uW in 94 s when it was run in batch ngspice with the extracted cells in place of the kit's, against 110.7 uW on the plain cells (budget table below). The command benches include the library themselves and are not affected. The power bench is now a command bench (``scripts/power.py``) that puts the same deck behind the corner's header and includes the extracted cells itself, and it read 113.02 uW at tt in the CI run that the README names.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, from ``tests/cases/crossed_corners.toml``, which includes ``signoff/ragtrack.toml`` and adds six corners: ss at 1.98 V and -40 C, ff at 1.62 V and 125 C, tt with res and cap both high and both low, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. The locked corners are unchanged. The track bench was not run there, because the power bench holds the same blocks and the logic at a tenth of its cost.
+
+.. list-table:: Final sizes, ``signoff sim tests/cases/crossed_corners.toml BENCH --corner`` with the six crossings (decide and noise while the whole design's configuration gave cmp_core its layout)
+   :header-rows: 1
+
+   * - Bench
+     - Blocks
+     - Result over the six crossings
+   * - dacmm, no mismatch
+     - dac_coarse, dac_fine, bias
+     - systematic 15 uA, 16 uA and step errors within 0.0227 LSB, gain error 0.030 to 0.049 %
+   * - decide
+     - cmp_core, extracted
+     - 7.7 to 18.7 ns (ff at 1.62 V and 125 C)
+   * - noise
+     - cmp_core, extracted
+     - 0.047 to 0.076 mV (ff at 1.62 V and 125 C)
+   * - trim, 2 samples
+     - cmp_core (schematic), inmux, bias
+     - offset_27c at most 0.1875 mV, offset_temp at most 0.536 mV, span 11.57 to 11.82 mV
+   * - power
+     - every block, logic as extracted cells
+     - 101 to 133 uW, with the 16/24 uA bobble at every crossing
+
+Nothing failed on the final sizes. Two earlier runs at the crossings showed the following.
+
+- With the 390 fF output capacitors of the first cut, the noise estimate at ff, 1.62 V and 125 C read 0.115 mV, near the 0.12 mV that the specification sets at the typical corner alone. The 800 fF capacitors of the trim attempts bring it to 0.076 mV.
+- A version of the trim bench under change read DEC 200 ns after the rising edge. At ss, 1.62 V and -40 C with the passives low, sample 1 decided later than that and failed the bench's own check against DEC at 0.9 of the clock. The bench now reads 450 ns after the edge, and the same crossing passes.
 
 Run budgets
 -----------
 
-These are counts from the CI run that the README's results name (commit 42cb94b), in which eight runs at a time shared eight cores. They are records, not limits of any test.
+These are counts from the CI run that the README's results name (commit 19c9abe), in which eight runs at a time shared eight cores. The track and trim benches print their own CPU time, and ngspice prints the power run's. They are records, not limits of any test.
 
 .. list-table::
    :header-rows: 1
@@ -232,17 +264,19 @@ These are counts from the CI run that the README's results name (commit 42cb94b)
      - Budget
      - Measured
    * - track, one corner or sample
-     - 5 core-minutes
-     - 1090 to 1274 s of one core (missed, the standard cells on transistors cost about 5 s a clock)
+     - 400 core-seconds
+     - 150 to 192 s for the trim search and 711 to 809 s for the ramp and the step, about 870 to 1000 s in all (missed)
    * - trim, one sample
      - 40 s, one ngspice session
-     - 109 to 124 s in one session (missed). Since the decisions run inside one transient, 39 to 80 s on the schematic with other jobs on the machine, 30 to 33 s with the cells of attempt 4 when it was quieter, and 270 to 382 s on the extracted core (the benches above)
-   * - dacmm, one sample
-     - 12 s
-     - 2 to 4 s
+     - 41 to 75 s in one session (missed)
+   * - power
+     - 150 s
+     - 126 s of one thread
    * - CI, whole
-     - 30 minutes on 8 cores
-     - 2787 s (missed)
+     - 30 minutes on 8 cores and 2 core-hours
+     - 2151 s and 10279 s of CPU, 2.86 core-hours (missed)
+
+The track bench is the bulk of it: six runs of about 900 s are 1.5 core-hours. On a 2-core machine the same CI would take about 90 minutes against its limit of 120. The profile above puts the cost in the logic's transistors at every clock edge, and the simulated time is already cut to what the rows need, so the next cuts are a damped decoupling capacitor on the rail (about 40 % of the points of every edge, a change of the top level) or fewer time points per edge. The drawn core in the whole design's benches would add to the trim bench, whose extracted sample took 270 to 382 s in scratch runs.
 
 The runs below were single runs of the present benches, timed with ``/usr/bin/time`` (user and system time of the whole command) while up to four other simulations shared the eight cores. Every track run read trim code 31, settle_clocks 34, error_lsb 0.75, bad_steps 0 and idle_code_max 0.
 
@@ -266,4 +300,4 @@ The runs below were single runs of the present benches, timed with ``/usr/bin/ti
      - 970 s (missed)
    * - ``signoff sim signoff/ragtrack.toml power --corner tt``
      - 150 core-seconds
-     - 103 s, 110.7 uW
+     - 103 s, 110.7 uW, on the kit's plain cells (the entry above)
