@@ -1,6 +1,7 @@
 """Pieces that the command benches share."""
 
 import os
+from pathlib import Path
 
 
 def environment():
@@ -23,3 +24,33 @@ def reference_source(rail="rail", node="IREF", current="16u"):
 def pins(name, width, resistance="1k"):
     """A 0 V source and a series resistor for each bit of a logic input, altered by value later."""
     return [f"V{name}{bit} {name}_source{bit} 0 0\nR{name}{bit} {name}_source{bit} {name.upper()}{bit} {resistance}" for bit in range(width)]
+
+
+def without_shorted_devices(text, models=("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")):
+    """A netlist without the transistors whose drain, gate, source and body are one net, and how many went.
+
+    Such a dummy carries no current and no charge, and LVS drops it too, but in an extracted core it still costs a
+    device evaluation at every iteration.
+    """
+    lines, dropped = [], 0
+    for line in text.replace("\n+", " ").split("\n"):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][:1] in "Xx" and fields[5] in models:
+            if not all(field and "=" not in field for field in fields[1:5]):
+                raise ValueError(f"a transistor line without four terminals: {line.strip()[:80]}")
+            if len({field.lower() for field in fields[1:5]}) == 1:
+                dropped += 1
+                continue
+        lines.append(line)
+    return "\n".join(lines), dropped
+
+
+def netlist_copy(settings, folder):
+    """The cell netlist that signoff hands over, written into the run folder without shorted dummies."""
+    source = Path(settings["netlist"])
+    if not source.is_file():
+        raise FileNotFoundError(f"the cell netlist {source} is missing")
+    text, dropped = without_shorted_devices(source.read_text())
+    target = Path(folder) / "cells_without_dummies.spice"
+    target.write_text(text)
+    return target, dropped

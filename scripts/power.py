@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bench_parts import environment
+from bench_parts import environment, netlist_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/power.sp"
@@ -52,7 +52,9 @@ def main():
     settings = environment()
     folder = Path(settings["dir"])
     path = folder / "power.sp"
-    path.write_text(deck(settings, DECK.read_text()))
+    netlist, dropped = netlist_copy(settings, folder)
+    print(f"shorted dummies left out: {dropped}")
+    path.write_text(deck({**settings, "netlist": str(netlist)}, DECK.read_text()))
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -64,5 +66,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except PowerError as error:
+    except (PowerError, FileNotFoundError, ValueError) as error:
         sys.exit(f"power: {error}")

@@ -4,7 +4,7 @@ import resource
 import sys
 from pathlib import Path
 
-from bench_parts import environment, pins, reference_source
+from bench_parts import environment, netlist_copy, pins, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import HOLD, SettlingError, bad_steps, logic_level, settle, word
 from trim_search import TrimError, search
@@ -26,13 +26,13 @@ GAIN_CODE = 152
 MAX_STEP = "50n"
 
 
-def deck(settings):
+def deck(settings, netlist):
     vdd = float(settings["vdd"])
     ports = " ".join([f"FCODE{bit}" for bit in range(8)] + [f"TRIM{bit}" for bit in range(6)] + [f"CODE{bit}" for bit in range(8)])
     lines = [
         "* ragtrack load step",
         f".include {settings['header']}",
-        f".include {settings['netlist']}",
+        f".include {netlist}",
         f".include {ROOT}/cells/ragtrack.spice",
         f".include {ROOT}/build/ragtrack_ctrl.spice",
         f".include {ROOT}/build/stdcells.spice",
@@ -139,7 +139,9 @@ def main():
     settings = environment()
     folder = Path(settings["dir"])
     corner_vdd, corner_temp = float(settings["vdd"]), float(settings["temp"])
-    (folder / "track.sp").write_text(deck(settings))
+    netlist, dropped = netlist_copy(settings, folder)
+    print(f"shorted dummies left out: {dropped}")
+    (folder / "track.sp").write_text(deck(settings, netlist))
     with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
         chip = Chip(session, corner_vdd)
         session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
@@ -188,5 +190,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, SettlingError, TrimError) as error:
+    except (SimulationError, SettlingError, TrimError, FileNotFoundError, ValueError) as error:
         sys.exit(f"track: {error}")

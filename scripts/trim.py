@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from bench_parts import environment, reference_source
+from bench_parts import environment, netlist_copy, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import SettlingError, logic_level
 from trim_search import Approximation, CodeSearch, Flip, TrimError
@@ -22,7 +22,9 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 SUPPLIES = (1.62, 1.98)
 COLD, HOT = -40.0, 125.0
 DROP = 0.15                  # input common mode below VDD, the 150 mA point
-RESOLUTION = 5e-6
+RESOLUTION = 5e-6            # offsets at 27 C, against their limit of 0.3 mV
+TEMP_RESOLUTION = 20e-6      # offsets at -40 C and 125 C, against 1 mV (stretch) and 2 mV
+END_RESOLUTION = 40e-6       # offsets at codes 0 and 63, about 11 mV, for the span
 WIDEST = 40e-3
 TRIM_STEP = 0.365e-3         # expected trim step, a higher code lowers the offset
 VOTES = 1                    # noise-free simulation, so one decision stands for the production majority
@@ -44,7 +46,7 @@ COLD_SLOPE = 0.13            # drift from 27 C to -40 C over the untrimmed offse
 HOT_RATIO = -1.75            # drift from 27 C to 125 C over the drift from 27 C to -40 C
 
 
-def deck(settings):
+def deck(settings, netlist):
     cells = ROOT / "build" / "stdcells.spice"
     if not cells.is_file():
         raise SimulationError("build/stdcells.spice is missing, and make logic extracts it")
@@ -53,7 +55,7 @@ def deck(settings):
     lines = [
         "* ragtrack comparator trim",
         f".include {settings['header']}",
-        f".include {settings['netlist']}",
+        f".include {netlist}",
         f".include {cells}",
         "",
         "* SUPPLY AND REFERENCE",
@@ -114,20 +116,20 @@ class Search:
 class Offset:
     """The input offset in normal mode at one trim code. The code and the guess may be functions of earlier results."""
 
-    def __init__(self, code, guess, window):
-        self.code, self.guess, self.window = code, guess, window
+    def __init__(self, code, guess, window, resolution=RESOLUTION):
+        self.code, self.guess, self.window, self.resolution = code, guess, window, resolution
         self.flip = None
 
     def setting(self):
         if self.flip is None:
             self.code = self.code() if callable(self.code) else self.code
             guess = self.guess() if callable(self.guess) else self.guess
-            self.flip = Flip(guess, self.window, RESOLUTION, WIDEST)
+            self.flip = Flip(guess, self.window, self.resolution, WIDEST)
         volts = self.flip.trial()
         return None if volts is None else (False, self.code, volts)
 
     def remaining(self):
-        return Approximation.count(2 * self.window, RESOLUTION) if self.flip is None else self.flip.remaining()
+        return Approximation.count(2 * self.window, self.resolution) if self.flip is None else self.flip.remaining()
 
     def record(self, decision):
         self.flip.record(decision)
@@ -226,7 +228,9 @@ def main():
     settings = environment()
     folder = Path(settings["dir"])
     corner_vdd = float(settings["vdd"])
-    (folder / "trim.sp").write_text(deck(settings))
+    netlist, dropped = netlist_copy(settings, folder)
+    print(f"shorted dummies left out: {dropped}")
+    (folder / "trim.sp").write_text(deck(settings, netlist))
     with Session(folder / "trim.sp", log=folder / "ngspice.log") as session:
         bench = Bench(session)
         session.command("save dec")
@@ -247,8 +251,9 @@ def main():
             step = (near_end.result() - trimmed.result()) / (code - near) if code != near else TRIM_STEP
             return trimmed.result() - (63 - near - code) * step
 
-        near_end = Offset(near_code, lambda: trimmed.result() + (search.steps.code - near_code()) * TRIM_STEP, NEAR_END_WINDOW)
-        far_end = Offset(lambda: 63 - near_code(), far_guess, FAR_END_WINDOW)
+        near_end = Offset(near_code, lambda: trimmed.result() + (search.steps.code - near_code()) * TRIM_STEP, NEAR_END_WINDOW,
+                          END_RESOLUTION)
+        far_end = Offset(lambda: 63 - near_code(), far_guess, FAR_END_WINDOW, END_RESOLUTION)
         bench.conditions(TRIM_VDD, TRIM_TEMP)
         bench.run(search, trimmed, near_end, far_end)
         code = search.steps.code
@@ -274,10 +279,10 @@ def main():
         # OFFSET OVER TEMPERATURE AT THE CORNER SUPPLY
         reference = offsets[min(offsets, key=lambda volts: abs(volts - corner_vdd))]
         bench.conditions(corner_vdd, COLD)
-        cold = Offset(code, reference + COLD_SLOPE * (code - 31.5) * TRIM_STEP, COLD_WINDOW)
+        cold = Offset(code, reference + COLD_SLOPE * (code - 31.5) * TRIM_STEP, COLD_WINDOW, TEMP_RESOLUTION)
         bench.run(cold)
         bench.conditions(corner_vdd, HOT)
-        hot = Offset(code, reference + (cold.result() - reference) * HOT_RATIO, HOT_WINDOW)
+        hot = Offset(code, reference + (cold.result() - reference) * HOT_RATIO, HOT_WINDOW, TEMP_RESOLUTION)
         bench.run(hot)
         for temp, job in ((COLD, cold), (HOT, hot)):
             print(f"offset at {corner_vdd:g} V, {temp:g} C: {job.result() * 1e3:+.4f} mV")
@@ -301,5 +306,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, SettlingError, TrimError) as error:
+    except (SimulationError, SettlingError, TrimError, FileNotFoundError, ValueError) as error:
         sys.exit(f"trim: {error}")
