@@ -37,6 +37,7 @@ SOURCE_DRAIN = 290  # 60 to the gate, the cut, 60 of enclosure
 ENDCAP = 130
 PAD_GAP = 300  # poly contact to the column's diffusion
 PAD_REACH = PAD_GAP + CUT + 80
+FACING_GAP = 2 * (PAD_GAP + CUT + 100) + 270  # two gate pads in one gap, npc.2 apart
 LINE = 260
 TRACK = 300
 TRACK_PITCH = 600
@@ -57,6 +58,14 @@ SEGMENTS = 4
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
+# MIRRORED DEVICES
+# The first of each pair sits on the side of OUTP. The nets of the shielded pairs run between rows of a rail.
+MATCHED = [("Xinn", "Xinp"), ("Xsa1", "Xsa2"), ("Xsa3", "Xsa4"), ("Xsa5", "Xsa6"), ("Xloadp", "Xloadn"), ("Xcapp", "Xcapn"),
+           ("Xsar1", "Xsar2"), ("Xsar3", "Xsar4"), ("Xsetn0", "Xresetn0"), ("Xsetp0", "Xresetp0"), ("Xsetn1", "Xresetn1"),
+           ("Xsetp1", "Xresetp1"), ("Xsrn1", "Xsrn3"), ("Xsrp1", "Xsrp3"), ("Xsrn2", "Xsrn4"), ("Xsrp2", "Xsrp4")]
+SHIELDED = [("Xinn", "Xinp"), ("Xsa1", "Xsa2"), ("Xsa3", "Xsa4"), ("Xsetn0", "Xresetn0"), ("Xsetn1", "Xresetn1"),
+            ("Xsrn1", "Xsrn3")]
 
 
 def nm(microns):
@@ -108,6 +117,73 @@ def read_netlist(path, cell):
     if not devices:
         sys.exit(f"no devices of {cell} found in {path}")
     return ports, devices
+
+
+class Pairs:
+    def __init__(self):
+        self.partner, self.first, self.shielded = {}, set(), set()
+        self.device_partner, self.first_devices = {}, set()
+
+    def add(self, a, b, shielded=False):
+        if self.partner.get(a, b) != b or self.partner.get(b, a) != a:
+            sys.exit(f"{a} and {b} cannot mirror each other, {a} pairs with {self.partner.get(a)} and {b} with {self.partner.get(b)}")
+        if a not in self.partner:
+            self.first.add(a)
+        self.partner[a], self.partner[b] = b, a
+        if shielded:
+            self.shielded |= {a, b}
+
+
+def mirror(devices):
+    pairs = Pairs()
+    trim = [(name, "Xleft" + name[len("Xright"):]) for name in sorted(devices) if re.fullmatch(r"Xright\d+", name)]
+    for first, second in MATCHED + trim:
+        if first not in devices or second not in devices:
+            sys.exit(f"missing from the netlist: {sorted({first, second} - set(devices))}")
+        pairs.device_partner[first], pairs.device_partner[second] = second, first
+        pairs.first_devices.add(first)
+        for a, b in zip(devices[first].nets, devices[second].nets):
+            if a != b:
+                pairs.add(a, b, (first, second) in SHIELDED)
+    return pairs
+
+
+# ROW ORDER
+# A shielded pair takes two adjacent rows between rows of the rail, and every pair keeps its first net on the
+# same side, so the drops that cross one half of a pair cross the other half as often.
+
+def merge(rows):
+    return [net for index, net in enumerate(rows) if index == 0 or rows[index - 1] != net]
+
+
+def arrange(nets, pairs, rail):
+    nets = set(nets)
+    guarded = sorted(n for n in nets if n in pairs.first and n in pairs.shielded and pairs.partner[n] in nets)
+    paired = sorted(n for n in nets if n in pairs.first and n not in pairs.shielded and pairs.partner[n] in nets)
+    rows = []
+    for net in guarded:
+        rows += [rail, net, pairs.partner[net], rail]
+    for net in paired:
+        rows += [net, pairs.partner[net]]
+    rows += sorted(nets - set(rows))
+    return merge(rows)
+
+
+def balance(rows, spans, pairs):
+    """Give both nets of a pair one span, and the rows beside a shielded pair the whole channel's."""
+    spans = list(spans)
+    where = {net: index for index, net in enumerate(rows)}
+    for index, net in enumerate(rows):
+        other = where.get(pairs.partner.get(net))
+        if other is not None:
+            spans[index] = spans[other] = (min(spans[index][0], spans[other][0]), max(spans[index][1], spans[other][1]))
+    whole = (min(low for low, _ in spans), max(high for _, high in spans))
+    for index, net in enumerate(rows):
+        if net in pairs.shielded and pairs.partner[net] in where:
+            for side in (index - 1, index + 1):
+                if 0 <= side < len(rows) and rows[side] != pairs.partner[net]:
+                    spans[side] = whole
+    return spans
 
 
 # DRAWING
@@ -216,6 +292,8 @@ def pack(columns, x=0):
     for group in runs(columns):
         if previous:
             gap = (PAD_REACH if previous[0].pad == "right" else ENDCAP) + RUN_SPACE + (PAD_REACH if group[0].pad == "left" else ENDCAP)
+            if previous[0].pad == "right" and group[0].pad == "left":
+                gap = max(gap, FACING_GAP)
             x = previous[-1].x + previous[-1].width + max(gap, SAME_RUN_GAP)
         for index, column in enumerate(group):
             if index:
@@ -354,14 +432,33 @@ class Gap:
 class Channel:
     name: str
     tapped: bool = False
-    nets: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
-    spans: dict = field(default_factory=dict)
+    rail: str | None = None
+    rows: list = field(default_factory=list)  # net of each track from the top down, a rail may repeat
+    ys: list = field(default_factory=list)
+    spans: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
 
     @property
     def height(self):
-        return 2 * TRACK_MARGIN + max(len(self.nets) - 1, 0) * TRACK_PITCH if self.nets else TRACK_PITCH
+        return 2 * TRACK_MARGIN + max(len(self.rows) - 1, 0) * TRACK_PITCH if self.rows else TRACK_PITCH
+
+    def place(self, top):
+        self.ys = [top - TRACK_MARGIN - index * TRACK_PITCH for index in range(len(self.rows))]
+
+    def ys_of(self, net):
+        return [y for row, y in zip(self.rows, self.ys) if row == net]
+
+    def row(self, net, way):
+        """The row that a drop reaches first: the highest from above, the lowest from below."""
+        found = [index for index, row in enumerate(self.rows) if row == net]
+        return found[0] if way == "down" else found[-1]
+
+    def arrange(self, pairs, rail):
+        above = {net for net, _, _, _, way in self.terminals if way == "down"}
+        below = {net for net, _, _, _, way in self.terminals if way == "up"}
+        rail = self.rail or rail
+        self.rows = merge(arrange(above - below, pairs, rail) + arrange(above & below, pairs, rail)
+                          + arrange(below - above, pairs, rail)[::-1])
 
 
 def ring(drawing, box, kind):
@@ -387,8 +484,9 @@ def tie_ring(drawing, box, net, channels):
     x = x0 + RING // 2
     tied = 0
     for channel in channels:
-        if net in channel.tracks and y0 + 600 < channel.tracks[net] < y1 - 600 and channel.spans[net][0] < x0:
-            y = channel.tracks[net]
+        for row, y in enumerate(channel.ys):
+            if channel.rows[row] != net or not y0 + 600 < y < y1 - 600 or channel.spans[row][0] >= x0:
+                continue
             drawing.box(MCON, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
             drawing.box(MET1, x - 160, y - 160, x + 160, y + 160)
             drawing.via1(x, y)
@@ -400,9 +498,9 @@ def tie_ring(drawing, box, net, channels):
 class Block:
     """Elements stacked from the top down, with channels of met2 tracks between them."""
 
-    def __init__(self, name, items, band):
-        self.name, self.items, self.band = name, items, band
-        self.riser_nets, self.risers = [], {}
+    def __init__(self, name, items, band, pairs, rail):
+        self.name, self.items, self.band, self.pairs, self.rail = name, items, band, pairs, rail
+        self.risers = {}
 
     def channels(self):
         return [item for item in self.items if isinstance(item, Channel)]
@@ -419,12 +517,10 @@ class Block:
                 channel = self.items[target]
                 channel.terminals.append((net, x, index, height, way))
         for channel in self.channels():
-            above = {net for net, _, _, _, way in channel.terminals if way == "down"}
-            below = {net for net, _, _, _, way in channel.terminals if way == "up"}
-            channel.nets = sorted(above - below) + sorted(above & below) + sorted(below - above)
+            channel.arrange(self.pairs, self.rail)
 
     def nets(self):
-        return {net for channel in self.channels() for net in channel.nets}
+        return {net for channel in self.channels() for net in channel.rows}
 
     def place(self, drawing, top, left, global_nets):
         self.left = left
@@ -443,49 +539,71 @@ class Block:
         for item in self.items:
             self.tops.append(y)
             if isinstance(item, Channel):
-                for index, net in enumerate(item.nets):
-                    item.tracks[net] = y - TRACK_MARGIN - index * TRACK_PITCH
+                item.place(y)
             y -= item.height
         self.bottom = y
 
+        # RISER BAND
         counts = defaultdict(int)
         for channel in self.channels():
-            for net in channel.nets:
+            for net in set(channel.rows):
                 counts[net] += 1
-        self.riser_nets = sorted(net for net, count in counts.items() if count > 1 or net in global_nets)
-        if len(self.riser_nets) > self.band:
-            sys.exit(f"block {self.name} needs {len(self.riser_nets)} risers and has room for {self.band}")
-        for index, net in enumerate(self.riser_nets):
-            self.risers[net] = left + RISER_PITCH // 2 + index * RISER_PITCH
+        band = arrange([net for net, count in counts.items() if count > 1 or net in global_nets], self.pairs, self.rail)
+        if len(band) > self.band:
+            sys.exit(f"block {self.name} needs {len(band)} risers and has room for {self.band}")
+        self.risers = defaultdict(list)
+        for index, net in enumerate(band):
+            self.risers[net].append(left + RISER_PITCH // 2 + index * RISER_PITCH)
 
         for index, item in enumerate(self.items):
             if isinstance(item, (Comb, Resistors)):
                 item.draw(drawing, self.tops[index] - item.height)
-        for index, channel in enumerate(self.channels()):
-            bottom_of = {i: self.tops[i] - self.items[i].height for i in range(len(self.items))}
+
+        # DROPS AND TRACKS
+        bottom_of = {i: self.tops[i] - self.items[i].height for i in range(len(self.items))}
+        for channel in self.channels():
             ends = defaultdict(list)
             for net, x, source, height, way in sorted(channel.terminals, key=lambda t: t[1]):
+                row = channel.row(net, way)
                 y_pad = bottom_of[source] + height
-                y_track = channel.tracks[net]
-                drawing.line(net, x, y_pad, y_track + (160 if way == "up" else -160))
-                near = [other for other in ends[net] if abs(other - x) < LINE + 140]
+                y_track = channel.ys[row]
+                drawing.line(net, x, y_pad, channel.ys[self.depth(channel, net, way)] + (160 if way == "up" else -160))
+                near = [other for other in ends[row] if abs(other - x) < LINE + 140]
                 # Two lines of one net that land closer than a line and a space apart share one via, bridged in met1.
                 if near and near[-1] != x:
                     drawing.box(MET1, min(near[-1], x), y_track - 160, max(near[-1], x), y_track + 160)
                 elif not near:
                     drawing.via1(x, y_track)
-                ends[net].append(x)
-            for net, xs in ends.items():
-                if net in self.risers:
-                    xs = xs + [self.risers[net]]
-                low_x, high_x = min(xs) - 200, max(xs) + 200
-                channel.spans[net] = (low_x, high_x)
-                drawing.box(MET2, low_x, channel.tracks[net] - TRACK // 2, high_x, channel.tracks[net] + TRACK // 2)
-                if net in self.risers:
-                    drawing.via2(self.risers[net], channel.tracks[net])
+                ends[row].append(x)
+            reach = []
+            for row, net in enumerate(channel.rows):
+                xs = ends[row] + self.risers.get(net, [])
+                if not xs:
+                    sys.exit(f"{net} has a track in {channel.name} with neither a drop nor a riser")
+                reach.append((min(xs) - 200, max(xs) + 200))
+            # A track that reaches the band runs on to the channel's far end, so that drops of mirrored devices
+            # in either half of a row cross it alike. A shielded pair's tracks end at its last drop, to load it less.
+            right = max(high for _, high in reach)
+            reach = [(low, right) if net in self.risers and net not in self.pairs.shielded else (low, high)
+                     for (low, high), net in zip(reach, channel.rows)]
+            channel.spans = balance(channel.rows, reach, self.pairs)
+            for row, net in enumerate(channel.rows):
+                y_track = channel.ys[row]
+                drawing.box(MET2, channel.spans[row][0], y_track - TRACK // 2, channel.spans[row][1], y_track + TRACK // 2)
+                for x in self.risers.get(net, []):
+                    drawing.via2(x, y_track)
+
+    def depth(self, channel, net, way):
+        """The row where a drop ends: its own, or its shielded partner's where that lies farther, so that both drops match."""
+        row, partner = channel.row(net, way), self.pairs.partner.get(net)
+        if net not in self.pairs.shielded or partner not in channel.rows:
+            return row
+        other = channel.row(partner, way)
+        return max(row, other) if way == "down" else min(row, other)
 
     def riser_ends(self, net):
-        return [channel.tracks[net] for channel in self.channels() if net in channel.tracks]
+        nets = {net, self.pairs.partner[net]} if net in self.pairs.shielded else {net}
+        return [y for channel in self.channels() for other in nets for y in channel.ys_of(other)]
 
 
 def check_lines(drawing):
@@ -510,7 +628,7 @@ def fingers(device, split=1):
 
 
 def centroid(first, second, split, **options):
-    """Columns of two matched devices in the order ABBA ABBA ..."""
+    """Columns of two matched devices in the order ABBA ABBA ..., the gate pads of each AB and BA facing."""
     a = [Column(first.name, w, first.source, first.drain, first.gate, **options) for w in fingers(first, split)]
     b = [Column(second.name, w, second.source, second.drain, second.gate, **options) for w in fingers(second, split)]
     order = []
@@ -518,7 +636,46 @@ def centroid(first, second, split, **options):
         order += [a[index], b[index]] + ([b[index + 1], a[index + 1]] if index + 1 < len(a) else [])
     if len(a) != len(b):
         sys.exit(f"{first.name} and {second.name} differ in finger count")
+    for index, column in enumerate(order):
+        column.pad = "left" if index % 2 else "right"
     return order
+
+
+def centre(columns, reference):
+    """Shift columns so that they sit evenly about the middle of the reference columns."""
+    def edges(group):
+        return min(c.x for c in group) + max(c.x + c.width for c in group)
+
+    shift = (edges(reference) - edges(columns)) // 10 * 5
+    for column in columns:
+        column.x += shift
+    return columns
+
+
+def slot_names(slot):
+    return frozenset(device.name for device in slot if device)
+
+
+def mirrored(slots, pairs):
+    """Slots of side A, the unpaired slots, then the mirrors of side A in reverse, each slot with its pad side."""
+    by_names = {slot_names(slot): slot for slot in slots}
+    paired = set(pairs.device_partner)
+
+    def order(slot):
+        guarded = any(net in pairs.shielded for device in slot if device for net in device.nets)
+        return not guarded, sorted(slot_names(slot))
+
+    side = sorted((slot for slot in slots if slot_names(slot) <= pairs.first_devices), key=order)
+    single = [slot for slot in slots if not slot_names(slot) & paired]
+    other = []
+    for slot in side:
+        partner = by_names.get(frozenset(pairs.device_partner[name] for name in slot_names(slot)))
+        if partner is None:
+            sys.exit(f"{sorted(slot_names(slot))} have no mirrored slot in the logic row")
+        other.append(partner)
+    if len(side) + len(single) + len(other) != len(slots):
+        sys.exit("the logic row holds a slot that mixes mirrored and unpaired devices")
+    return [(slot, "right") for slot in side + single] + [(slot, "left") for slot in reversed(other)]
 
 
 def spread(groups, slots):
@@ -554,7 +711,7 @@ def take(devices, names):
     return found
 
 
-def trim_block(devices, vss, slot_pitch=3000):
+def trim_block(devices, vss, pairs, slot_pitch=3000):
     units = [d for d in devices.values() if d.model in MOS and re.fullmatch(r"Xunit\d+_\d+|Xunith|Xtrimref", d.name)]
     for unit in units:
         devices.pop(unit.name)
@@ -618,10 +775,10 @@ def trim_block(devices, vss, slot_pitch=3000):
     items = [Channel("trim_top"), Comb("cover", "n", unit_length, cover), Gap(800), Comb("units", "n", unit_length, array),
              Channel("trim_groups", True), Comb("cascodes", "n", cascode_lengths.pop(), cascode_row), Channel("trim_cascodes", True),
              Comb("switches", "n", lengths.pop(), switch_row), Channel("trim_out", True)]
-    return Block("trim", items, 24)
+    return Block("trim", items, 24, pairs, vss)
 
 
-def preamp_block(devices, vss):
+def preamp_block(devices, vss, pairs):
     first, second = take(devices, ["Xinp", "Xinn"])
     tail, reference = take(devices, ["Xtail", "Xref"])
     pair = centroid(first, second, 4, gate_way="up", top_way="up", bottom_way="down")
@@ -630,7 +787,7 @@ def preamp_block(devices, vss):
     for index, column in enumerate(pair):
         column.run = index
     width = pair[0].width
-    pair = [dummy(width, vss, "up", "right", "left")] + pair + [dummy(width, vss, "up", "right", "right")]
+    pair = [dummy(width, vss, "up", "left", "left")] + pair + [dummy(width, vss, "up", "right", "right")]
 
     count = tail.count + reference.count
     slots = [None] * count
@@ -646,10 +803,10 @@ def preamp_block(devices, vss):
         + [dummy(tail.width, vss, "down", "right", "right"), dummy(tail.width, vss, "down", "right", "right")]
     items = [Channel("pair_out"), Comb("pair", "n", first.length, pack(pair)), Channel("pair_tail", True),
              Comb("tail", "n", tail.length, pack(row)), Channel("tail_ground")]
-    return Block("preamp", items, 10)
+    return Block("preamp", items, 10, pairs, vss)
 
 
-def load_block(devices, vss):
+def load_block(devices, vss, pairs):
     loads = take(devices, ["Xloadn", "Xloadp"])
     width, length = loads[0].width, loads[0].length
     for load in loads:
@@ -667,28 +824,40 @@ def load_block(devices, vss):
             first, second = ends[k], ends[k + 1]
             chain.append((load.name, first, second) if k % 2 == 0 else (load.name, second, first))
         chains.append(chain)
-    segments = [(None, vss, vss)]
+    first, second = sorted(loads, key=lambda load: load.name not in pairs.first_devices)
+    for k in range(1, SEGMENTS):
+        pairs.add(f"{first.name}_{k}", f"{second.name}_{k}")
+
+    # The chains interleave as mirror images, so each segment of one load faces its twin across the centre.
+    segments = [(None, vss, vss)] + [None] * (2 * SEGMENTS) + [(None, vss, vss)]
     for k in range(SEGMENTS):
-        segments += [chains[0][k], chains[1][k]]
-    segments.append((None, vss, vss))
+        segments[1 + 2 * k] = chains[0][k]
+        segments[2 * SEGMENTS - 2 * k] = chains[1][k]
     items = [Channel("load_top"), Resistors("loads", width, length // SEGMENTS, segments), Channel("load_bottom")]
-    return Block("loads", items, 8)
+    return Block("loads", items, 8, pairs, vss)
 
 
-def logic_block(devices, vss, vdd):
+def logic_block(devices, vss, vdd, pairs):
     strongarm = take(devices, ["Xsa1", "Xsa2", "Xsa3", "Xsa4", "Xsa5", "Xsa6"])
-    inputs = centroid(strongarm[0], strongarm[1], 4, gate_way="down")
-    cross = centroid(strongarm[2], strongarm[3], 2, gate_way="down")
+
+    # STRONGARM ROWS
+    # The cross-coupled pair has its own row, so that OUTP and OUTN share their channel with LTAIL alone and
+    # X1 and X2 have a channel of their own. That pair starts with Xsa4, so each of its X1 and X2 drops
+    # meets a drop of the same net from the inputs below.
+    inputs = centroid(strongarm[0], strongarm[1], 4, gate_way="down", top_way="up", bottom_way="down")
+    cross = centroid(strongarm[3], strongarm[2], 2, gate_way="up", top_way="up", bottom_way="down")
     loads = centroid(strongarm[4], strongarm[5], 2, gate_way="down", top_way="up", bottom_way="down")
     for index, column in enumerate(inputs + cross + loads):
         column.run = index
-    for column in loads:
         column.top, column.bottom = column.bottom, column.top
     width = inputs[0].width
-    lower = [dummy(width, vss, "down", "left", "a")] + inputs + [dummy(width, vss, "down", "right", "b")] + cross \
-        + [dummy(width, vss, "down", "right", "c")]
-    upper = [dummy(width, vdd, "up", "left", "a")] + loads + [dummy(width, vdd, "up", "right", "b")]
+    lower = pack([dummy(width, vss, "down", "left", "a")] + inputs + [dummy(width, vss, "down", "right", "b")])
+    middle = pack([dummy(width, vss, "up", "left", "a")] + cross + [dummy(width, vss, "up", "right", "b")])
+    upper = pack([dummy(width, vdd, "up", "left", "a")] + loads + [dummy(width, vdd, "up", "right", "b")])
+    centre(middle, lower)
+    centre(upper, lower)
 
+    # LOGIC ROWS
     rest = sorted(devices.values(), key=lambda d: d.name)
     short = {d.length for d in rest}
     if len(short) != 1:
@@ -705,23 +874,26 @@ def logic_block(devices, vss, vdd):
         slots.append((nfet, partner))
     slots += [(None, pfet) for pfet in spare]
 
+    # A slot with its pad on the left is the mirror image of one with its pad on the right.
     top_row, bottom_row, x = [], [], 0
-    for index, (nfet, pfet) in enumerate(slots):
+    for index, ((nfet, pfet), pad) in enumerate(mirrored(slots, pairs)):
         for finger in range((nfet or pfet).count):
             widest = max(d.width for d in (nfet, pfet) if d)
-            centre = x + 130 + widest // 2
+            middle_x = x + (130 if pad == "right" else 1070) + widest // 2
             if pfet:
-                top_row.append(Column(pfet.name, pfet.width, pfet.source, pfet.drain, pfet.gate, "right", "down", "up", "down",
-                                      (index, finger), centre - pfet.width // 2))
+                top_row.append(Column(pfet.name, pfet.width, pfet.source, pfet.drain, pfet.gate, pad, "down", "up", "down",
+                                      (index, finger), middle_x - pfet.width // 2))
             if nfet:
-                bottom_row.append(Column(nfet.name, nfet.width, nfet.drain, nfet.source, nfet.gate, "right", "up", "up", "down",
-                                         (index, finger), centre - nfet.width // 2))
+                bottom_row.append(Column(nfet.name, nfet.width, nfet.drain, nfet.source, nfet.gate, pad, "up", "up", "down",
+                                         (index, finger), middle_x - nfet.width // 2))
             x += widest + 1200
+    centre(top_row + bottom_row, lower)
     length = short.pop()
-    items = [Channel("logic_supply"), Comb("latch_loads", "p", strongarm[4].length, pack(upper)), Channel("latch_outputs"),
+    items = [Channel("logic_supply", rail=vdd), Comb("latch_loads", "p", strongarm[4].length, upper), Channel("latch_outputs", rail=vdd),
              Comb("logic_p", "p", length, top_row), Gap(1800), Channel("logic"), Gap(1800), Comb("logic_n", "n", length, bottom_row),
-             Channel("latch_nodes", True), Comb("latch_inputs", "n", strongarm[0].length, pack(lower)), Channel("latch_tail")]
-    return Block("logic", items, 40)
+             Channel("latch_nodes", True), Comb("latch_cross", "n", strongarm[2].length, middle), Channel("latch_drains", True),
+             Comb("latch_inputs", "n", strongarm[0].length, lower), Channel("latch_tail")]
+    return Block("logic", items, 30, pairs, vss)
 
 
 def tap_strip(drawing, x0, x1, y):
@@ -798,12 +970,13 @@ def main():
     vss, vdd = "VSS", "VDD"
     drawing = Drawing(args.cell)
     pool = dict(devices)
+    pairs = mirror(devices)
 
-    trim = trim_block(pool, vss)
-    preamp = preamp_block(pool, vss)
-    loads = load_block(pool, vss)
+    trim = trim_block(pool, vss, pairs)
+    preamp = preamp_block(pool, vss, pairs)
+    loads = load_block(pool, vss, pairs)
     cap_devices = {name: pool[name] for name in ("Xcapn", "Xcapp") if name in pool}
-    logic = logic_block({n: d for n, d in pool.items() if d.model in MOS}, vss, vdd)
+    logic = logic_block({n: d for n, d in pool.items() if d.model in MOS}, vss, vdd, pairs)
     for name in [n for n, d in pool.items() if d.model in MOS]:
         pool.pop(name)
     for name in cap_devices:
@@ -828,10 +1001,9 @@ def main():
 
     # PLACEMENT
     trim.place(drawing, 0, -trim.band * RISER_PITCH - RING_CLEARANCE - RING, global_nets)
-    global_channel = Channel("global", nets=global_nets)
+    global_channel = Channel("global", rows=arrange(global_nets, pairs, vss))
     global_top = trim.bottom - 1500
-    for index, net in enumerate(global_nets):
-        global_channel.tracks[net] = global_top - TRACK_MARGIN - index * TRACK_PITCH
+    global_channel.place(global_top)
     row_top = global_top - global_channel.height - 1500
     left = 0
     for block in (preamp, loads):
@@ -844,35 +1016,29 @@ def main():
 
     # RISERS AND GLOBAL TRACKS
     reach = defaultdict(list)
-    for block in blocks:
-        for net, x in block.risers.items():
-            ys = block.riser_ends(net)
-            if net in global_channel.tracks:
-                ys.append(global_channel.tracks[net])
-                reach[net].append(x)
-                drawing.via2(x, global_channel.tracks[net])
-            drawing.riser(net, x, min(ys), max(ys))
-    for net, points in cap_ends.items():
-        for x, y in points:
-            drawing.riser(net, x, y, global_channel.tracks[net])
-            drawing.via2(x, global_channel.tracks[net])
+    risers = [(net, x, block.riser_ends(net)) for block in blocks for net, xs in block.risers.items() for x in xs]
+    risers += [(net, x, [y]) for net, points in cap_ends.items() for x, y in points]
+    # Both risers of a shielded pair reach the farther of its two rows, so that they are of one length.
+    for net, x, ys in risers:
+        if net in global_nets:
+            ys = ys + global_channel.ys_of(net) + (global_channel.ys_of(pairs.partner[net]) if net in pairs.shielded else [])
             reach[net].append(x)
-    for net in global_nets:
-        xs = reach[net]
-        y = global_channel.tracks[net]
-        drawing.box(MET2, min(xs) - 300, y - TRACK // 2, max(xs) + 300, y + TRACK // 2)
-        global_channel.spans[net] = (min(xs) - 300, max(xs) + 300)
+            for y in global_channel.ys_of(net):
+                drawing.via2(x, y)
+        drawing.riser(net, x, min(ys), max(ys))
+    spans = [(min(reach[net]) - 300, max(reach[net]) + 300) for net in global_channel.rows]
+    global_channel.spans = balance(global_channel.rows, spans, pairs)
+    for (low, high), y in zip(global_channel.spans, global_channel.ys):
+        drawing.box(MET2, low, y - TRACK // 2, high, y + TRACK // 2)
     check_lines(drawing)
 
     # PORT LABELS
     for port in ports:
-        if port in global_channel.tracks:
-            drawing.label(MET2, port, global_channel.spans[port][0] + 200, global_channel.tracks[port])
-            continue
-        channel = next((c for b in blocks for c in b.channels() if port in c.spans), None)
+        channel = next((c for c in [global_channel] + [c for b in blocks for c in b.channels()] if port in c.rows), None)
         if channel is None:
             sys.exit(f"port {port} has no track to carry its label")
-        drawing.label(MET2, port, channel.spans[port][0] + 200, channel.tracks[port])
+        row = channel.rows.index(port)
+        drawing.label(MET2, port, channel.spans[row][0] + 200, channel.ys[row])
 
     # DRAWN AGAINST THE NETLIST
     faults = []
