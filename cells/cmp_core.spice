@@ -8,7 +8,7 @@ Xtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=32 ad=0.145 as=0.14
 * ITRIM comes from a cascoded output of the bias, and the reference and every unit sit below cascodes
 * whose gates share ITAIL, so no trim current sees a drain voltage that follows the supply.
 Xtrimref TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 units share 625 nA, 36.8 nA each
-Xtrimcascode ITRIM ITAIL TRIMTAP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=17 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the units' cascode, so the reference sits at their VDS
+Xtrimcascode ITRIM ITAIL TRIMTAP VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 m=2 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 2 um a unit like the units' cascodes, so the reference sits at their VDS
 
 * PREAMP
 Xinp OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm/ID 20 at 10 uA, 24 um2 for 0.7 mV sigma
@@ -85,28 +85,30 @@ Xunit5_31 GROUP5 ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.4
 Xunith GROUPH ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half-step unit
 
 * TRIM CASCODES
-* One finger a unit at the reference's density, so every unit sits at the reference's VDS (0.27 V at ss and -40 C).
+* 2 um of width for each unit, as in the reference's cascode, so every unit sits at the reference's VDS
+* (0.27 V at ss and -40 C). A group's cascode is folded into fingers of up to 16 um, because its mismatch
+* does not move the current of the l=8 units below it.
 Xcascode0 CASCODE0 ITAIL GROUP0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcascode1 CASCODE1 ITAIL GROUP1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcascode2 CASCODE2 ITAIL GROUP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcascode3 CASCODE3 ITAIL GROUP3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcascode4 CASCODE4 ITAIL GROUP4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcascode5 CASCODE5 ITAIL GROUP5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode1 CASCODE1 ITAIL GROUP1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcascode2 CASCODE2 ITAIL GROUP2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcascode3 CASCODE3 ITAIL GROUP3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcascode4 CASCODE4 ITAIL GROUP4 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcascode5 CASCODE5 ITAIL GROUP5 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xcascodeh CASCODEH ITAIL GROUPH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIM STEERING
-Xleft0 OUTN TRIM0 CASCODE0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger a unit
+Xleft0 OUTN TRIM0 CASCODE0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5 um for each unit
 Xright0 OUTP TRIMB0 CASCODE0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft1 OUTN TRIM1 CASCODE1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright1 OUTP TRIMB1 CASCODE1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft2 OUTN TRIM2 CASCODE2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright2 OUTP TRIMB2 CASCODE2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft3 OUTN TRIM3 CASCODE3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright3 OUTP TRIMB3 CASCODE3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft4 OUTN TRIM4 CASCODE4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright4 OUTP TRIMB4 CASCODE4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xleft5 OUTN TRIM5 CASCODE5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xright5 OUTP TRIMB5 CASCODE5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xleft1 OUTN TRIM1 CASCODE1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xright1 OUTP TRIMB1 CASCODE1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xleft2 OUTN TRIM2 CASCODE2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xright2 OUTP TRIMB2 CASCODE2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xleft3 OUTN TRIM3 CASCODE3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xright3 OUTP TRIMB3 CASCODE3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xleft4 OUTN TRIM4 CASCODE4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xright4 OUTP TRIMB4 CASCODE4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xleft5 OUTN TRIM5 CASCODE5 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xright5 OUTP TRIMB5 CASCODE5 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xhalf OUTP TEST CASCODEH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the right side, so the search stops at the nearest code
 
 * TRIM INVERTERS

@@ -554,6 +554,24 @@ def take(devices, names):
     return found
 
 
+def line_up(columns, left, pitch, phase):
+    """Columns side by side from left with pack's spacing, each centred on phase plus a multiple of pitch."""
+    previous = None
+    for column in columns:
+        if previous:
+            if (previous.gate, previous.pad, previous.gate_way, previous.run) == (column.gate, column.pad, column.gate_way, column.run):
+                gap = SAME_RUN_GAP
+            else:
+                gap = max((PAD_REACH if previous.pad == "right" else ENDCAP) + RUN_SPACE + (PAD_REACH if column.pad == "left" else ENDCAP),
+                          SAME_RUN_GAP)
+            left = previous.x + previous.width + gap
+        centre = left + column.width // 2
+        centre += (phase - centre) % pitch
+        column.x = centre - column.width // 2
+        previous = column
+    return columns
+
+
 def trim_block(devices, vss, slot_pitch=3000):
     units = [d for d in devices.values() if d.model in MOS and re.fullmatch(r"Xunit\d+_\d+|Xunith|Xtrimref", d.name)]
     for unit in units:
@@ -573,11 +591,14 @@ def trim_block(devices, vss, slot_pitch=3000):
     switches = defaultdict(list)
     for cascode in cascodes.values():
         devices.pop(cascode.name)
-        if cascode.count != len(groups[cascode.source]):
-            sys.exit(f"{cascode.name} has {cascode.count} fingers for {len(groups[cascode.source])} units")
     for device in list(devices.values()):
         if device.model == MOS[0] and any(device.source == c.drain for c in cascodes.values()):
             switches[device.source].append(devices.pop(device.name))
+
+    # A cascode narrower per unit than the reference's would hold its units at a lower VDS.
+    share = {c.name: c.width * c.count / len(groups[c.source]) for c in cascodes.values()}
+    if len(set(share.values())) != 1:
+        sys.exit(f"trim cascodes differ in width per unit: {share}")
 
     total = sum(len(names) for names in groups.values())
     positions = spread({net: len(names) for net, names in groups.items()}, total)
@@ -589,7 +610,7 @@ def trim_block(devices, vss, slot_pitch=3000):
     if min(cascode_lengths) < 270:
         sys.exit("cascode gates under 0.27 um need a taller pad")
 
-    cover, array, cascode_row, switch_row = [], [], [], []
+    cover, array = [], []
     slots = [None, None] + positions + [None, None]
     taken = defaultdict(int)
     for index, group in enumerate(slots):
@@ -603,16 +624,39 @@ def trim_block(devices, vss, slot_pitch=3000):
         unit = groups[group][taken[group]]
         taken[group] += 1
         array.append(Column(unit, unit_width, vss, group, units[0].gate, "right", "down", "up", "down", "units", centre - unit_width // 2))
-        cascode = cascodes[group]
-        cascode_row.append(Column(cascode.name, cascode.width, cascode.source, cascode.drain, cascode.gate, "right", "down", "up", "down",
-                                  "cascodes", centre - cascode.width // 2))
-        for switch in switches.get(cascode.drain, []):
-            if switch.count != len(groups[group]):
-                sys.exit(f"{switch.name} has {switch.count} fingers for {len(groups[group])} units")
-            left = switch.drain == outputs[0]
-            offset = 450 if left else 1500
-            switch_row.append(Column(switch.name, switch.width, switch.source, switch.drain, switch.gate, "left" if left else "right",
-                                     "down", "up", "down", ("switch", index, left), x0 + offset - switch.width // 2))
+
+    # CASCODE ROW
+    # Cascode drops sit between slots and switch drops on slot centres, so neither meets a unit's drop
+    # or each other's in the channels. A group's fingers go half to each side and an odd one to the middle.
+    middle = len(slots) * slot_pitch // 2
+    size = {group: len(names) for group, names in groups.items()}
+    paired, single = [], []
+    for cascode in sorted(cascodes.values(), key=lambda c: (-size[c.source], c.name)):
+        finger = Column(cascode.name, cascode.width, cascode.source, cascode.drain, cascode.gate, "right", "down", "up", "down", "cascodes")
+        paired += [finger] * (cascode.count // 2)
+        if cascode.count % 2:
+            single = single + [finger] if len(single) % 2 else [finger] + single
+    cascode_row = line_up([Column(**vars(c)) for c in paired[::-1] + single + paired], 0, slot_pitch, 0)
+    low, high = cascode_row[0].x, cascode_row[-1].x + cascode_row[-1].width
+    shift = round((middle - (low + high) / 2) / slot_pitch) * slot_pitch
+    for column in cascode_row:
+        column.x += shift
+
+    # SWITCH ROW
+    # One output's switches run outward from the middle, largest group first, and the other's are their
+    # mirror image, every pad outside. OUTP's take the half nearer the risers, so that OUTN's longer tracks
+    # here offset part of the wiring that OUTP carries more in the global channel and the latch.
+    group_of = {c.drain: c.source for c in cascodes.values()}
+    switch_row = []
+    for output, mirrored in ((outputs[0], False), (outputs[1], True)):
+        steering = sorted((s for group in switches.values() for s in group if s.drain == output),
+                          key=lambda s: (-size[group_of[s.source]], group_of[s.source]))
+        row = [Column(s.name, s.width, s.source, s.drain, s.gate, "right", "down", "up", "down", s.name) for s in steering]
+        line_up(row, middle + ENDCAP + RUN_SPACE // 2, slot_pitch, slot_pitch // 2)
+        if mirrored:
+            for column in row:
+                column.x, column.pad = 2 * middle - column.x - column.width, "left"
+        switch_row += row
     switch_row.sort(key=lambda column: column.x)
 
     items = [Channel("trim_top"), Comb("cover", "n", unit_length, cover), Gap(800), Comb("units", "n", unit_length, array),
