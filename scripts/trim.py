@@ -32,8 +32,8 @@ VOTES = 1                    # noise-free simulation, so one decision stands for
 # HALF WINDOWS ABOUT EACH GUESS
 # A flip outside its window costs a new transient with a window four times as wide.
 TRIMMED_WINDOW = 0.32e-3
-FIRST_SUPPLY_WINDOW = 80e-6
-SECOND_SUPPLY_WINDOW = 40e-6
+FIRST_SUPPLY_WINDOW = 40e-6
+SECOND_SUPPLY_WINDOW = 20e-6
 COLD_WINDOW = 0.32e-3
 HOT_WINDOW = 0.16e-3
 NEAR_END_WINDOW = 0.64e-3
