@@ -100,7 +100,10 @@ Trimmed offset over the supply
    - What is left on the schematic: by design the trim leaves up to half a step (0.17 to 0.19 mV) at 1.8 V, and the latch's kickback adds about 0.01 mV that test mode does not see (ff_hot sample 19 reads 0.2025 mV at 1.8 V). The trim voltage still moves by about 1.1 % from 1.62 to 1.98 V (1.5 % on sample 17, whose trim voltage is 3.8 mV), because the pair's source follows the input common mode and its body effect raises gm/ID with the supply, while the trim units stay flat. No size in the fixed topology makes the units follow gm. With the units' cascodes or the PMOS feed's cascode at 0.15 um the units still moved by 0.1 % (scratch operating points), and a tail of 0.5/12 gains 0.08 %. A worst offset of 0.2 mV on every sample therefore needs a topology change, such as trim units biased from a copy of the pair that follows its gm, or a finer step with a seventh trim bit.
 
 Trimmed offset of the extracted core
-   The drawn core moves the trimmed offset with the supply far more than its schematic. Scratch runs of the trim bench with the cmp_core netlist that signoff extracted for ``signoff/cmp_core.toml`` read -0.165, -0.1625 and -0.3125 mV at 1.62, 1.8 and 1.98 V on tt sample 1, against 0.3 mV, and +0.075, +0.0775 and -0.2025 mV on ff_hot sample 1. Without mismatch (tt, code 31) the same netlist read +0.1375, +0.0225 and -0.0875 mV, a systematic 0.6 mV per volt, where the schematic reads 0.1775 to 0.1725 mV. The preamp's own offset stays flat (+0.265 to +0.259 mV on tt sample 1, operating points), and a 1 kohm load source in place of 1 ohm leaves -0.3 mV at 1.98 V, so the source is capacitive imbalance around the latch. The extracted netlist couples 12.8 fF from OUTP to Q1 against 0.06 fF from OUTN to Q2, 5.5 fF from OUTN to INP against 1.7 fF from OUTP to INN, 9.7 fF from X1 to LTAIL against 2.5 fF from X2, and Q2 carries about 18 fF more to the rails than Q1. These asymmetries belong to the layout and are not fixed here. Mirrored routing of Q1, Q2, X1 and X2 past OUTP and OUTN is where a fix would start.
+   The first drawn core moved the trimmed offset with the supply far more than its schematic. Scratch runs of the trim bench with the cmp_core netlist that signoff extracted for ``signoff/cmp_core.toml`` read -0.165, -0.1625 and -0.3125 mV at 1.62, 1.8 and 1.98 V on tt sample 1, against 0.3 mV, and +0.075, +0.0775 and -0.2025 mV on ff_hot sample 1. Without mismatch (tt, code 31) the same netlist read +0.1375, +0.0225 and -0.0875 mV, a systematic 0.6 mV per volt, where the schematic reads 0.1775 to 0.1725 mV. The preamp's own offset stays flat (+0.265 to +0.259 mV on tt sample 1, operating points), and a 1 kohm load source in place of 1 ohm leaves -0.3 mV at 1.98 V, so the source was capacitive imbalance around the latch. The extracted netlist coupled 12.8 fF from OUTP to Q1 against 0.06 fF from OUTN to Q2, 9.7 fF from X1 to LTAIL against 2.5 fF from X2, and 22.9 fF from TRIM0 to OUTP against 0.4 fF to OUTN, because the script gave every channel's tracks in the order of their names.
+
+   The wiring is now mirrored (the layout below). Every swinging net of the latch couples to OUTP and to OUTN alike within 0.08 fF, and OUTP and OUTN carry 193.8 and 193.0 fF. ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` on the extracted core then read +0.040, +0.0175 and -0.0075 mV at 1.62, 1.8 and 1.98 V on sample 1 and -0.115, -0.1175 and -0.1175 mV on sample 2. These are other dies than the samples above, because the kit hands out its mismatch draws in the order of the instances and the extraction has changed, so only the slope compares, which is now below 0.1 mV per volt.
+
 
 
 Logic
@@ -126,33 +129,39 @@ Layout
 
 The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write ``build/gds/cmp_core.gds``. The script reads every device's nets, width, length and finger count from ``cells/cmp_core.spice``, and it stops if a device of the netlist is not drawn or a drawn one is not in the netlist. Every finger is a column of diffusion under a horizontal gate strip, so the fingers of a row share one strip, and their source and drain contacts face the channels above and below. A met1 drop runs from each contact to its met2 track, met3 risers join the tracks of one net, and a global channel between the trim array and the lower row carries the nets that several blocks share. ``make layout_image`` renders ``doc/cmp_core_layout.png``.
 
-- The 64 trim units, the half-step unit and the 17 reference units form one row of 81 slots at a 3 um pitch, with two dummy units at each end and a row of dummies above. Each group is mirrored about the centre slot, so every group of two or more units has its centroid there, and the single units of group 0 and of the half step sit next to it. The cascode and the steering switches of each unit sit below it in the same slot.
+- The 64 trim units, the half-step unit and the 17 reference units form one row of 81 slots at a 3 um pitch, with two dummy units at each end and a row of dummies above. Each group is mirrored about the centre slot, so every group of two or more units has its centroid there, and the single units of group 0 and of the half step sit next to it.
+- Below the units, each group's cascode is a few folded fingers in one row about the centre, and the steering switches of OUTP and OUTN run outward from the centre in two rows that mirror each other.
 - The preamp input pair is one row in the order ABBAABBA, in fingers of 6 um, with a dummy at each end. The tail and its reference share one row, with the reference fingers placed symmetrically and two dummies at each end.
-- The StrongARM inputs are drawn ABBAABBA and both cross-coupled pairs ABBA, with dummies.
+- The StrongARM inputs are drawn ABBAABBA, and each cross-coupled pair ABBA in a row of its own, with dummies. The SR latch and the inverters are drawn as mirror images about the row's centre.
 - Each load resistor is four 16 um segments of res_high_po, interleaved with the other load's between two dummy segments and joined in series in metal.
 - Each MIM capacitor has its bottom plate (VSS) on met3 and its top plate brought out on met4 to a met3 riser.
 - Every NMOS block sits in a p-tap ring, and the PMOS in an n-tap ring inside their well. Tap strips also cross the channels of the trim array, the preamp and the latch inputs.
 
-The trim units have dummies on three sides only, because the cascode row takes the fourth. The layout fault (the first finger of Xright5 wired to OUTN) is caught by LVS.
+The wiring of the two halves is mirrored. The script takes the matched device pairs from the netlist and gives the two nets of each pair (OUTP and OUTN, INN and INP, X1 and X2, Q1 and Q2, and the SR latch's pairs) adjacent tracks of one length in every channel and riser band, side A always on the same side. The preamp outputs and the latch's nets get a VSS or VDD track on each side, OUTP and OUTN share their channel with LTAIL alone, and Q1 and Q2 never run beside them.
 
-.. list-table:: Drawn core, from ``signoff run -j 1 signoff/cmp_core.toml`` on the netlist with 20 um MIM capacitors
+The trim units have dummies on three sides only, because the cascode row takes the fourth. The layout fault (Xright5 wired to OUTN) is caught by LVS.
+
+.. list-table:: Drawn core, from ``signoff run -j 3 signoff/cmp_core.toml`` on commit 39c9070
    :header-rows: 1
 
    * - Figure
      - Value
      - Where
    * - Area of the bounding box
-     - 36546 um2 (365.5 by 100.0 um)
+     - 35092 um2 (310.9 by 112.9 um)
      - check lvs
    * - Wiring capacitance, C only
-     - 2200 fF
+     - 2158 fF
      - check pex
-   * - Wiring capacitance on OUTN and OUTP
-     - 180 fF and 206 fF
+   * - Wiring capacitance on OUTP and OUTN
+     - 193.8 fF and 193.0 fF
+     - the same extracted netlist
+   * - Transistors in the extracted netlist
+     - 307, of which 101 are dummies with every terminal on one net
      - the same extracted netlist
    * - Decision time at 1 mV overdrive
-     - 15.15 ns worst
-     - ss_hot, drop 0.3 V (8.4 ns best, ff_hot)
+     - 16.64 ns worst
+     - ss_hot, drop 0 V (8.70 ns best)
 
 Latch-up distance in the trim array
    With guard rings alone, Magic's full rules found 234 n-diffusions farther than 15 um from a p-tap (LU.2), all in the trim array, which is 255 um wide and 42 um tall (``signoff run signoff/cmp_core.toml --only drc,lvs``). P-tap strips now cross the three channels of the trim array and the channels of the preamp and the latch inputs, joined to the rings at both ends. The met1 drops pass over them.
@@ -166,8 +175,20 @@ Drops of one net side by side
 Open nets in the first extraction
    The first LVS found every global net of the lower row open, because the block risers had no via2 onto the global channel, and found the second contact of every dummy floating, because the script drew one drop where a dummy has two with the same net and direction (``signoff run signoff/cmp_core.toml --only lvs``). Both were mended in the script.
 
-Unequal wiring on the preamp outputs (open)
-   OUTP carries 25 fF more wiring than OUTN (206 against 180 fF, about 3 % of the 800 fF MIM capacitor), from the different lengths of their tracks in the trim array and the global channel. The offset and trim rows have not yet been run on the extracted core, so its effect on the trimmed offset is not measured.
+Unequal wiring on the preamp outputs
+   OUTP carried 25 fF more wiring than OUTN (206 against 180 fF, about 3 % of the 800 fF MIM capacitor), from the different lengths of their tracks in the trim array and the global channel. With the mirrored wiring they carry 193.8 and 193.0 fF.
+
+Facing gate pads
+   With the pads of mirrored devices facing each other 1.35 um apart, their npc areas stood 0.21 um apart, and KLayout's deck flagged 12 such places (npc.2, 0.27 um). Facing pads now stand 1.41 um apart.
+
+Longer drops on one side of a pair
+   With the two nets of a pair in adjacent tracks, the drops of side B were one track pitch longer, and OUTN carried 4.8 fF more than OUTP (231.4 against 226.6 fF, before the folded trim rows). Both drops and both risers of a shielded pair now reach the farther of its two tracks.
+
+Track ends
+   Tracks started at the riser band and ended at their last drop, so drops in the right half missed tracks that their twins in the left half crossed, and Q2 carried 0.5 fF less to VSS than Q1. Tracks that reach the riser band now run to the channel's far end.
+
+Folded trim cascodes and switches
+   The first drawing gave each trim unit its own cascode finger and two switch fingers, and the extraction held 488 transistors, each evaluated at every iteration of the trim, decide, noise and track benches. A cascode's or a switch's mismatch does not move the current of the l = 8 um unit below it, so each group's cascode is now a few fingers of up to 16 um at the same width per unit (2 um), and each switch one finger of 0.5 um per unit. The extraction holds 307 transistors. On the schematic the trim bench read the same offsets within 0.005 mV on tt samples 1 and 2 before and after the change (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
 
 Benches
 -------
@@ -201,7 +222,16 @@ Decisions inside one transient
    A sample on the schematic now takes 5 or 6 transients, 49 to 57 decisions and 53,000 to 71,000 iterations, 39 to 80 s of one core in the runs of attempt 6 above (two samples at a time, with other jobs on the machine), against 90 transients and 165,121 iterations before. With the cells of attempt 4 it took 30 to 33 s a sample on tt samples 1 and 2 while the machine was quieter (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
 
 Trim bench on the extracted core
-   The extracted cmp_core holds 500 transistors, 102 of them dummies with every terminal on one net, and 697 capacitors, against 139 instances in the schematic. An iteration of the trim deck then costs 4 to 4.4 ms instead of about 1 ms. With the layout in ``signoff/ragtrack.toml``, ``signoff sim signoff/ragtrack.toml trim --corner ff_hot --samples 20 -j 2`` stopped samples 1 to 6 at the bench's time-out of 5 minutes, and scratch runs without a time-out took 270 s (tt sample 1, 61,362 iterations) and 382 s (ff_hot sample 1, 93,996 iterations in 9 transients, since its offsets fell outside their windows). The whole design's configuration therefore runs the schematic of cmp_core for now, and the drawn core stands in the pending list, because its trimmed offset also moves with the supply (the entry above).
+   The first extracted cmp_core held 488 transistors, 102 of them dummies with every terminal on one net, and 697 capacitors, against 139 instances in the schematic. An iteration of the trim deck then cost 4 to 4.4 ms instead of about 1 ms. With the layout in ``signoff/ragtrack.toml``, ``signoff sim signoff/ragtrack.toml trim --corner ff_hot --samples 20 -j 2`` stopped samples 1 to 6 at the bench's time-out of 5 minutes, and scratch runs without a time-out took 270 s (tt sample 1, 61,362 iterations) and 382 s (ff_hot sample 1, 93,996 iterations in 9 transients, since its offsets fell outside their windows).
+
+   Four changes bring a sample on the drawn core to about a third of that. Each was run as ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` with other jobs on the machine, so the iteration counts compare better than the seconds.
+
+   - The offsets at -40 C and 125 C are found to 20 uV and those at codes 0 and 63 to 40 uV, against limits of 1 mV (stretch) and 10 mV. The offsets at 27 C keep 5 uV. Tt sample 1 took 45 decisions and 51,124 iterations instead of 55 and 61,362.
+   - The command benches leave out the transistors whose four terminals share one net (101 dummies). Such a device carries no current and no charge, and LVS drops it too. An iteration cost about 12 % less. The kit hands out its mismatch draws in the order of the instances, so a sample number then names another die than in a plain deck of the same cells, and the samples stay equally distributed.
+   - The folded trim cascodes and switches (the layout above) take the extraction to 307 transistors, 206 of them simulated. An iteration cost about 1.45 ms with other jobs running, against 3.2 to 3.7 ms.
+   - With the mirrored wiring the offsets at 1.62 and 1.98 V lie within about 25 uV of the one at 1.8 V, so their windows are now 40 and 20 uV. A sample then takes 37 to 39 decisions in 5 transients and 43,000 to 46,000 iterations, 38 to 63 s of one core (tt and ff_hot, samples 1 and 2).
+
+   ngspice's bypass, which skips the model of a device whose terminals moved less than the tolerances, cut the load time of a ten-clock scratch transient of the trim deck from 16.0 to 10.7 s at equal iteration counts, and tt samples 1 and 2 read the same offsets to the last digit. On ff_hot sample 1, however, the search with bypass ended on code 32, where the trimmed offset was -1.78 mV, against code 27 and -0.0125 mV without it. A decision of the search had gone the wrong way, so the bench does not use bypass.
 
 Run time of the track bench
    Timed scratch transients of the track deck at tt, with the extracted cells and ngspice's ``rusage all``, gave this profile:
@@ -225,7 +255,7 @@ Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, from ``tests/cases/crossed_corners.toml``, which includes ``signoff/ragtrack.toml`` and adds six corners: ss at 1.98 V and -40 C, ff at 1.62 V and 125 C, tt with res and cap both high and both low, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. The locked corners are unchanged. The track bench was not run there, because the power bench holds the same blocks and the logic at a tenth of its cost.
 
-.. list-table:: Final sizes, ``signoff sim tests/cases/crossed_corners.toml BENCH --corner`` with the six crossings (decide and noise while the whole design's configuration gave cmp_core its layout)
+.. list-table:: ``signoff sim tests/cases/crossed_corners.toml BENCH --corner`` with the six crossings. Decide, noise and trim were run again on the mirrored, folded core of commit 39c9070 (``-j 3 --samples 2``), the other two on the earlier sizes.
    :header-rows: 1
 
    * - Bench
@@ -236,13 +266,13 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
      - systematic 15 uA, 16 uA and step errors within 0.0227 LSB, gain error 0.030 to 0.049 %
    * - decide
      - cmp_core, extracted
-     - 7.7 to 18.7 ns (ff at 1.62 V and 125 C)
+     - 8.46 to 21.6 ns (ff at 1.62 V and 125 C)
    * - noise
      - cmp_core, extracted
      - 0.047 to 0.076 mV (ff at 1.62 V and 125 C)
    * - trim, 2 samples
-     - cmp_core (schematic), inmux, bias
-     - offset_27c at most 0.1875 mV, offset_temp at most 0.536 mV, span 11.57 to 11.82 mV
+     - cmp_core (extracted), inmux, bias
+     - offset_27c at most 0.1275 mV, offset_temp at most 0.4412 mV, span 11.47 to 11.65 mV
    * - power
      - every block, logic as extracted cells
      - 101 to 133 uW, with the 16/24 uA bobble at every crossing
