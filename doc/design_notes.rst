@@ -212,7 +212,16 @@ Run time of the track bench
 
    The bench also repeated work that told nothing. Each of the six trim decisions ran 1.1 us, through a falling edge after the decision. The DAC gain, a DC figure, took a 3 us transient (91 s at tt), where an operating point gives the same current to five digits in 3.6 s. The clock ran through the 10 us ramp while the logic was held in reset, 45 clocks followed the step although the code held its band from clock 34, and every transient printed its initial solution of about 8000 lines into the session log.
 
-   Each trim decision now ends 20 ns after DOUT is read in the high half of the first clock, the gain comes from an operating point, and the clock starts 0.1 us after the ramp. The step transient pauses after each reading from the fifth on and ends once the settling count has its hold of five clocks (38 clocks after the step at every corner), or after 45. The option noinit keeps the initial solution out of the log. A run still takes 774 to 1077 s (the budget table below), 144 to 189 s for the trim and 604 to 870 s for the ramp and the step, against 400 s. The same command at ss_cold took 998 s earlier, when the machine was busier, so these counts move by about a quarter with the load. The budget is therefore missed. A damped decoupling capacitor on the rail would cut the points of every edge by about 40 % (the 142 points above), which is a change to the top level and was not made.
+   Each trim decision now ends 20 ns after DOUT is read in the high half of the first clock, the gain comes from an operating point, and the clock starts 0.1 us after the ramp. The step transient pauses after each reading from the fifth on and ends once the settling count has its hold of five clocks (38 clocks after the step at every corner), or after 45. The option noinit keeps the initial solution out of the log. A run still takes 774 to 1077 s (the budget table below), 144 to 189 s for the trim and 604 to 870 s for the ramp and the step, against 400 s. The same command at ss_cold took 998 s earlier, when the machine was busier, so these counts move by about a quarter with the load. The budget is therefore missed. A damped decoupling capacitor on the rail was expected to cut the points of every edge by about 40 % (the 142 points above).
+
+   Two cuts followed, each measured on its own with ``/usr/bin/time`` on ``signoff sim signoff/ragtrack.toml track --corner tt --samples 0`` (the table under the budgets below). The trim search now runs first, in a session of its own on the analog blocks alone (the next entry), and takes 12 to 15 s in place of 165 s. The top level holds a decoupling block on its rail, 100 pF of NMOS gate in series with 4.5 ohm of poly, which is near sqrt(L/C) for the bench's 2 nH. Both together brought a run at tt from 947 s to 686 and 746 s in two runs, with the same code on every clock.
+
+   The capacitor did not cut every edge. A scratch profile of the step transient with both cuts, paused before every clock edge, counted 52,600 Newton iterations. The ramp takes 1,500 of them. A clock of the climb takes about 1,100, with 88 to 120 accepted points an edge, over a quarter as many rejected and 4.1 iterations a point, and without the capacitor it took the same. The capacitor cut only the edges at which the comparator sits at balance, the trim decisions by a third and the rising edges of the idle clocks by half (125 points against 270). Those and the clocks on which the code bobbles about 144 still cost the most, 700 to 960 iterations a rising edge. Gear integration took more points, itl4=40 changed nothing because the points are rejected for truncation error and not for convergence, bypass=1 ran far slower, and a largest step of 250 ns saved nothing. The wiring capacitors of the standard cells take about 12 % of an iteration (paired scratch transients with and without them), and folding those on the body pins into the rails saved 4 %, too little to carry a rewrite of the extracted netlist. trtol=14 cut the iterations of the first 18 edges by 15 %, but it loosens the error control of every point as reltol would, so it was not taken. What is left is the cost of a tracking clock at reltol=1e-4 with the logic on extracted transistors, and the budget is still missed.
+
+   CPU seconds of the same run moved by a fifth with the load of the host, so the bench now prints the Newton iterations of the search and of the step beside their CPU time.
+
+Mismatch draw of the track bench's search
+   A search on the trim bench's deck, which holds the reference cells of the DACs and no arrays, would trim another comparator than the one that tracks. ngspice draws the mismatch of each kit device as it expands the netlist, in order, so a device added or left out ahead of cmp_core moves the draw of every later one. With mismatch on (tt, seed 3, scratch sessions), all 158 devices of bias, inmux and cmp_core drew other threshold shifts in that deck than in the whole circuit, and with seeds 1 and 2 the whole circuit's search found codes 31 and 30 where that deck found 31 and 28. The search deck of the track bench therefore holds bias, both whole DACs, inmux and cmp_core in the order of the top level, with a clkinv_1 on DEC for the logic, behind the bench's 0.2 ohm and 2 nH. VS and VL sit at the trim bench's 1.65 V rather than at the rail, which the pass gates keep off the comparator in test mode. Each of those devices drew the shift it has in the whole circuit, the searches found 31 and 30, and a test holds the deck to the order of ``cells/ragtrack.spice``. The decoupling block sits last in the top level, so that every other block keeps its draw.
 
 Power bench
    The power bench ramped the supply and tracked from reset to the 20 mA point before it averaged ten clocks, and its print step of 5 ns capped the time step at 5 ns (632 s for 45 us in the review's CI run). It now starts from an operating point with the supply up. RST_N is released before the first edge, and TEST is high for half a clock around the third falling edge, which steps the count from FCODE (16 uA) to 24. From the fourth rising edge on every decision and step belongs to the 16/24 uA bobble, and the average covers one period of it, two clocks from 3.85 to 5.85 us. TEST is low at every rising edge, so no decision is taken with the inputs shorted, and the time step is capped at 50 ns.
@@ -276,7 +285,7 @@ These are counts from the CI run that the README's results name (commit 19c9abe)
      - 30 minutes on 8 cores and 2 core-hours
      - 2151 s and 10279 s of CPU, 2.86 core-hours (missed)
 
-The track bench is the bulk of it: six runs of about 900 s are 1.5 core-hours. On a 2-core machine the same CI would take about 90 minutes against its limit of 120. The profile above puts the cost in the logic's transistors at every clock edge, and the simulated time is already cut to what the rows need, so the next cuts are a damped decoupling capacitor on the rail (about 40 % of the points of every edge, a change of the top level) or fewer time points per edge. The drawn core in the whole design's benches would add to the trim bench, whose extracted sample took 270 to 382 s in scratch runs.
+The track bench is the bulk of it: six runs of about 900 s are 1.5 core-hours. On a 2-core machine the same CI would take about 90 minutes against its limit of 120. The profile above puts the cost in the logic's transistors at every clock edge, and the simulated time is already cut to what the rows need. The search on the analog blocks alone and the decoupling block have since cut a run at tt by about a quarter (the table at the end), and no further cut of that size was found. The drawn core in the whole design's benches would add to the trim bench, whose extracted sample took 270 to 382 s in scratch runs.
 
 The runs below were single runs of the present benches, timed with ``/usr/bin/time`` (user and system time of the whole command) while up to four other simulations shared the eight cores. Every track run read trim code 31, settle_clocks 34, error_lsb 0.75, bad_steps 0 and idle_code_max 0.
 
@@ -301,3 +310,33 @@ The runs below were single runs of the present benches, timed with ``/usr/bin/ti
    * - ``signoff sim signoff/ragtrack.toml power --corner tt``
      - 150 core-seconds
      - 103 s, 110.7 uW, on the kit's plain cells (the entry above)
+
+The cuts of the track bench were measured one at a time at tt, each with ``/usr/bin/time -v signoff sim signoff/ragtrack.toml track --corner tt --samples 0`` (user and system time of the whole command). The runs of each cut on its own shared the machine with one scratch simulation for part or all of their time, and the others ran alone. Every run read trim code 31, gain_error_pct 0.032, idle_code_max 0, bad_steps 0, settle_clocks 34 and error_lsb 0.75, with the same code on every clock. The last two rows are the same bench, so their spread is that of the host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track bench at tt
+     - Trim search
+     - Ramp and step
+     - In all, against 400 core-seconds
+   * - before the cuts (commit c4d997f)
+     - 165 s
+     - 768 s
+     - 947 s (missed)
+   * - search on the analog blocks alone
+     - 36 s
+     - 715 s
+     - 766 s (missed)
+   * - decoupling block alone
+     - 105 s
+     - 733 s
+     - 853 s (missed)
+   * - both
+     - 15 s
+     - 656 s
+     - 686 s (missed)
+   * - both, with the iteration counts printed
+     - 13 s, 7,441 iterations
+     - 719 s, 52,680 iterations
+     - 746 s (missed)

@@ -153,6 +153,10 @@ class Session:
         self._check(start, f"running '{text.strip()[:80]}'")
         return "\n".join(self.lines[start:])
 
+    def iterations(self):
+        """Newton iterations of the loaded circuit so far, over all its analyses."""
+        return iterations(self.command("rusage totiter"))
+
     def vector(self, name):
         """The real values of a vector of the current plot, as a list."""
         found = self._library.ngGet_Vec_Info(name.encode())
@@ -170,6 +174,14 @@ class Session:
 
     def __exit__(self, *_):
         self.close()
+
+
+def iterations(text):
+    """The total iteration count in what ngspice's rusage printed."""
+    found = re.search(r"Total iterations = (\d+)\s*$", text, re.M)
+    if found is None:
+        raise SimulationError("ngspice printed no iteration count")
+    return int(found.group(1))
 
 
 def crossings(times, values, level, rising=True):

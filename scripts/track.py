@@ -1,4 +1,4 @@
-"""Load step of the whole circuit at one corner, after the production trim at 27 C and 1.8 V in the same session."""
+"""Load step of the whole circuit at one corner, after the production trim at 27 C and 1.8 V."""
 
 import resource
 import sys
@@ -7,12 +7,13 @@ from pathlib import Path
 from bench_parts import environment, pins, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import HOLD, SettlingError, bad_steps, logic_level, settle, word
-from trim_search import TrimError, search
+from trim import Bench, Search, TRIM_PINS
+from trim import deck as search_deck
+from trim_search import TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
 FIRST_EDGE = 0.1e-6          # first rising clock edge after the supply is up
-DECISION = 0.4e-6            # DOUT is read this long after a rising edge, while the StrongARM holds
 RAMP = 10e-6                 # supply ramp, shows start-up
 RESET = 10.7e-6              # RST_N released
 STEP = 15.3e-6               # load step starts, between clock edges
@@ -24,6 +25,22 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TRIM_VOTES = 1               # the simulation is noise-free, so one decision is the majority of any number
 GAIN_CODE = 152
 MAX_STEP = "50n"
+SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
+
+# SEARCH DECK
+# The search runs on the analog blocks alone, in the order of cells/ragtrack.spice with both DAC arrays whole,
+# because ngspice draws mismatch device by device in netlist order. Each device then has the draw it has in the
+# whole circuit. The DAC arrays are off in test mode with FCODE at 0, and a clkinv_1 stands for the logic on DEC.
+SEARCH_BLOCKS = [
+    "* BLOCKS IN THE ORDER OF THE TOP LEVEL",
+    "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
+    "Xcoarse rail 0 IREF VCN VS 0 0 0 0 0 dac_coarse",
+    "Xfine rail 0 IFINE VCN VS 0 0 0 dac_fine",
+    "Xmux rail 0 VS VL TEST IREF INP INN inmux",
+    f"Xcmp rail 0 INP INN CLK TEST {TRIM_PINS} ITAIL ITRIM DEC cmp_core",
+    "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__clkinv_1",
+    "Xdecap rail 0 decap",
+]
 
 
 def deck(settings):
@@ -40,8 +57,7 @@ def deck(settings):
         "",
         "* SUPPLY, 0.2 OHM AND 2 NH",
         f"Vsupply source 0 pulse(0 {vdd} 0 {RAMP} {RAMP} 1 2)",
-        "Rsupply source supply_mid 0.2",
-        "Lsupply supply_mid rail 2n",
+        *SUPPLY,
         "",
         "* LOAD SWITCH AND REPLICA",
         "Rswitch rail VL 1",
@@ -102,16 +118,6 @@ class Chip:
         bits = [self.level(f"code{bit}", at) for bit in range(8)]
         return [word([bits[bit][index] for bit in range(8)]) for index in range(len(at))]
 
-    def decisions(self, code, votes):
-        """DOUT in the high half of each clock, in test mode with the supply steady.
-
-        The run ends soon after the last decision, since the falling edge that follows it tells nothing.
-        """
-        self.drive("trim", 6, code)
-        readings = [FIRST_EDGE + index * PERIOD + DECISION for index in range(votes)]
-        self.session.command(f"tran 50n {readings[-1] + 20e-9} 0 {MAX_STEP}")
-        return self.level("dout", readings)
-
 
 def load_step(session, chip, readings):
     """Codes at the readings after the step, from one transient that stops once the code has held for HOLD clocks.
@@ -139,19 +145,28 @@ def main():
     settings = environment()
     folder = Path(settings["dir"])
     corner_vdd, corner_temp = float(settings["vdd"]), float(settings["temp"])
+
+    # TRIM AT 27 C AND 1.8 V
+    # libngspice holds one circuit a process, so the search session closes before the whole circuit loads.
+    started = cpu_seconds()
+    (folder / "search.sp").write_text(search_deck(settings, SUPPLY, SEARCH_BLOCKS))
+    with Session(folder / "search.sp", log=folder / "search.log") as session:
+        bench = Bench(session)
+        session.command("save dec")
+        session.command("option klu")
+        bench.conditions(TRIM_VDD, TRIM_TEMP)
+        search = Search(TRIM_VOTES)
+        bench.run(search)
+        code = search.steps.code
+        iterations = session.iterations()
+    print(f"trim_code = {code}")
+    cpu = cpu_seconds() - started
+    print(f"cpu of the trim search: {cpu:.0f} s and {iterations} iterations in {bench.decisions} decisions")
+
     (folder / "track.sp").write_text(deck(settings))
     with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
         chip = Chip(session, corner_vdd)
         session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
-
-        # TRIM AT 27 C AND 1.8 V
-        started = cpu_seconds()
-        session.command(f"option temp={TRIM_TEMP}")
-        chip.supply(TRIM_VDD, ramp=False)
-        session.command(f"alter vtest dc = {TRIM_VDD}")
-        code = search(chip.decisions, votes=TRIM_VOTES)
-        print(f"trim_code = {code}")
-        print(f"cpu of the trim search: {cpu_seconds() - started:.0f} s")
 
         # DAC GAIN FROM IREF AT THE CORNER
         # The DAC code comes from FCODE through the test mux alone, so an operating point holds all that the gain needs.
@@ -165,7 +180,7 @@ def main():
         print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
 
         # LOAD STEP
-        started = cpu_seconds()
+        started, counted = cpu_seconds(), session.iterations()
         chip.drive("fcode", 8, 0)
         session.command("alter vtest dc = 0")
         chip.supply(corner_vdd, ramp=True)
@@ -177,7 +192,8 @@ def main():
         before = chip.codes(idle + between)
         for index, code in enumerate(codes, 1):
             print(f"clock {index:2d}  code {code:3d}")
-        print(f"cpu of the load step: {cpu_seconds() - started:.0f} s for {len(codes)} clocks after the step")
+        cpu, iterations = cpu_seconds() - started, session.iterations() - counted
+        print(f"cpu of the load step: {cpu:.0f} s and {iterations} iterations for {len(codes)} clocks after the step")
         print(f"idle_code_max = {max(before[:len(idle)])}")
         print(f"bad_steps = {bad_steps(before + codes)}")
         clocks, error = settle(codes, TARGET)

@@ -1,7 +1,6 @@
 """Production trim of one mismatch sample at 27 C and 1.8 V, then its offset over supply, temperature and code."""
 
 import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -44,12 +43,29 @@ COLD_SLOPE = 0.13            # drift from 27 C to -40 C over the untrimmed offse
 HOT_RATIO = -1.75            # drift from 27 C to 125 C over the drift from 27 C to -40 C
 
 
-def deck(settings):
+# SUPPLY AND BLOCKS OF THE TRIM BENCH
+TRIM_PINS = " ".join(f"TRIM{bit}" for bit in range(6))
+SUPPLY = ["Rsupply source rail 0.2"]
+BLOCKS = [
+    "* DAC REFERENCES",
+    "* The reference cells alone stand for the DACs, whose switched-off arrays would triple the run time.",
+    *[f"Xcoarse_reference{index} IREF IREF VCN rail 0 dac_coarse_unit" for index in range(2)],
+    *[f"Xfine_reference{index} IFINE IFINE VCN rail 0 dac_fine_unit" for index in range(8)],
+    "",
+    "* BLOCKS",
+    "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
+    "Xmux rail 0 VS VL TEST IREF INP INN inmux",
+    f"Xcmp rail 0 INP INN CLK TEST {TRIM_PINS} ITAIL ITRIM DEC cmp_core",
+    "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__clkinv_1",
+]
+
+
+def deck(settings, supply=SUPPLY, blocks=BLOCKS):
+    """The comparator in test and normal mode, behind the given rail feed, with the given blocks and DEC load."""
     cells = ROOT / "build" / "stdcells.spice"
     if not cells.is_file():
         raise SimulationError("build/stdcells.spice is missing, and make logic extracts it")
     vdd = TRIM_VDD
-    trims = " ".join(f"TRIM{bit}" for bit in range(6))
     lines = [
         "* ragtrack comparator trim",
         f".include {settings['header']}",
@@ -58,7 +74,7 @@ def deck(settings):
         "",
         "* SUPPLY AND REFERENCE",
         f"Vsupply source 0 {vdd}",
-        "Rsupply source rail 0.2",
+        *supply,
         *reference_source(),
         "",
         "* SENSE AND LOAD NODES",
@@ -75,16 +91,7 @@ def deck(settings):
         "Rtest test_source TEST 1k",
         *[f"Vtrim{bit} trim_source{bit} 0 external\nRtrim{bit} trim_source{bit} TRIM{bit} 1k" for bit in range(6)],
         "",
-        "* DAC REFERENCES",
-        "* The reference cells alone stand for the DACs, whose switched-off arrays would triple the run time.",
-        *[f"Xcoarse_reference{index} IREF IREF VCN rail 0 dac_coarse_unit" for index in range(2)],
-        *[f"Xfine_reference{index} IFINE IFINE VCN rail 0 dac_fine_unit" for index in range(8)],
-        "",
-        "* BLOCKS",
-        "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
-        "Xmux rail 0 VS VL TEST IREF INP INN inmux",
-        f"Xcmp rail 0 INP INN CLK TEST {trims} ITAIL ITRIM DEC cmp_core",
-        "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__clkinv_1",
+        *blocks,
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -289,12 +296,9 @@ def main():
         print(f"offset at codes 0 and 63: {bottom.result() * 1e3:+.4f} mV, {top.result() * 1e3:+.4f} mV")
         print(f"span_mv = {span * 1e3:.4f}")
         print(f"step_mv = {2 * span / 63 * 1e3:.4f}")
-        iterations = re.search(r"Total iterations = (\d+)", session.command("rusage totiter"))
-        if iterations is None:
-            raise SimulationError("ngspice printed no iteration count")
         print(f"decisions = {bench.decisions}")
         print(f"transients = {bench.transients}")
-        print(f"iterations = {iterations.group(1)}")
+        print(f"iterations = {session.iterations()}")
         print(f"cpu_s = {time.process_time():.1f}")
 
 

@@ -1,7 +1,14 @@
+from pathlib import Path
+
 import pytest
 
+import trim
 from settling import HOLD, SettlingError, settle
-from track import load_step
+from track import SEARCH_BLOCKS, SUPPLY, deck, load_step
+from trim import deck as search_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+SETTINGS = {"header": "header.spice", "netlist": "cells.spice", "vdd": "1.8"}
 
 RAMP = [0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 128, 136, 144, 152, 144, 152, 144,
         152, 144, 152, 144]
@@ -63,3 +70,40 @@ def test_never_settled_runs_to_the_end():
     assert commands[-1] == "delete all"
     with pytest.raises(SettlingError):
         settle(result, 150)
+
+
+def instances(text):
+    """The subcircuit of each instance line at the top of a deck, in order, with continuation lines joined."""
+    joined = text.replace("\n+", " ").split("\n")
+    return [[word for word in line.split() if "=" not in word][-1] for line in joined if line.startswith(("X", "x"))]
+
+
+def draws(text):
+    """Kit devices and blocks in the order in which ngspice draws their mismatch, with the top level expanded."""
+    top = (ROOT / "cells/ragtrack.spice").read_text()
+    body = top[top.index("\n", top.index(".subckt ragtrack")):top.index(".ends ragtrack")]
+    order = []
+    for name in instances(text):
+        order += instances(body) if name == "ragtrack" else [name]
+    return order
+
+
+@pytest.fixture
+def built(tmp_path, monkeypatch):
+    """A tree whose build folder holds the standard cells that the search deck asks for."""
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "stdcells.spice").write_text("")
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+
+
+def test_search_deck_draws_mismatch_in_the_order_of_the_whole_circuit(built):
+    whole = draws(deck(SETTINGS))
+    search = draws(search_deck(SETTINGS, SUPPLY, SEARCH_BLOCKS))
+    assert whole[:6] == ["sky130_fd_pr__pfet_01v8", "bias", "dac_coarse", "dac_fine", "inmux", "cmp_core"]
+    assert search[:6] == whole[:6]
+    assert "ragtrack_ctrl" not in search and search[-1] == whole[-1] == "decap"
+
+
+def test_draw_order_sees_a_swap(built):
+    swapped = [SEARCH_BLOCKS[0], SEARCH_BLOCKS[2], SEARCH_BLOCKS[1], *SEARCH_BLOCKS[3:]]
+    assert draws(search_deck(SETTINGS, SUPPLY, swapped))[:6] != draws(deck(SETTINGS))[:6]

@@ -25,6 +25,7 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 | inmux | `cells/inmux.spice` | PMOS pass and test gates, VT = VDD - 0.1 V in test |
 | cmp_core | `cells/cmp_core.spice`, `layout/cmp_core.py` | NMOS preamp with res_high_po loads, offset-binary 6-bit trim below cascodes and half-step test unit, StrongARM and SR latch. This block is drawn |
 | ragtrack_ctrl | `rtl/ragtrack_ctrl.sv` | counter with end stops, range handover, test mux, output register |
+| decap | `cells/decap.spice` | 100 pF of NMOS gate behind 4.5 ohm of poly across the rail, which damps the supply inductance |
 | ragtrack | `cells/ragtrack.spice` | top level |
 
 ## Ports
