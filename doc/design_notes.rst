@@ -294,7 +294,7 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-These are counts from the CI run that the README's results name (commit 19c9abe), in which eight runs at a time shared eight cores. The track and trim benches print their own CPU time, and ngspice prints the power run's. They are records, not limits of any test.
+These are counts from the CI run that the README's results name (commit 269233b), in which eight runs at a time shared eight cores and every bench that holds cmp_core simulated its extraction. The track and trim benches print their own CPU time, and ngspice prints the power run's analysis time. They are records, not limits of any test.
 
 .. list-table::
    :header-rows: 1
@@ -304,20 +304,44 @@ These are counts from the CI run that the README's results name (commit 19c9abe)
      - Measured
    * - track, one corner or sample
      - 400 core-seconds
-     - 150 to 192 s for the trim search and 711 to 809 s for the ramp and the step, about 870 to 1000 s in all (missed)
+     - 19 to 26 s for the search and 742 to 877 s for the ramp and the step, 48,819 to 53,634 iterations (missed)
    * - trim, one sample
      - 40 s, one ngspice session
-     - 41 to 75 s in one session (missed)
+     - 65 to 146 s, 43,103 to 56,396 iterations, 53 of the 60 samples in 5 transients (missed)
    * - power
      - 150 s
-     - 126 s of one thread
+     - 109 s of analysis
    * - CI, whole
      - 30 minutes on 8 cores and 2 core-hours
-     - 2151 s and 10279 s of CPU, 2.86 core-hours (missed)
+     - 2370 s and 12646 s of CPU, 3.51 core-hours (missed)
 
-The track bench is the bulk of it: six runs of about 900 s are 1.5 core-hours. On a 2-core machine the same CI would take about 90 minutes against its limit of 120. The profile above puts the cost in the logic's transistors at every clock edge, and the simulated time is already cut to what the rows need. The search on the analog blocks alone and the decoupling block have since cut a run at tt by about a quarter (the table at the end), and no further cut of that size was found. The drawn core in the whole design's benches would add to the trim bench, whose extracted sample took 270 to 382 s in scratch runs.
+The trim samples take 6112 s of it and the six track runs about 5000 s. An iteration costs more when eight runs share the machine: ten clocks of the trim deck took 11.0 s alone, 11.5 s with four copies at once and 14.8 s with eight (scratch batch runs). On a 2-core machine the same CI would need about 105 minutes of CPU against its limit of 120, less the part of that which the load adds here.
 
-The runs below were single runs of the present benches, timed with ``/usr/bin/time`` (user and system time of the whole command) while up to four other simulations shared the eight cores. Every track run read trim code 31, settle_clocks 34, error_lsb 0.75, bad_steps 0 and idle_code_max 0.
+The drawn core in the trim bench first cost 270 to 382 s a sample. The folded trim rows, the dummies left out and a resolution fitted to each row brought it to the figures above (the bench's entry), and no cut of another factor of two was found that keeps the tolerance: bypass made a decision go the wrong way. The track bench is bound by the logic's transistors at each tracking clock (its entry). A further cut needs fewer decisions a sample or fewer tracking clocks a run, and neither was found that keeps the physics that the rows need.
+
+Earlier records
+   The runs below came before the drawn core entered the whole design's benches. The first table is from the CI run of commit 19c9abe.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Budget
+        - Measured
+      * - track, one corner or sample
+        - 400 core-seconds
+        - 150 to 192 s for the trim search and 711 to 809 s for the ramp and the step, about 870 to 1000 s in all (missed)
+      * - trim, one sample, schematic core
+        - 40 s, one ngspice session
+        - 41 to 75 s in one session (missed)
+      * - power
+        - 150 s
+        - 126 s of one thread
+      * - CI, whole
+        - 30 minutes on 8 cores and 2 core-hours
+        - 2151 s and 10279 s of CPU, 2.86 core-hours (missed)
+
+The runs below were single runs of the benches of commit 19c9abe, timed with ``/usr/bin/time`` (user and system time of the whole command) while up to four other simulations shared the eight cores. Every track run read trim code 31, settle_clocks 34, error_lsb 0.75, bad_steps 0 and idle_code_max 0.
 
 .. list-table::
    :header-rows: 1
@@ -370,3 +394,7 @@ The cuts of the track bench were measured one at a time at tt, each with ``/usr/
      - 13 s, 7,441 iterations
      - 719 s, 52,680 iterations
      - 746 s (missed)
+   * - both, with cmp_core extracted (commit 49f44e4, with the power bench beside it)
+     - 26 s, 7,975 iterations
+     - 766 s, 52,167 iterations
+     - 811 s (missed)

@@ -47,27 +47,27 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 
 ## Results
 
-These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit 19c9abe on 2026-12-21.
+These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit 269233b on 2026-12-21.
 
-The drawn comparator core alone (`signoff/cmp_core.toml`) ended in SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS match, 36546 um2 and 2200 fF of wiring, and this row on its C-only extraction.
-
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 15.148 ns | ss_hot drop=0.3 | met on the extracted layout |
-
-The whole design (`signoff/ragtrack.toml`) ended in SIGNOFF OPEN. Its benches still simulate the schematic of cmp_core, with no estimated wire loads, although the rows of the offset, trim and decision time name the extracted core, because on the extracted core the trimmed offset moves with the supply (`signoff/pending` and the design notes). The logic runs as standard cells extracted from their layouts. The rows without a figure belong to parts that are not built yet, and `signoff/pending` lists them.
+The drawn comparator core alone (`signoff/cmp_core.toml`) ended in SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS match, 35092 um2 and 2158 fF of wiring, and this row on its C-only extraction.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| 0 to 150 mA load step settles within 1 LSB, typical corner alone | at most 40 | 34 clocks | tt | met on the schematic |
-| 0 to 150 mA load step settles within 1 LSB, every corner | at most 40 | 34 clocks | tt | met on the schematic |
-| code error once settled, in LSB of the present range | at most 1 | 0.75 LSB | tt | met on the schematic |
-| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.2175 mV | ff_hot sample 19 | met on the schematic |
-| offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.915 mV | ss_cold sample 17 | met on the schematic |
-| stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.915 mV | ss_cold sample 17 | met on the schematic (stretch) |
-| trim range, half of the offset difference between codes 63 and 0 | at least 10 | 10.891 mV | ff_hot sample 9 | met on the schematic |
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 10.36 ns | ss_hot drop=0.0 | met on the schematic |
-| input noise of the preamp from .noise, 1 kHz to 1 GHz, rms | at most 0.12 | 0.06478 mV | tt | met on the schematic |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 16.64 ns | ss_hot drop=0.0 | met on the extracted layout |
+
+The whole design (`signoff/ragtrack.toml`) ended in SIGNOFF OPEN. Its trim, decide, noise, track and power benches simulate cmp_core as extracted from its layout (C only), and the other analog blocks as schematics. The logic runs as standard cells extracted from their layouts. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The rows without a figure belong to parts that are not built yet, and `signoff/pending` lists them.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| 0 to 150 mA load step settles within 1 LSB, typical corner alone | at most 40 | 34 clocks | tt | met, cmp_core extracted |
+| 0 to 150 mA load step settles within 1 LSB, every corner | at most 40 | 34 clocks | tt | met, cmp_core extracted |
+| code error once settled, in LSB of the present range | at most 1 | 0.75 LSB | tt | met, cmp_core extracted |
+| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.225 mV | ss_cold sample 14 | met, cmp_core extracted |
+| offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.7703 mV | ss_cold sample 6 | met, cmp_core extracted |
+| stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.7703 mV | ss_cold sample 6 | met, cmp_core extracted (stretch) |
+| trim range, half of the offset difference between codes 63 and 0 | at least 10 | 11.095 mV | ff_hot sample 15 | met, cmp_core extracted |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 16.637 ns | ss_hot drop=0.0 | met, cmp_core extracted |
+| input noise of the preamp from .noise, 1 kHz to 1 GHz, rms | at most 0.12 | 0.05816 mV | tt | met, cmp_core extracted |
 | coarse code 15 current error, schematic, -40 C | at most 0.1111 | 0.035954 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
 | coarse code 16 current error, schematic, -40 C | at most 0.1111 | 0.033198 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
 | error of the step from coarse code 15 to 16, schematic, -40 C | at most 0.1111 | 0.016486 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
@@ -77,7 +77,7 @@ The whole design (`signoff/ragtrack.toml`) ended in SIGNOFF OPEN. Its benches st
 | stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | missed on the schematic (stretch) |
 | stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met on the schematic (stretch) |
 | stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | missed on the schematic (stretch) |
-| power while tracking, sense current excluded, on transistors | at most 150 | 113.02 uW | tt | met on the schematic |
+| power while tracking, sense current excluded, on transistors | at most 150 | 114.08 uW | tt | met, cmp_core extracted |
 | model code against the transistors' code on the same load step, once settled | at most 1 | not measured |  | not measured |
 | failed checks of the self-checking logic bench | at most 0 | not measured |  | not measured |
 | outputs still unknown after reset in Icarus | at most 0 | not measured |  | not measured |
@@ -91,11 +91,11 @@ The whole design (`signoff/ragtrack.toml`) ended in SIGNOFF OPEN. Its benches st
 | 16 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
 | handover step error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
 | DAC gain from IREF at code 152 without mismatch, schematic | at least -0.5, at most 0.5 | 0.040587 % | ff_hot | met on the schematic |
-| code error once settled, trimmed at 27 C and 1.8 V and run hot, mismatch samples | at most 1 | 0.75 LSB | ss_hot sample 1 | met on the schematic |
-| clocks on which the code moves by other than 0 or one LSB of its range, from the idle clocks to the end of the step | at most 0 | 0 clocks | tt | met on the schematic |
-| highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met on the schematic |
+| code error once settled, trimmed at 27 C and 1.8 V and run hot, mismatch samples | at most 1 | 0.75 LSB | ss_hot sample 1 | met, cmp_core extracted |
+| clocks on which the code moves by other than 0 or one LSB of its range, from the idle clocks to the end of the step | at most 0 | 0 clocks | tt | met, cmp_core extracted |
+| highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met, cmp_core extracted |
 
-`.ci/run` took 2151 s on 8 cores and 10279 s of CPU (2.86 core-hours), against 30 minutes and 2 core-hours that the plan allows. The run budgets in the design notes say where the time goes.
+`.ci/run` took 2370 s on 8 cores and 12646 s of CPU (3.51 core-hours), against 30 minutes and 2 core-hours that the plan allows. The run budgets in the design notes say where the time goes.
 
 ## Using it
 
