@@ -1,13 +1,63 @@
 .subckt cmp_core VDD VSS INP INN CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ITAIL ITRIM DEC
 
 * TAIL REFERENCE AND TAIL
-Xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA, 4 fingers of 625 nA
-Xtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 20 uA, 32 fingers, vdsat 0.24 V at ss and -40 C, 0.4 % from 1.62 to 1.98 V
+Xref0 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA, 4 units of 625 nA, each an instance of its own for its mismatch
+Xref1 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref2 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref3 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail0 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 20 uA, 32 units, vdsat 0.24 V at ss and -40 C, 0.4 % from 1.62 to 1.98 V
+Xtail1 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail2 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail3 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail4 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail5 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail6 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail7 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail8 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail9 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail10 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail11 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail12 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail13 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail14 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail15 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail16 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail17 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail18 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail19 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail20 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail21 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail22 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail23 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail24 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail25 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail26 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail27 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail28 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail29 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail30 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtail31 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRIM REFERENCE
 * ITRIM comes from a cascoded output of the bias, and the reference and every unit sit below cascodes
 * whose gates share ITAIL, so no trim current sees a drain voltage that follows the supply.
-Xtrimref TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 units share 625 nA, 36.8 nA each
+Xtrimref0 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 units share 625 nA, 36.8 nA each, matched to the trim units
+Xtrimref1 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref2 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref3 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref4 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref5 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref6 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref7 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref8 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref9 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref10 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref11 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref12 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref13 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref14 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref15 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xtrimref16 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xtrimcascode ITRIM ITAIL TRIMTAP VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 m=2 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 2 um a unit like the units' cascodes, so the reference sits at their VDS
 
 * PREAMP

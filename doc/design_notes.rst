@@ -99,6 +99,9 @@ Trimmed offset over the supply
 
    - What is left on the schematic: by design the trim leaves up to half a step (0.17 to 0.19 mV) at 1.8 V, and the latch's kickback adds about 0.01 mV that test mode does not see (ff_hot sample 19 reads 0.2025 mV at 1.8 V). The trim voltage still moves by about 1.1 % from 1.62 to 1.98 V (1.5 % on sample 17, whose trim voltage is 3.8 mV), because the pair's source follows the input common mode and its body effect raises gm/ID with the supply, while the trim units stay flat. No size in the fixed topology makes the units follow gm. With the units' cascodes or the PMOS feed's cascode at 0.15 um the units still moved by 0.1 % (scratch operating points), and a tail of 0.5/12 gains 0.08 %. A worst offset of 0.2 mV on every sample therefore needs a topology change, such as trim units biased from a copy of the pair that follows its gm, or a finer step with a seventh trim bit.
 
+Shared mismatch draws in the tail and the trim reference
+   The schematic wrote the tail (32 units), its reference (4) and the trim reference (17) each as one instance with m, so the copies of each shared one mismatch draw, and the reference's error against the trim units was that of one unit, not of 17 in parallel. Each unit is now an instance of its own. The layout draws the same fingers in the same places, and its extraction, which every whole-design bench simulates, came out line for line as before, so no figure of the CI runs moves. ``signoff run signoff/cmp_core.toml`` (LVS against the split schematic) passed on the change.
+
 Trimmed offset of the extracted core
    The first drawn core moved the trimmed offset with the supply far more than its schematic. Scratch runs of the trim bench with the cmp_core netlist that signoff extracted for ``signoff/cmp_core.toml`` read -0.165, -0.1625 and -0.3125 mV at 1.62, 1.8 and 1.98 V on tt sample 1, against 0.3 mV, and +0.075, +0.0775 and -0.2025 mV on ff_hot sample 1. Without mismatch (tt, code 31) the same netlist read +0.1375, +0.0225 and -0.0875 mV, a systematic 0.6 mV per volt, where the schematic reads 0.1775 to 0.1725 mV. The preamp's own offset stays flat (+0.265 to +0.259 mV on tt sample 1, operating points), and a 1 kohm load source in place of 1 ohm leaves -0.3 mV at 1.98 V, so the source was capacitive imbalance around the latch. The extracted netlist coupled 12.8 fF from OUTP to Q1 against 0.06 fF from OUTN to Q2, 9.7 fF from X1 to LTAIL against 2.5 fF from X2, and 22.9 fF from TRIM0 to OUTP against 0.4 fF to OUTN, because the script gave every channel's tracks in the order of their names.
 

@@ -730,7 +730,7 @@ def line_up(columns, left, pitch, phase):
 
 
 def trim_block(devices, vss, pairs, slot_pitch=3000):
-    units = [d for d in devices.values() if d.model in MOS and re.fullmatch(r"Xunit\d+_\d+|Xunith|Xtrimref", d.name)]
+    units = [d for d in devices.values() if d.model in MOS and re.fullmatch(r"Xunit\d+_\d+|Xunith|Xtrimref\d+", d.name)]
     for unit in units:
         devices.pop(unit.name)
     if not units:
@@ -823,7 +823,12 @@ def trim_block(devices, vss, pairs, slot_pitch=3000):
 
 def preamp_block(devices, vss, pairs):
     first, second = take(devices, ["Xinp", "Xinn"])
-    tail, reference = take(devices, ["Xtail", "Xref"])
+    tails, references = (sorted((d for d in devices.values() if re.fullmatch(rf"{name}\d+", d.name)),
+                                key=lambda d: int(d.name[len(name):])) for name in ("Xtail", "Xref"))
+    if not tails or not references:
+        sys.exit("no tail or tail reference units in the netlist")
+    tails, references = take(devices, [d.name for d in tails]), take(devices, [d.name for d in references])
+    tail = tails[0]
     pair = centroid(first, second, 4, gate_way="up", top_way="up", bottom_way="down")
     for column in pair:
         column.top, column.bottom = column.bottom, column.top
@@ -832,15 +837,14 @@ def preamp_block(devices, vss, pairs):
     width = pair[0].width
     pair = [dummy(width, vss, "up", "left", "left")] + pair + [dummy(width, vss, "up", "right", "right")]
 
-    count = tail.count + reference.count
-    slots = [None] * count
-    for k in range(reference.count):
-        slots[round((k + 0.5) * count / reference.count - 0.5)] = reference
-    if tail.width != reference.width or tail.length != reference.length or tail.gate != reference.gate:
-        sys.exit("Xtail and Xref must share their finger size and gate")
+    count = len(tails) + len(references)
+    if any((d.width, d.length, d.gate, d.count) != (tail.width, tail.length, tail.gate, 1) for d in tails + references):
+        sys.exit("the tail and its reference units must share one finger size and gate")
+    places = {round((k + 0.5) * count / len(references) - 0.5) for k in range(len(references))}
+    queues = {True: list(references), False: list(tails)}
     row = []
-    for slot in slots:
-        device = slot or tail
+    for slot in range(count):
+        device = queues[slot in places].pop(0)
         row.append(Column(device.name, device.width, device.drain, device.source, device.gate, "right", "up", "up", "down", "tail"))
     row = [dummy(tail.width, vss, "down", "left", "left"), dummy(tail.width, vss, "down", "left", "left")] + row \
         + [dummy(tail.width, vss, "down", "right", "right"), dummy(tail.width, vss, "down", "right", "right")]
