@@ -318,7 +318,7 @@ These are counts from the CI run that the README's results name (commit 269233b)
      - 30 minutes on 8 cores and 2 core-hours
      - 2370 s and 12646 s of CPU, 3.51 core-hours (missed)
 
-The trim samples take 6112 s of it and the six track runs about 5000 s. A second CI run on commit 41dcded, which changed only documents and this list, read the same figures in every row and took 2076 s and 10856 s of CPU (3.02 core-hours), with trim samples of 52 to 108 s and track runs of 709 to 837 s, so these counts move by about a sixth from run to run. An iteration costs more when eight runs share the machine: ten clocks of the trim deck took 11.0 s alone, 11.5 s with four copies at once and 14.8 s with eight (scratch batch runs). On a 2-core machine the same CI would need about 105 minutes of CPU against its limit of 120, less the part of that which the load adds here.
+The trim samples take 6112 s of it and the six track runs about 5000 s. A second CI run on commit 41dcded, which changed only documents and this list, read the same figures in every row and took 2076 s and 10856 s of CPU (3.02 core-hours), with trim samples of 52 to 108 s and track runs of 709 to 837 s, and a third on commit a5961e2 (the split tail and trim reference, same extraction) read the same figures again in 1871 s and 10004 s (2.78 core-hours), with trim samples of 50 to 118 s and track runs of 647 to 777 s, so these counts move by about a fifth from run to run. An iteration costs more when eight runs share the machine: ten clocks of the trim deck took 11.0 s alone, 11.5 s with four copies at once and 14.8 s with eight (scratch batch runs). On a 2-core machine the same CI would need about 105 minutes of CPU against its limit of 120, less the part of that which the load adds here.
 
 The drawn core in the trim bench first cost 270 to 382 s a sample. The folded trim rows, the dummies left out and a resolution fitted to each row brought it to the figures above (the bench's entry), and no cut of another factor of two was found that keeps the tolerance: bypass made a decision go the wrong way. The track bench is bound by the logic's transistors at each tracking clock (its entry). A further cut needs fewer decisions a sample or fewer tracking clocks a run, and neither was found that keeps the physics that the rows need.
 

@@ -95,7 +95,7 @@ The whole design (`signoff/ragtrack.toml`) ended in SIGNOFF OPEN. Its trim, deci
 | clocks on which the code moves by other than 0 or one LSB of its range, from the idle clocks to the end of the step | at most 0 | 0 clocks | tt | met, cmp_core extracted |
 | highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met, cmp_core extracted |
 
-`.ci/run` took 2370 s on 8 cores and 12646 s of CPU (3.51 core-hours), against 30 minutes and 2 core-hours that the plan allows. A second run on commit 41dcded, with only documents changed, read the same figures and took 2076 s and 10856 s (3.02 core-hours). The run budgets in the design notes say where the time goes.
+`.ci/run` took 2370 s on 8 cores and 12646 s of CPU (3.51 core-hours), against 30 minutes and 2 core-hours that the plan allows. Two later runs read the same figures: commit 41dcded, with only documents changed, took 2076 s and 10856 s (3.02 core-hours), and commit a5961e2, whose schematic gives the tail and trim reference units instances of their own with the same extraction, took 1871 s and 10004 s (2.78 core-hours) in a clone without shared/ beside it, so its lock was not compared. The run budgets in the design notes say where the time goes.
 
 ## Using it
 
