@@ -21,22 +21,22 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 SUPPLIES = (1.62, 1.98)
 COLD, HOT = -40.0, 125.0
 DROP = 0.15                  # input common mode below VDD, the 150 mA point
-RESOLUTION = 5e-6            # offsets at 27 C, against their limit of 0.3 mV
-TEMP_RESOLUTION = 20e-6      # offsets at -40 C and 125 C, against 1 mV (stretch) and 2 mV
-END_RESOLUTION = 40e-6       # offsets at codes 0 and 63, about 11 mV, for the span
+RESOLUTION = 10e-6           # offsets at 27 C, against their limit of 0.3 mV
+TEMP_RESOLUTION = 40e-6      # offsets at -40 C and 125 C, against 1 mV (stretch) and 2 mV
+END_RESOLUTION = 160e-6      # offsets at codes 0 and 63, about 11 mV, against a span of at least 10 mV
 WIDEST = 40e-3
 TRIM_STEP = 0.365e-3         # expected trim step, a higher code lowers the offset
 VOTES = 1                    # noise-free simulation, so one decision stands for the production majority
 
 # HALF WINDOWS ABOUT EACH GUESS
 # A flip outside its window costs a new transient with a window four times as wide.
-TRIMMED_WINDOW = 0.32e-3
+TRIMMED_WINDOW = 0.24e-3
 FIRST_SUPPLY_WINDOW = 40e-6
 SECOND_SUPPLY_WINDOW = 20e-6
-COLD_WINDOW = 0.32e-3
+COLD_WINDOW = 0.16e-3
 HOT_WINDOW = 0.16e-3
 NEAR_END_WINDOW = 0.64e-3
-FAR_END_WINDOW = 0.16e-3
+FAR_END_WINDOW = 0.32e-3
 
 # DRIFT GUESSES
 # The trim voltage follows temperature, so the drift is roughly in proportion to the untrimmed offset,
