@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: build tables logic layout layout_image track trim test clean
+.PHONY: build tables logic layout layout_image datasheet track trim test clean
 
 build: tables logic layout
 
@@ -42,6 +42,11 @@ build/gds/cmp_core.gds: layout/cmp_core.py cells/cmp_core.spice
 # The picture needs KLayout's Python module, which the EDA Python carries.
 layout_image: build/gds/cmp_core.gds layout/render.py
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/render.py build/gds/cmp_core.gds doc/cmp_core_layout.png
+
+# The plots are drawn from the folders of the last signoff run, which RUN must name.
+datasheet: layout_image
+	@[ -n "$(RUN)" ] || { echo "RUN must name the signoff run, for example RUN='CI run of commit abc1234'" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py --spec build/signoff/ragtrack/spec --label "$(RUN)" --out doc
 
 track: logic
 	@$(SIGNOFF) sim signoff/ragtrack.toml track --corner tt --samples 0; status=$$?; \
