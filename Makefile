@@ -47,6 +47,7 @@ layout_image: build/gds/cmp_core.gds layout/render.py
 datasheet: layout_image
 	@[ -n "$(RUN)" ] || { echo "RUN must name the signoff run, for example RUN='CI run of commit abc1234'" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_plots.py --spec build/signoff/ragtrack/spec --label "$(RUN)" --out doc
+	$(PYTHON) scripts/datasheet_table.py --values build/signoff/ragtrack/spec/values.csv --run "$(RUN)"
 
 track: logic
 	@$(SIGNOFF) sim signoff/ragtrack.toml track --corner tt --samples 0; status=$$?; \
