@@ -1,0 +1,172 @@
+Ragtrack datasheet
+==================
+
+Ragtrack measures the current of a high-side load switch by tracking it. The load switch (1 ohm) and its 1000:1 sense replica (1 kohm) hang from the same rail. Two cascoded binary current DACs sink the sense current from the sense node VS, a trimmed comparator tells on every rising clock edge whether VS sits above the load node VL, and an up/down counter moves the DACs by one LSB of the present range on the falling edge. At balance the sense current is the load current over 1000, and the code is that current in microamperes: steps of 1 uA below 16 uA (1 mA of load) and of 8 uA from 16 uA up to 248 uA (248 mA of load). The comparator offset is trimmed in production through a test mode.
+
+The IP is built on SKY130 and is a hard macro with its own logic. It is meant for the emitter load switch of an NDIR gas-sensor chip.
+
+Block diagram
+-------------
+
+::
+
+   VDD ──┬──────────────┬───────────────────────────────────────────────┐
+        1 ohm          1 kohm                                            │
+   VL ───┤         VS ───┤                                               │
+   load  │               ├──────────────┐                                │
+   step  ▼               │              │                                │
+              ┌──────────┴─┐      ┌─────┴─────┐  DEC   ┌───────────────┐ │
+   VT ────────│ inmux      │─────►│ cmp_core  │──────►│ ragtrack_ctrl │ │
+   TEST ─────►│ PMOS gates │      │ preamp,   │       │ count, hand-  │─┼─► CODE[7:0], RANGE, OVR, DOUT
+              └────────────┘      │ trim,     │◄─CLK──│ over, test    │◄┼── TEST, FCODE[7:0], RST_N
+                      TRIM[5:0] ─►│ StrongARM │       └──────┬────────┘ │
+                                  └─────┬─────┘              │ C[4:0], F[2:0]
+   IREF ──► dac_coarse reference ──► bias ─┴──► dac_coarse (31 x 8 uA) and dac_fine (7 x 1 uA), sinking from VS
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V. The load switch and its replica hang from the same rail
+   * - IREF
+     - input
+     - 16 uA into the pin
+   * - CLK
+     - input
+     - 1 MHz, 50 % duty. The comparator decides on the rising edge, the counter moves on the falling edge
+   * - RST_N
+     - input
+     - asynchronous assert, synchronous release after two falling edges. CODE is 0 after reset
+   * - VS, VL
+     - analog
+     - sense node and load node
+   * - TEST
+     - input
+     - static. Shorts the comparator inputs to VT = VDD - 0.1 V, adds the half-step trim unit, drives the DACs from FCODE and holds the count
+   * - FCODE[7:0]
+     - input
+     - DAC code in test mode. On leaving test the count continues from FCODE clamped to a tracking code
+   * - TRIM[5:0]
+     - input
+     - trim code, held by the host
+   * - CODE[7:0]
+     - output
+     - sense current in uA, updated on the falling edge
+   * - RANGE
+     - output
+     - high when CODE is 16 or more
+   * - OVR
+     - output
+     - high while the count is 0xF8 and the comparator asks for more
+   * - DOUT
+     - output
+     - comparator decision in every mode, 1 when VS is above VL
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Reference current into IREF
+     -
+     - 16
+     -
+     - uA
+   * - Clock frequency, fed through 50 ohm with 2 ns edges
+     -
+     - 1
+     -
+     - MHz
+   * - Load current
+     - 0
+     -
+     - 248
+     - mA
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI run that the table's first line names, at the four corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V with -40 C and 125 C, ff at 1.98 V and 125 C). Min and Max are taken over the corners and mismatch samples of each row, and Typ is the tt figure where the row has one. The source column says what was simulated. "Extracted core" means that cmp_core was simulated from its drawn layout (capacitance only) and the other analog blocks from their schematics. The noise figure is an estimate from ``.noise`` of the preamp, because ngspice has no periodic noise analysis.
+
+.. include:: datasheet_characteristics.rst
+
+.. image:: datasheet_step.png
+   :alt: CODE after the 0 to 150 mA step at each corner
+
+Transfer curve
+   CODE is the lower of the last two counts, so a code that bobbles between two counts reads up to one LSB low, and the trimmed offset adds to that. In the fine range, where one LSB is 1 mV at the comparator, the trimmed offset alone is worth up to 0.3 LSB. The error band is stated as it is, not centred. The curve and its error come from the real-number model with each corner's block parameters (design notes, linearity).
+
+.. image:: datasheet_linearity.png
+   :alt: transfer curve and code error of the model
+
+.. image:: datasheet_handover.png
+   :alt: DAC error across the range handover, mismatch samples
+
+Production trim
+---------------
+
+The trim runs at 27 C and 1.8 V with the clock running.
+
+1. Assert TEST. The comparator inputs are shorted to VT, the half-step unit loads one side of the preamp, and the DACs follow FCODE.
+2. Search TRIM[5:0] from the MSB down. For each trial code the tester sets TRIM, waits for one clock and reads DOUT on 63 rising edges. The trial bit stays set when the majority decides 0.
+3. The code that the search ends on is the one nearest to zero offset in normal mode, because the half-step unit moves the flip by half a trim step. Store it in the host and hold it on TRIM[5:0].
+4. Set FCODE to the code that tracking should start from (0 for a start from zero) and release TEST. The count continues from FCODE, clamped to a tracking code.
+
+.. image:: datasheet_offset.png
+   :alt: trimmed offsets of the extracted mismatch samples
+
+Test mode and registers
+-----------------------
+
+While TEST is high the counter holds, the DACs are driven from FCODE and DOUT shows the comparator's decision. TEST is sampled on the falling edge for the hold, so a TEST edge near the falling edge never steps some bits and not others. On leaving test the count is FCODE clamped to a tracking code: every code from 0xF8 up becomes 0xF8, and from 16 up the fine bits are cleared (0x13 becomes 0x10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset
+     - Behaviour
+   * - count
+     - 8
+     - 0
+     - moves by 1 below 16 and by 8 from 16 up on every falling edge, towards the comparator's decision. 15 + 1 gives 16 and 16 - 1 gives 15. It holds at 0 and at 0xF8
+   * - CODE
+     - 8
+     - 0
+     - the lower of the last two counts, updated on the falling edge
+   * - reset synchroniser
+     - 2
+     - 0
+     - releases the count two falling edges after RST_N rises
+
+Layout
+------
+
+cmp_core, the comparator and trim core, is drawn by ``layout/cmp_core.py``. The other blocks are schematics, and the logic is the kit's standard cells placed and routed by the stock OpenROAD flow.
+
+.. image:: cmp_core_layout.png
+   :alt: layout of cmp_core
