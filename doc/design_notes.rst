@@ -236,7 +236,7 @@ Trim bench on the extracted core
 
    ngspice's bypass, which skips the model of a device whose terminals moved less than the tolerances, cut the load time of a ten-clock scratch transient of the trim deck from 16.0 to 10.7 s at equal iteration counts, and tt samples 1 and 2 read the same offsets to the last digit. On ff_hot sample 1, however, the search with bypass ended on code 32, where the trimmed offset was -1.78 mV, against code 27 and -0.0125 mV without it. A decision of the search had gone the wrong way, so the bench does not use bypass.
 
-   The resolutions were then fitted to each row's margin, and the windows to the spread of the guesses. The offsets at 27 C are now found to 10 uV (against 0.3 mV), those at -40 C and 125 C to 40 uV (against 1 mV, stretch) and those at codes 0 and 63 to 160 uV (against a span of at least 10 mV, which the CI runs met with 11.09 mV or more). Each window was chosen by replaying the successive approximations on the offsets that the 60 samples of the CI run of commit a5961e2 printed, counting a widened window as a decision and a half for its new operating point. A sample then needs about 29 decisions in place of 38. ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` took 28 decisions in 5 transients and 33,718 and 33,798 iterations (43,228 before on sample 1), 59 and 55 s of one core with little else running, and read trim codes 27 and 31 as before.
+   The resolutions were then fitted to each row's margin, and the windows to the spread of the guesses. The offsets at 27 C are now found to 10 uV (against 0.3 mV), those at -40 C and 125 C to 40 uV (against 1 mV, stretch) and those at codes 0 and 63 to 160 uV (against a span of at least 10 mV, which the CI runs met with 11.09 mV or more). Each window was chosen by replaying the successive approximations on the offsets that the 60 samples of the CI run of commit a5961e2 printed, counting for each widened window its extra decisions and about 0.7 of a decision for its new operating point. A sample then needs about 29 decisions in place of 38. ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` took 28 decisions in 5 transients and 33,718 and 33,798 iterations (43,228 before on sample 1), 59 and 55 s of one core with little else running, and read trim codes 27 and 31 as before.
 
 Run time of the track bench
    Timed scratch transients of the track deck at tt, with the extracted cells and ngspice's ``rusage all``, gave this profile:
