@@ -127,6 +127,12 @@ Flip-flop upsets on the kit's plain cells
 
    The upsets are therefore numerical, in the solve of the whole circuit, on storage nodes that the plain cells hold by gate capacitance alone, and not a race in the circuit or the logic. The benches now simulate the standard cells from their extracted layouts, with junction areas and wiring capacitance, which ``make logic`` extracts into ``build/stdcells.spice`` for every cell of the synthesised netlist. The same 16 us with those cells read 0 on every idle clock, and ``signoff sim signoff/ragtrack.toml track --corner CORNER --samples 0`` read bad_steps 0 and idle_code_max 0 at tt, ss_cold, ss_hot and ff_hot (the runs of the budget table below).
 
+Test visits of one falling edge
+   The first runs of the logic bench (``tests/rtl/tb_ragtrack.sv`` on the RTL in Icarus) expected the count to leave test at FCODE clamped, and five random test visits in the three seeds left it one step lower (200 after FCODE 0xD1, for example). TEST is sampled for the hold, so the first falling edge in test still steps from FCODE clamped, by the decision with the inputs shorted, and the count holds only from the second edge. A visit over one falling edge therefore leaves the count one step from FCODE clamped. The power bench relies on that step (16 to 24 uA), so the logic was left as it is. The bench now expects the step after a visit of one edge, with the test decision set both ways, and every directed exit holds TEST over four falling edges.
+
+OVR in the low half below full scale
+   At 247.9 mA the count bobbles between 0xF0 and 0xF8 and CODE holds 0xF0. When the count steps up to 0xF8, DOUT still holds the decision that moved it, so OVR is high for that low half and falls with the next decision. This is OVR as defined (the count at 0xF8 and the comparator asking for more). The bench's first check, which wanted OVR low all through at 248 mA, was wrong. A host that samples OVR after the falling edge sees it on every other clock there, while CODE reads 0xF0. The bench now holds OVR to its definition in both halves of every clock.
+
 Layout
 ------
 

@@ -54,7 +54,7 @@ First review
      - Without end stops the count wraps from 0 to 0xFF at no load and from 0xF8 to 0 beyond full scale.
      - high
      - The count saturates at 0 and 0xF8, FCODE is clamped on leaving test, and OVR flags full scale.
-     - ``tests/test_rtl.py`` (no load, 300 mA, FCODE 0x13 and 0xFF), idle clocks in the track bench
+     - ``tests/test_rtl.py`` (no load, 300 mA, FCODE 0x13 and 0xFF), logic_bench row (FCODE 0x00 to 0xFF on leaving test, no load, 300 mA), idle clocks in the track bench
    * - R9
      - res_xhigh_po loads lose their temperature coefficient and noise in ngspice, and move the latch part of the offset.
      - medium

@@ -106,6 +106,8 @@ make track    # the 0 to 150 mA step at the typical corner, printing the code ea
 make test     # the unit tests, then signoff run on each configuration in signoff/
 ```
 
+`signoff sim signoff/ragtrack.toml rtl` runs the self-checking logic bench around the real-number model and the power-up reset test in Icarus, each on the RTL and on the synthesised netlist.
+
 `make build` writes the sizing tables, the logic's standard-cell netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
 
 The project needs these tools on the machine:
@@ -124,7 +126,7 @@ The project needs these tools on the machine:
 | `layout/` | the gdstk generator of the cmp_core layout and its picture renderer |
 | `rtl/` | the control logic |
 | `benches/` | ngspice decks |
-| `scripts/` | sizing tables, synthesis, the trim search and approximation, settling, bad-step and noise measurements, the track, trim and power benches |
+| `scripts/` | sizing tables, synthesis, the trim search and approximation, settling, bad-step and noise measurements, the track, trim, power and logic benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, the Icarus testbench, test inputs and the planted faults |
+| `tests/` | pytest tests, the Icarus testbenches, test inputs and the planted faults |
 | `doc/` | design review and design notes |
