@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: build tables logic layout layout_image track trim test clean
+.PHONY: build tables logic layout layout_image track trim linearity test clean
 
 build: tables logic layout
 
@@ -50,6 +50,11 @@ track: logic
 
 trim: logic
 	$(SIGNOFF) sim signoff/ragtrack.toml trim --corner tt
+
+# No row names the linearity bench, so signoff run and CI leave it out.
+linearity: logic
+	$(SIGNOFF) sim signoff/ragtrack.toml linearity --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/signoff/linearity
+	$(PYTHON) scripts/linearity_plot.py build/signoff/linearity doc/linearity.png
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -55,22 +55,22 @@ module ragtrack (
       while (!$feof(file)) begin
         count = $fscanf(file, "%s %f\n", name, value);
         if (count != 2) $fatal(1, "model parameters: unreadable line in %s", path);
-        case (name)
-          "vdd":          vdd = value;
-          "source_ohms":  source_ohms = value;
-          "coarse0":      coarse_bit[0] = value;
-          "coarse1":      coarse_bit[1] = value;
-          "coarse2":      coarse_bit[2] = value;
-          "coarse3":      coarse_bit[3] = value;
-          "coarse4":      coarse_bit[4] = value;
-          "fine0":        fine_bit[0] = value;
-          "fine1":        fine_bit[1] = value;
-          "fine2":        fine_bit[2] = value;
-          "offset":       offset = value;
-          "test_offset":  test_offset = value;
-          "decision_ns":  decision_ns = value;
-          default:        $fatal(1, "model parameters: unknown name %s in %s", name, path);
-        endcase
+        // Icarus 13 matches no string in a case statement (a width error at run time), so the names are compared
+        // one by one.
+        if      (name == "vdd")          vdd = value;
+        else if (name == "source_ohms")  source_ohms = value;
+        else if (name == "coarse0")      coarse_bit[0] = value;
+        else if (name == "coarse1")      coarse_bit[1] = value;
+        else if (name == "coarse2")      coarse_bit[2] = value;
+        else if (name == "coarse3")      coarse_bit[3] = value;
+        else if (name == "coarse4")      coarse_bit[4] = value;
+        else if (name == "fine0")        fine_bit[0] = value;
+        else if (name == "fine1")        fine_bit[1] = value;
+        else if (name == "fine2")        fine_bit[2] = value;
+        else if (name == "offset")       offset = value;
+        else if (name == "test_offset")  test_offset = value;
+        else if (name == "decision_ns")  decision_ns = value;
+        else $fatal(1, "model parameters: unknown name %s in %s", name, path);
       end
       $fclose(file);
     end

@@ -1,0 +1,327 @@
+"""The real-number model on the load step, with its parameters from block simulations at the corner, against the transistors."""
+
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import track
+from bench_parts import environment, netlist_copy
+from ngspice_session import Session, SimulationError, crossings
+from settling import HANDOVER, SettlingError, settle
+from track import SEARCH_BLOCKS, SUPPLY, Chip, cpu_seconds, deck, load_step
+from trim import EDGE, FIRST_EDGE, PERIOD, TRIM_STEP, Bench, Offset, Search
+from trim import deck as search_deck
+from trim_search import TrimError
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model/tb_ragtrack.sv", ROOT / "model/ragtrack.sv", ROOT / "rtl/ragtrack_ctrl.sv"]
+NAMES = ("vdd", "source_ohms", "coarse0", "coarse1", "coarse2", "coarse3", "coarse4", "fine0", "fine1", "fine2",
+         "offset", "test_offset", "decision_ns")
+BIT_CODES = {**{f"coarse{bit}": 8 << bit for bit in range(5)}, **{f"fine{bit}": 1 << bit for bit in range(3)}}
+CHECK_CODES = (144, 152)     # the bobble of the 150 mA point
+SOURCE_OHMS = float(SUPPLY[0].split()[-1])
+OVERDRIVE = 1e-3             # as the decision-time row
+OFFSET_WINDOW = 0.64e-3
+NEXT_WINDOW = 0.16e-3
+RESOLUTION = 10e-6
+READING = re.compile(r"^reading (\d+) ([0-9.]+) (\d+|x) ([01x]) ([01x]) ([01x]) (\S+)$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETERS FROM BLOCK RESULTS
+
+def bit_currents(currents):
+    """Coarse and fine bit currents from the DAC current at the code of each bit alone, in A."""
+    found = {}
+    for name, code in BIT_CODES.items():
+        if code not in currents:
+            raise ModelError(f"no DAC current at code {code} for {name}")
+        current = currents[code]
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
+            raise ModelError(f"the DAC current at code {code} is {current!r}, not a positive current")
+        found[name] = float(current)
+    return found
+
+
+def flip_in_test_mode(offset, next_offset):
+    """The flip in test mode, half a trim step above the trimmed offset, with the step from the code above it."""
+    step = offset - next_offset
+    if not step > 0:
+        raise ModelError(f"the offset does not fall from the trim code to the next ({offset * 1e3:.4f} to {next_offset * 1e3:.4f} mV)")
+    return offset + step / 2
+
+
+def decision_time(times, dec, starts, vdd):
+    """The longer of DEC's rise in the clock that starts at starts[0] and its fall in the clock at starts[1], in ns.
+
+    Each delay runs from the middle of the clock's rising edge to DEC at half the supply, within half a period.
+    """
+    if len(starts) != 2:
+        raise ModelError("a decision time needs a rising and a falling clock")
+    delays = []
+    for start, rising in zip(starts, (True, False)):
+        edge = start + EDGE / 2
+        found = [moment for moment in crossings(times, dec, vdd / 2, rising) if edge < moment < edge + PERIOD / 2]
+        if len(found) != 1:
+            raise ModelError(f"DEC {'rises' if rising else 'falls'} {len(found)} times in the clock at {start * 1e6:.3f} us, not once")
+        delays.append((found[0] - edge) * 1e9)
+    return max(delays)
+
+
+def model_parameters(vdd, currents, offset, test_offset, decision_ns):
+    values = {"vdd": vdd, "source_ohms": SOURCE_OHMS, **bit_currents(currents), "offset": offset,
+              "test_offset": test_offset, "decision_ns": decision_ns}
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"model parameter {name} is {value}")
+    return values
+
+
+def write_parameters(path, values):
+    if sorted(values) != sorted(NAMES):
+        raise ModelError(f"the model takes exactly {', '.join(NAMES)}")
+    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in NAMES))
+
+
+def write_profile(path, points):
+    """A piecewise-linear load, as (seconds, amperes) pairs."""
+    if not points or any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise ModelError("a load profile needs one or more points in rising time")
+    Path(path).write_text("".join(f"{seconds:.9e} {amperes:.9e}\n" for seconds, amperes in points))
+
+
+# MODEL RUN
+
+def readings(text, clocks):
+    """{reading time in ns: (code, load at the decision in A)} from the model testbench's output."""
+    found = {}
+    lines = [line for line in text.split("\n") if line.strip()]
+    for line in lines:
+        if line.startswith("reading"):
+            match = READING.match(line.strip())
+            if match is None:
+                raise ModelError(f"unreadable line from the model: {line.strip()[:80]}")
+            code = None if match.group(3) == "x" else int(match.group(3))
+            found[round(float(match.group(2)), 1)] = (code, float(match.group(7)))
+    if f"done {clocks}" not in lines or len(found) != clocks:
+        raise ModelError(f"the model printed {len(found)} of {clocks} readings")
+    return found
+
+
+def run_model(folder, parameters, profile, clocks, grid=None):
+    """Icarus on the model testbench, clocked and reset as the track bench, for the given number of falling edges.
+
+    grid, in ns, spaces the updates of the load current, 10 ns unless given.
+    """
+    folder = Path(folder)
+    for path in (parameters, profile):
+        if not Path(path).is_file():
+            raise ModelError(f"{path} is missing")
+    image = folder / "model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog failed: {(build.stdout + build.stderr).strip()[-300:]}")
+    first_edge = (track.RAMP + track.FIRST_EDGE) * 1e9
+    run = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}", f"+profile={profile}",
+                          f"+first_edge={first_edge:.3f}", f"+reset={track.RESET * 1e9:.3f}", f"+clocks={clocks}",
+                          *([f"+grid={grid}"] if grid else [])],
+                         capture_output=True, text=True)
+    (folder / "model.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise ModelError(f"the model failed: {(run.stdout + run.stderr).strip()[-300:]}")
+    return readings(run.stdout, clocks)
+
+
+def codes_at(found, moments):
+    """Model codes at the given reading times in seconds."""
+    codes = []
+    for moment in moments:
+        key = round(moment * 1e9, 1)
+        if key not in found:
+            raise ModelError(f"the model has no reading at {moment * 1e6:.3f} us")
+        if found[key][0] is None:
+            raise ModelError(f"the model's code is unknown at {moment * 1e6:.3f} us")
+        codes.append(found[key][0])
+    return codes
+
+
+def step_readings():
+    """The track bench's reading times: idle clocks, the clock across the step, and the clocks after it."""
+    edges = [track.RAMP + track.FIRST_EDGE + track.PERIOD / 2 + index * track.PERIOD
+             for index in range(int(track.STEP / track.PERIOD) + track.CLOCKS)]
+    idle = [edge + 0.9 * track.PERIOD for edge in edges if track.RESET + 2 * track.PERIOD < edge + 0.9 * track.PERIOD < track.STEP]
+    between = [edge + 0.9 * track.PERIOD for edge in edges if track.STEP < edge + 0.9 * track.PERIOD and edge < track.STEP]
+    after = [edge + 0.9 * track.PERIOD for edge in edges if edge > track.STEP][:track.CLOCKS]
+    return len(edges), idle, between, after
+
+
+# CODE COMPARISON
+
+def lsb_position(code):
+    """The code in LSB of its range counted from 0: 1 uA a step below 16 and 8 uA from 16 up."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 255:
+        raise SettlingError(f"codes are whole numbers from 0 to 255, got {code!r}")
+    return code if code < HANDOVER else HANDOVER + (code - HANDOVER) / 8
+
+
+def code_difference(model, transistors, target):
+    """(first compared clock, largest difference in LSB) between two code sequences after a step, once both have settled.
+
+    Both start at the first clock after the step. Both end with the shorter sequence, because the transistor run
+    stops once its code has held its band, and each must have settled by then.
+    """
+    end = min(len(model), len(transistors))
+    model, transistors = list(model)[:end], list(transistors)[:end]
+    first = max(settle(model, target)[0], settle(transistors, target)[0])
+    worst = max(abs(lsb_position(model[index]) - lsb_position(transistors[index])) for index in range(first - 1, end))
+    return first, worst
+
+
+# BLOCK SIMULATIONS
+
+class Overdrive:
+    """Decisions at 1 mV below, above and below the offset, so DEC rises once and falls once."""
+
+    def __init__(self, code, offset):
+        self.code = code
+        self.inputs = [offset - OVERDRIVE, offset + OVERDRIVE, offset - OVERDRIVE]
+        self.decisions = []
+
+    def setting(self):
+        return None if len(self.decisions) == len(self.inputs) else (False, self.code, self.inputs[len(self.decisions)])
+
+    def remaining(self):
+        return len(self.inputs) - len(self.decisions)
+
+    def record(self, decision):
+        self.decisions.append(decision)
+
+
+def comparator(settings, folder, netlist):
+    """Trim code, offset, test-mode flip and decision time, in the track bench's search session."""
+    vdd, temp = float(settings["vdd"]), float(settings["temp"])
+    started = cpu_seconds()
+    (folder / "search.sp").write_text(search_deck(settings, netlist, SUPPLY, SEARCH_BLOCKS))
+    with Session(folder / "search.sp", log=folder / "search.log") as session:
+        bench = Bench(session)
+        session.command("save dec")
+        session.command("option klu")
+
+        # TRIM AT 27 C AND 1.8 V
+        bench.conditions(track.TRIM_VDD, track.TRIM_TEMP)
+        search = Search(track.TRIM_VOTES)
+        bench.run(search)
+        code = search.steps.code
+        print(f"trim_code = {code}")
+
+        # OFFSET AT THE CORNER
+        # Test mode shorts the inputs, so its flip can't be measured. It is placed half the step to the next code
+        # above the offset, where the half-step unit puts it.
+        bench.conditions(vdd, temp)
+        trimmed = Offset(code, 0.0, OFFSET_WINDOW, RESOLUTION)
+        following = Offset(code + 1, lambda: trimmed.result() - TRIM_STEP, NEXT_WINDOW, RESOLUTION)
+        bench.run(trimmed, following)
+        offset, flip = trimmed.result(), flip_in_test_mode(trimmed.result(), following.result())
+        print(f"offset at {vdd:g} V, {temp:g} C: {offset * 1e3:+.4f} mV at code {code}, {following.result() * 1e3:+.4f} mV at code {code + 1}")
+
+        # DECISION TIME AT 1 MV OVERDRIVE
+        job = Overdrive(code, offset)
+        bench.run(job)
+        if job.decisions != [0, 1, 0]:
+            raise ModelError(f"1 mV about the offset decided {job.decisions}, not [0, 1, 0]")
+        delay = decision_time(session.vector("time"), session.vector("dec"), [FIRST_EDGE + PERIOD, FIRST_EDGE + 2 * PERIOD], vdd)
+        iterations = session.iterations()
+    print(f"cpu of the search, offsets and decision time: {cpu_seconds() - started:.0f} s and {iterations} iterations "
+          f"in {bench.decisions} decisions")
+    return code, offset, flip, delay
+
+
+def dac_currents(session, chip, code, vdd, temp):
+    """DAC current at each bit's code and at the bobble codes, from operating points in test mode."""
+    started, counted = cpu_seconds(), session.iterations()
+    session.command(f"option temp={temp}")
+    chip.supply(vdd, ramp=False)
+    session.command(f"alter vtest dc = {vdd}")
+    chip.drive("trim", 6, code)
+    currents = {}
+    for fcode in [*BIT_CODES.values(), *CHECK_CODES]:
+        chip.drive("fcode", 8, fcode)
+        session.command("op")
+        currents[fcode] = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
+    print(f"cpu of the DAC operating points: {cpu_seconds() - started:.0f} s and {session.iterations() - counted} iterations "
+          f"in {len(currents)} points")
+    return currents
+
+
+def model_current(values, code):
+    """The model's DAC current at a code, in A."""
+    coarse = sum(values[f"coarse{bit}"] for bit in range(5) if code >> (3 + bit) & 1)
+    return coarse + sum(values[f"fine{bit}"] for bit in range(3) if code >> bit & 1)
+
+
+def parameters(session, chip, folder, settings, found):
+    """The model's parameter file at the corner, from the comparator's results and the DAC's operating points."""
+    vdd, temp = float(settings["vdd"]), float(settings["temp"])
+    code, offset, flip, delay = found
+    currents = dac_currents(session, chip, code, vdd, temp)
+    values = model_parameters(vdd, currents, offset, flip, delay)
+    path = Path(folder) / "model_parameters.txt"
+    write_parameters(path, values)
+    for name in NAMES:
+        print(f"model parameter {name}: {values[name]:.6g}")
+    for check in CHECK_CODES:
+        print(f"DAC at code {check}: {currents[check] * 1e6:.4f} uA on transistors, "
+              f"{model_current(values, check) * 1e6:.4f} uA as the sum of its bits")
+    return path
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["dir"])
+    vdd = float(settings["vdd"])
+    netlist, dropped = netlist_copy(settings, folder)
+    print(f"shorted dummies left out: {dropped}")
+
+    found = comparator(settings, folder, netlist)
+    (folder / "track.sp").write_text(deck(settings, netlist))
+    with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
+        chip = Chip(session, vdd)
+        session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
+        path = parameters(session, chip, folder, settings, found)
+
+        # MODEL ON THE STEP
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        write_profile(folder / "step.txt", [(0.0, 0.0), (track.STEP, 0.0), (track.STEP + track.STEP_RISE, track.LOAD)])
+        edges, _, _, after = step_readings()
+        model = codes_at(run_model(folder, path, folder / "step.txt", edges), after)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu of the model: {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f} s in Icarus")
+
+        # TRANSISTORS ON THE STEP
+        started, counted = cpu_seconds(), session.iterations()
+        chip.drive("fcode", 8, 0)
+        session.command("alter vtest dc = 0")
+        chip.supply(vdd, ramp=True)
+        transistors = load_step(session, chip, after)
+        print(f"cpu of the load step: {cpu_seconds() - started:.0f} s and {session.iterations() - counted} iterations "
+              f"for {len(transistors)} clocks after the step")
+
+    for index, model_code in enumerate(model, 1):
+        shown = f"{transistors[index - 1]:3d}" if index <= len(transistors) else "  -"
+        print(f"clock {index:2d}  model {model_code:3d}  transistors {shown}")
+    first, worst = code_difference(model, transistors, track.TARGET)
+    print(f"compared from clock {first} to clock {min(len(model), len(transistors))}")
+    print(f"code_diff_lsb = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, SimulationError, SettlingError, TrimError, FileNotFoundError, ValueError) as error:
+        sys.exit(f"model: {error}")

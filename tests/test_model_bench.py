@@ -1,0 +1,278 @@
+import math
+
+import pytest
+
+import track
+from linearity import bands, code_errors, ramp
+from linearity_plot import PlotError, table
+from model_bench import (BIT_CODES, NAMES, ModelError, bit_currents, code_difference, codes_at, decision_time,
+                         lsb_position, model_current, model_parameters, readings, run_model, step_readings,
+                         flip_in_test_mode, write_parameters, write_profile)
+from settling import SettlingError
+from trim import EDGE, FIRST_EDGE, PERIOD
+
+IDEAL = {"vdd": 1.8, "source_ohms": 0.2, **{f"coarse{bit}": 8e-6 * 2 ** bit for bit in range(5)},
+         **{f"fine{bit}": 1e-6 * 2 ** bit for bit in range(3)}, "offset": 0.0, "test_offset": 0.0, "decision_ns": 16.0}
+CLIMB = [*range(16), *range(16, 145, 8)]
+STEP = [(0.0, 0.0), (track.STEP, 0.0), (track.STEP + track.STEP_RISE, track.LOAD)]
+
+
+# CODE COMPARISON
+
+def settled(codes, hold=8):
+    return [*codes, *[codes[-1]] * hold]
+
+
+def test_lsb_position_counts_each_range():
+    assert [lsb_position(code) for code in (0, 15, 16, 24, 152, 248)] == [0, 15, 16, 17, 33, 45]
+
+
+@pytest.mark.parametrize("code", [-1, 256, 7.5, None, True])
+def test_lsb_position_refuses_a_garbled_code(code):
+    with pytest.raises(SettlingError):
+        lsb_position(code)
+
+
+def test_one_coarse_step_apart_is_one_lsb():
+    first, worst = code_difference(settled(CLIMB), settled([*CLIMB, 152]), 150)
+    assert worst == 1.0
+    assert first == len(CLIMB)
+
+
+def test_difference_has_no_sign():
+    low, high = settled(CLIMB), settled([*CLIMB, 152])
+    assert code_difference(low, high, 150) == code_difference(high, low, 150)
+
+
+def test_fine_range_difference_is_in_fine_lsb():
+    assert code_difference(settled([0, 4, 8, 12]), settled([0, 4, 8, 10]), 11)[1] == 2.0
+
+
+def test_across_the_handover():
+    assert code_difference(settled([15]), settled([16]), 16)[1] == 1.0
+    assert code_difference(settled([15]), settled([24]), 16)[1] == 2.0
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_largest_difference_wins_in_either_order(late):
+    climb = list(range(12))
+    model = [*climb, 12, 11, 12, 12, 12, 12, 12]
+    if late:
+        model = [*climb, 12, 12, 12, 12, 11, 12, 12]
+    transistors = [*climb, 12, 13, 12, 12, 13, 12, 12]
+    assert code_difference(model, transistors, 12) == (len(climb), 2.0)
+
+
+def test_clocks_before_both_settled_are_left_out():
+    # The model climbs two clocks late, 16 LSB apart before it settles.
+    model = [0, 0, *CLIMB[:-1], *[144] * 6]
+    transistors = [*CLIMB, *[144] * 8]
+    first, worst = code_difference(model, transistors, 150)
+    assert worst == 0 and first == len(CLIMB) + 2
+
+
+def test_comparison_ends_with_the_shorter_run():
+    model = [*CLIMB, *[144] * 20, 104]
+    assert code_difference(model, settled(CLIMB), 150)[1] == 0
+
+
+def test_not_settled_together_fails():
+    with pytest.raises(SettlingError):
+        code_difference(settled(CLIMB), [*CLIMB[:-3], 128, 136, 144, 144], 150)
+
+
+def test_unsettled_run_fails():
+    with pytest.raises(SettlingError):
+        code_difference(settled(CLIMB), CLIMB[:20], 150)
+
+
+# BLOCK RESULTS
+
+def currents():
+    return {code: code * 1e-6 * (1 + 0.001 * code) for code in BIT_CODES.values()}
+
+
+def test_each_bit_takes_its_own_code():
+    found = bit_currents(currents())
+    assert found["fine0"] == pytest.approx(1.001e-6) and found["fine2"] == pytest.approx(4.016e-6)
+    assert found["coarse0"] == pytest.approx(8.064e-6) and found["coarse4"] == pytest.approx(144.384e-6)
+    assert model_current(found, 152) == pytest.approx(found["coarse4"] + found["coarse1"] + found["coarse0"])
+    assert model_current(found, 13) == pytest.approx(found["coarse0"] + found["fine2"] + found["fine0"])
+
+
+def test_missing_code_fails():
+    partial = currents()
+    del partial[32]
+    with pytest.raises(ModelError):
+        bit_currents(partial)
+
+
+@pytest.mark.parametrize("bad", [-8e-6, 0.0, math.nan, "8e-6"])
+def test_garbled_current_fails(bad):
+    with pytest.raises(ModelError):
+        bit_currents({**currents(), 8: bad})
+
+
+def test_test_mode_flip_is_half_a_step_above_the_offset():
+    assert flip_in_test_mode(0.1e-3, -0.25e-3) == pytest.approx(0.275e-3)
+    assert flip_in_test_mode(-0.1e-3, -0.45e-3) == pytest.approx(0.075e-3)
+
+
+def test_offset_rising_with_the_code_fails():
+    with pytest.raises(ModelError):
+        flip_in_test_mode(-0.25e-3, 0.1e-3)
+
+
+def dec_wave(rise_ns, fall_ns, vdd=1.8):
+    """DEC low, rising in clock 1 and falling in clock 2 of a transient, with 1 ns edges."""
+    rise = FIRST_EDGE + PERIOD + EDGE / 2 + rise_ns * 1e-9
+    fall = FIRST_EDGE + 2 * PERIOD + EDGE / 2 + fall_ns * 1e-9
+    times = [0.0, rise - 0.5e-9, rise + 0.5e-9, fall - 0.5e-9, fall + 0.5e-9, FIRST_EDGE + 3 * PERIOD]
+    return times, [0.0, 0.0, vdd, vdd, 0.0, 0.0]
+
+
+@pytest.mark.parametrize("rise, fall", [(12.0, 20.0), (20.0, 12.0)])
+def test_decision_time_is_the_slower_edge(rise, fall):
+    times, dec = dec_wave(rise, fall)
+    starts = [FIRST_EDGE + PERIOD, FIRST_EDGE + 2 * PERIOD]
+    assert decision_time(times, dec, starts, 1.8) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_decision_time_needs_the_right_edges():
+    times, dec = dec_wave(12.0, 20.0)
+    inverted = [1.8 - volts for volts in dec]
+    with pytest.raises(ModelError):
+        decision_time(times, inverted, [FIRST_EDGE + PERIOD, FIRST_EDGE + 2 * PERIOD], 1.8)
+
+
+def test_parameter_file_holds_every_name(tmp_path):
+    values = model_parameters(1.8, currents(), 0.1e-3, 0.275e-3, 14.0)
+    write_parameters(tmp_path / "parameters.txt", values)
+    lines = (tmp_path / "parameters.txt").read_text().split("\n")
+    assert [line.split()[0] for line in lines if line] == list(NAMES)
+    with pytest.raises(ModelError):
+        write_parameters(tmp_path / "parameters.txt", {name: values[name] for name in NAMES[:-1]})
+
+
+# MODEL TESTBENCH
+
+def model_codes(tmp_path, values=IDEAL, profile=STEP):
+    write_parameters(tmp_path / "parameters.txt", values)
+    write_profile(tmp_path / "profile.txt", profile)
+    edges, idle, _, after = step_readings()
+    found = run_model(tmp_path, tmp_path / "parameters.txt", tmp_path / "profile.txt", edges)
+    return codes_at(found, idle), codes_at(found, after), found, after
+
+
+def test_ideal_step_climbs_each_range_and_bobbles(tmp_path):
+    idle, codes, found, after = model_codes(tmp_path)
+    assert set(idle) == {0}
+    start = codes.index(1) - 1
+    assert codes[start:start + len(CLIMB)] == CLIMB
+    assert set(codes[start + len(CLIMB):]) == {144}
+    log = (tmp_path / "model.log").read_text().split("\n")
+    douts = [int(line.split()[6]) for line in log if line.startswith("reading")][-10:]
+    assert douts in ([0, 1] * 5, [1, 0] * 5)
+
+
+def test_offset_moves_the_balance(tmp_path):
+    # 50 mV at the comparator is 50 uA of sense current, so the bobble moves from 144/152 to 96/104.
+    _, codes, _, _ = model_codes(tmp_path, {**IDEAL, "offset": 0.05})
+    assert codes[-1] == 96
+
+
+def test_weak_top_bit_moves_the_balance(tmp_path):
+    # With the top bit at half its weight, 152 gives 88 uA and 248 gives 184 uA, so the code runs to full scale.
+    _, codes, _, _ = model_codes(tmp_path, {**IDEAL, "coarse4": 64e-6})
+    assert codes[-1] == 208
+
+
+def test_load_at_the_decision(tmp_path):
+    _, _, found, after = model_codes(tmp_path)
+    loads = [found[round(moment * 1e9, 1)][1] for moment in after]
+    assert loads[0] == 0.0 and loads[1] == pytest.approx(track.LOAD) and loads[-1] == pytest.approx(track.LOAD)
+
+
+def run_files(tmp_path, parameters, profile):
+    (tmp_path / "parameters.txt").write_text(parameters)
+    (tmp_path / "profile.txt").write_text(profile)
+    return run_model(tmp_path, tmp_path / "parameters.txt", tmp_path / "profile.txt", 20)
+
+
+GOOD_PARAMETERS = "".join(f"{name} {value}\n" for name, value in IDEAL.items())
+
+
+@pytest.mark.parametrize("parameters, profile", [
+    (GOOD_PARAMETERS, "0 0\n1e-6 abc\n"),
+    (GOOD_PARAMETERS, "0 0\n2e-6 0.1\n1e-6 0.1\n"),
+    (GOOD_PARAMETERS, ""),
+    ("vdd 1.8\ncoarse9 8e-6\n", "0 0\n"),
+    ("vdd one\n", "0 0\n"),
+])
+def test_garbled_input_fails(tmp_path, parameters, profile):
+    with pytest.raises(ModelError):
+        run_files(tmp_path, parameters, profile)
+
+
+def test_missing_input_fails(tmp_path):
+    write_parameters(tmp_path / "parameters.txt", IDEAL)
+    with pytest.raises(ModelError):
+        run_model(tmp_path, tmp_path / "parameters.txt", tmp_path / "nothing.txt", 20)
+    with pytest.raises(ModelError):
+        run_model(tmp_path, tmp_path / "nothing.txt", tmp_path / "parameters.txt", 20)
+
+
+def test_short_or_garbled_output_fails():
+    line = "reading 0 11500.0 0 0 0 0 0.000000e+00"
+    assert readings(f"{line}\ndone 1\n", 1) == {11500.0: (0, 0.0)}
+    with pytest.raises(ModelError):
+        readings(f"{line}\n", 1)
+    with pytest.raises(ModelError):
+        readings(f"{line}\ndone 2\n", 2)
+    with pytest.raises(ModelError):
+        readings("reading 0 11500.0 zero 0 0 0 0.0\ndone 1\n", 1)
+
+
+def test_unknown_code_is_refused():
+    found = readings("reading 0 11500.0 x x x x 0.000000e+00\ndone 1\n", 1)
+    with pytest.raises(ModelError):
+        codes_at(found, [11.5e-6])
+
+
+# LINEARITY
+
+def test_errors_in_lsb_of_the_code_range():
+    found = {20000.0: (144, 0.150), 21000.0: (15, 0.0155), 22000.0: (16, 0.0158), 23000.0: (144, 0.1440), 10000.0: (None, 0.0)}
+    rows = code_errors(found, 15e-6)
+    assert [row[1] for row in rows] == [144, 15, 16, 144]
+    assert [row[2] for row in rows] == pytest.approx([-0.75, -0.5, 0.025, 0.0])
+    assert [row[3] for row in rows] == ["up", "down", "up", "up"]
+
+
+def test_unknown_code_on_the_ramp_fails():
+    with pytest.raises(ModelError):
+        code_errors({20000.0: (None, 0.1)}, 15e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bands_pick_the_extremes_in_either_order(order):
+    rows = [(0.0, 3, -0.3, "up"), (0.0, 5, -1.2, "up"), (0.0, 40, -0.9, "up"), (0.0, 48, 0.1, "up")][::order]
+    found = bands(rows)
+    assert found["fine"] == (-1.2, -0.3) and found["coarse"] == (-0.9, 0.1) and found["all"] == (-1.2, 0.1)
+
+
+def test_ramp_reaches_full_scale_and_returns():
+    points = ramp()
+    assert points[1] == (track.STEP, 0.0) and points[2][1] == 0.248 and points[-1][1] == 0.0
+    assert points[2][0] - points[1][0] == pytest.approx(points[3][0] - points[2][0])
+
+
+def test_plot_reads_its_table(tmp_path):
+    path = tmp_path / "linearity_tt.csv"
+    path.write_text("load_ma,code,error_lsb,direction\n150.00000,144,-0.7500,up\n")
+    assert table(path) == ([150.0], [144], [-0.75])
+    path.write_text("load_ma,code,error_lsb,direction\n150.00000,x,-0.7500,up\n")
+    with pytest.raises(PlotError):
+        table(path)
+    with pytest.raises(PlotError):
+        table(tmp_path / "linearity_ss_cold.csv")
