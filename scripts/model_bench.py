@@ -60,17 +60,21 @@ def flip_in_test_mode(offset, next_offset):
 def decision_time(times, dec, starts, vdd):
     """The longer of DEC's rise in the clock that starts at starts[0] and its fall in the clock at starts[1], in ns.
 
-    Each delay runs from the middle of the clock's rising edge to DEC at half the supply, within half a period.
+    Each delay runs from the middle of the clock's rising edge to DEC's last crossing of half the supply within
+    half a period. Near 1 mV of overdrive DEC can glitch the right way and back before it settles, so the first
+    crossing is not the decision.
     """
     if len(starts) != 2:
         raise ModelError("a decision time needs a rising and a falling clock")
     delays = []
     for start, rising in zip(starts, (True, False)):
         edge = start + EDGE / 2
-        found = [moment for moment in crossings(times, dec, vdd / 2, rising) if edge < moment < edge + PERIOD / 2]
-        if len(found) != 1:
-            raise ModelError(f"DEC {'rises' if rising else 'falls'} {len(found)} times in the clock at {start * 1e6:.3f} us, not once")
-        delays.append((found[0] - edge) * 1e9)
+        inside = [[moment for moment in crossings(times, dec, vdd / 2, way) if edge < moment < edge + PERIOD / 2]
+                  for way in (rising, not rising)]
+        if not inside[0] or len(inside[0]) != len(inside[1]) + 1:
+            raise ModelError(f"DEC does not end {'high' if rising else 'low'} in the clock at {start * 1e6:.3f} us "
+                             f"({len(inside[0])} crossings that way, {len(inside[1])} back)")
+        delays.append((max(inside[0]) - edge) * 1e9)
     return max(delays)
 
 

@@ -138,6 +138,16 @@ def test_decision_time_is_the_slower_edge(rise, fall):
     assert decision_time(times, dec, starts, 1.8) == pytest.approx(20.0, abs=1e-6)
 
 
+def test_decision_time_waits_out_a_glitch():
+    times, dec = dec_wave(12.0, 20.0)
+    rise = (times[1] + times[2]) / 2
+    back, again = rise + 3e-9, rise + 10e-9
+    times = [*times[:3], back - 0.5e-9, back + 0.5e-9, again - 0.5e-9, again + 0.5e-9, *times[3:]]
+    dec = [*dec[:3], 1.8, 0.0, 0.0, 1.8, *dec[3:]]
+    starts = [FIRST_EDGE + PERIOD, FIRST_EDGE + 2 * PERIOD]
+    assert decision_time(times, dec, starts, 1.8) == pytest.approx(22.0, abs=1e-6)
+
+
 def test_decision_time_needs_the_right_edges():
     times, dec = dec_wave(12.0, 20.0)
     inverted = [1.8 - volts for volts in dec]
