@@ -37,15 +37,21 @@ class ModelError(RuntimeError):
 # PARAMETERS FROM BLOCK RESULTS
 
 def bit_currents(currents):
-    """Coarse and fine bit currents from the DAC current at the code of each bit alone, in A."""
-    found = {}
-    for name, code in BIT_CODES.items():
+    """Coarse and fine bit currents in A, each from the DAC current at the code of that bit alone less the current at code 0.
+
+    The current at code 0 is the leakage of the switched-off cells, which every single-bit code holds too. The
+    model has no term for it, and summing it with every bit would count it once for each bit that is on.
+    """
+    for code in (0, *BIT_CODES.values()):
         if code not in currents:
-            raise ModelError(f"no DAC current at code {code} for {name}")
+            raise ModelError(f"no DAC current at code {code}")
         current = currents[code]
-        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
-            raise ModelError(f"the DAC current at code {code} is {current!r}, not a positive current")
-        found[name] = float(current)
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
+            raise ModelError(f"the DAC current at code {code} is {current!r}, not a number")
+    found = {name: float(currents[code] - currents[0]) for name, code in BIT_CODES.items()}
+    for name, current in found.items():
+        if current <= 0:
+            raise ModelError(f"{name} sinks {current * 1e6:.4g} uA above code 0, not a positive current")
     return found
 
 
@@ -247,14 +253,14 @@ def comparator(settings, folder, netlist):
 
 
 def dac_currents(session, chip, code, vdd, temp):
-    """DAC current at each bit's code and at the bobble codes, from operating points in test mode."""
+    """DAC current at code 0, at each bit's code and at the bobble codes, from operating points in test mode."""
     started, counted = cpu_seconds(), session.iterations()
     session.command(f"option temp={temp}")
     chip.supply(vdd, ramp=False)
     session.command(f"alter vtest dc = {vdd}")
     chip.drive("trim", 6, code)
     currents = {}
-    for fcode in [*BIT_CODES.values(), *CHECK_CODES]:
+    for fcode in [0, *BIT_CODES.values(), *CHECK_CODES]:
         chip.drive("fcode", 8, fcode)
         session.command("op")
         currents[fcode] = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
@@ -279,6 +285,7 @@ def parameters(session, chip, folder, settings, found):
     write_parameters(path, values)
     for name in NAMES:
         print(f"model parameter {name}: {values[name]:.6g}")
+    print(f"DAC at code 0: {currents[0] * 1e6:.4f} uA on transistors, left out of the model")
     for check in CHECK_CODES:
         print(f"DAC at code {check}: {currents[check] * 1e6:.4f} uA on transistors, "
               f"{model_current(values, check) * 1e6:.4f} uA as the sum of its bits")

@@ -88,8 +88,8 @@ def test_unsettled_run_fails():
 
 # BLOCK RESULTS
 
-def currents():
-    return {code: code * 1e-6 * (1 + 0.001 * code) for code in BIT_CODES.values()}
+def currents(leakage=0.0):
+    return {0: leakage, **{code: code * 1e-6 * (1 + 0.001 * code) + leakage for code in BIT_CODES.values()}}
 
 
 def test_each_bit_takes_its_own_code():
@@ -100,6 +100,12 @@ def test_each_bit_takes_its_own_code():
     assert model_current(found, 13) == pytest.approx(found["coarse0"] + found["fine2"] + found["fine0"])
 
 
+def test_leakage_at_code_0_is_taken_off_every_bit():
+    found = bit_currents(currents(0.02e-6))
+    assert found["fine0"] == pytest.approx(1.001e-6) and found["coarse4"] == pytest.approx(144.384e-6)
+    assert bit_currents(currents(-0.02e-6))["fine0"] == pytest.approx(1.001e-6)
+
+
 def test_missing_code_fails():
     partial = currents()
     del partial[32]
@@ -107,10 +113,17 @@ def test_missing_code_fails():
         bit_currents(partial)
 
 
-@pytest.mark.parametrize("bad", [-8e-6, 0.0, math.nan, "8e-6"])
-def test_garbled_current_fails(bad):
+def test_missing_code_0_fails():
+    partial = currents()
+    del partial[0]
     with pytest.raises(ModelError):
-        bit_currents({**currents(), 8: bad})
+        bit_currents(partial)
+
+
+@pytest.mark.parametrize("code, bad", [(8, -8e-6), (8, 0.0), (8, math.nan), (8, "8e-6"), (0, 2e-6), (0, math.inf)])
+def test_garbled_current_fails(code, bad):
+    with pytest.raises(ModelError):
+        bit_currents({**currents(), code: bad})
 
 
 def test_test_mode_flip_is_half_a_step_above_the_offset():
