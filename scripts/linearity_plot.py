@@ -49,26 +49,30 @@ def main():
     args = parser.parse_args()
     tables = {corner: table(args.runs / "spec" / "linearity" / corner / f"linearity_{corner}.csv") for corner in CORNERS}
 
-    figure, (transfer, error) = plt.subplots(2, 1, figsize=(7.0, 6.0), dpi=100, sharex=True)
+    figure, (transfer, error, fine) = plt.subplots(3, 1, figsize=(7.0, 8.0), dpi=90, height_ratios=(1.0, 1.0, 1.0))
     for corner, (loads, codes, errors) in tables.items():
         transfer.plot(loads, codes, linewidth=0.8, label=corner)
-        error.plot(loads, errors, linewidth=0.6, label=f"{corner}, {min(errors):+.2f} to {max(errors):+.2f} LSB")
+        error.plot(loads, errors, linewidth=0.5, label=f"{corner}, {min(errors):+.2f} to {max(errors):+.2f} LSB")
+        fine.plot(loads, errors, linewidth=0.5)
     top = max(max(loads) for loads, _, _ in tables.values())
     transfer.plot([0, top], [0, top], color="black", linewidth=0.5, linestyle="--", label="sense current")
     transfer.set_ylabel("CODE (uA)")
     transfer.legend(loc="upper left", fontsize=8)
-    transfer.grid(alpha=0.3)
-    for level in (0.0, -1.0):
-        error.axhline(level, color="black", linewidth=0.5, linestyle="--")
-    error.axvline(16, color="grey", linewidth=0.5)
-    error.set_xlabel("load current (mA), ramp up and down")
-    error.set_ylabel("CODE error (LSB of its range)")
-    error.legend(loc="lower right", fontsize=8)
-    error.grid(alpha=0.3)
-    figure.suptitle("Real-number model with each corner's block parameters", fontsize=11)
-    figure.text(0.01, 0.005, f"make linearity at commit {commit()}: signoff sim signoff/ragtrack.toml linearity "
-                f"--corner {','.join(CORNERS)}", fontsize=7)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    for axes in (error, fine):
+        for level in (0.0, -1.0):
+            axes.axhline(level, color="black", linewidth=0.5, linestyle="--")
+        axes.axvline(16, color="grey", linewidth=0.5)
+        axes.set_ylabel("CODE error (LSB of its range)", fontsize=9)
+    error.legend(loc="upper right", fontsize=7, ncols=2, bbox_to_anchor=(1.0, 1.02))
+    error.set_ylim(-1.5, 0.45)
+    fine.set_xlim(0, 32)
+    fine.set_xlabel("load current (mA), ramp up and down")
+    for axes in (transfer, error, fine):
+        axes.grid(alpha=0.3)
+    figure.suptitle("Real-number model with each corner's block parameters, whole range and up to 32 mA", fontsize=10)
+    figure.text(0.01, 0.005, f"make linearity at commit {commit()}\nsignoff sim signoff/ragtrack.toml linearity "
+                f"--corner {','.join(CORNERS)} --samples 0", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(args.image)
     print(f"wrote {args.image}")
 
