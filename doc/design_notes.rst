@@ -262,6 +262,96 @@ Power bench
 Kit cells in a plain deck
    signoff replaces a deck's own copies of kit cells with the kit's plain SPICE, so the power deck runs the logic on plain cells although it includes ``build/stdcells.spice``. This was seen in the deck and cell files that ``signoff sim`` wrote for a copy of the power bench. The deck that ``signoff sim signoff/ragtrack.toml power --corner tt`` wrote read 111.4 uW in 94 s when it was run in batch ngspice with the extracted cells in place of the kit's, against 110.7 uW on the plain cells (budget table below). The command benches include the library themselves and are not affected. The power bench is now a command bench (``scripts/power.py``) that puts the same deck behind the corner's header and includes the extracted cells itself, and it read 113.02 uW at tt in the CI run that the README names.
 
+Model
+-----
+
+The real-number model (``model/ragtrack.sv``) holds the rail, the load switch and its replica, both DACs bit by bit and the comparator as a threshold with a delay, around the unchanged control logic. ``model/tb_ragtrack.sv`` runs it in Icarus on a piecewise-linear load, clocked and reset at the track bench's times, and prints CODE 0.9 of a clock after each falling edge. Two command benches take the model's parameters from block simulations at their corner, in the same way:
+
+- The trim search of the track bench runs at 27 C and 1.8 V on its own search deck, so the comparator is the one that tracks.
+- At the corner's supply and temperature, with the inputs at the 150 mA point (VDD - 0.15 V), the bench finds the offset at the found code and at the code above to 10 uV. Test mode shorts the inputs, so its flip is placed half that step above the offset, where the half-step unit puts it.
+- Three decisions at 1 mV below, above and below the offset give the decision time, the later of DEC's rise and fall.
+- Operating points of the whole circuit in test mode give the DAC current at code 0, at the code of each bit alone and at 144 and 152. Each bit is its code's current less the current at code 0.
+
+The model bench (``scripts/model_bench.py``) then runs the model and the transistors on the track bench's 0 to 150 mA step, and ``code_diff_lsb`` is the largest difference between the two codes from the first clock at which both have settled, in LSB of the present range. The linearity bench (``scripts/linearity.py``) runs the model alone over a ramp.
+
+.. list-table:: Block parameters from ``make linearity`` at commit 2b9dd7a, without mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Offset at trim code 31
+     - Test-mode flip
+     - Decision time
+     - DAC at code 0
+     - DAC at 152, transistors and sum of bits
+   * - tt
+     - +0.175 mV
+     - +0.360 mV
+     - 10.6 ns
+     - 0.0001 uA
+     - 152.049 and 152.051 uA
+   * - ss_cold
+     - +0.155 mV
+     - +0.315 mV
+     - 15.2 ns
+     - 0.0001 uA
+     - 152.045 and 152.047 uA
+   * - ss_hot
+     - +0.235 mV
+     - +0.460 mV
+     - 27.5 ns
+     - 0.0143 uA
+     - 152.037 and 152.024 uA
+   * - ff_hot
+     - +0.205 mV
+     - +0.425 mV
+     - 14.3 ns
+     - 0.0232 uA
+     - 152.061 and 152.038 uA
+
+At 125 C the model's DAC reads one code-0 leakage low (0.023 uA at ff_hot, 0.003 of a coarse LSB), because the model has no term for it.
+
+``signoff sim signoff/ragtrack.toml model --corner tt --samples 0`` at commit 2b9dd7a read code_diff_lsb 0 at tt, with the same code from both on all 38 clocks that the transistor run held (0 to 15, then 16 to 144 in steps of 8, settled from clock 34). It took 903 s of CPU (``/usr/bin/time``, with ``make linearity`` on the machine for its first minutes): 70 s and 26,705 iterations for the search, the offsets and the decision time, 59 s and 5,263 iterations for 11 operating points, 0.1 s in Icarus and 759 s and 52,167 iterations for the step, which is the track bench's own step. The bench misses its 400 core-seconds as the track bench does. CI runs it at four corners, about 3,600 core-seconds more if each costs what tt did here. The other three corners were not run here.
+
+Model parameters ignored by Icarus
+   The model read its parameter file with a case statement on the name. Icarus 13 matches no string in a case statement and reports a width error at run time for each line, so every parameter kept its ideal value and an unknown name passed. A scratch run of the model testbench with an offset of 50 mV still settled the 150 mA step at 144, where it must read 96. The names are now compared one by one, and the tests run the model with that offset and with a top bit of half its weight.
+
+DEC glitch at 1 mV overdrive
+   The first ``make linearity`` (commit 14ce3a4) stopped at ss_hot, because DEC crossed half the supply three times in the clock that was to raise it. A scratch session of the same search deck (ss_hot, trim code 31, 1 mV above the offset) showed DEC rising 16.8 ns after the clock edge, falling back at 20.0 ns and rising for good at 27.5 ns. The counter takes DEC about 470 ns later, so the count is not affected, but DOUT shows the glitch. The model's decision time is now DEC's last crossing in the high half of the clock. Note that the decide bench measures DEC's first rising crossing, and whether DEC glitches in that bench was not checked. Its 16.64 ns at ss_hot lies near the first crossing seen here.
+
+Leakage counted with every bit
+   The first parameters took each bit as the current at that bit's code, which holds the leakage of every switched-off cell. At 125 C the sum of the bits of code 152 then read 152.108 uA at ff_hot against 152.061 uA on transistors, and the fine range of the linearity record reached -1.308 LSB there (``make linearity`` at commit 7a4ebea), against -1.218 LSB with the leakage taken off (the table below). The current at code 0 is now taken off every bit.
+
+Linearity record
+   ``make linearity`` runs the linearity bench at the four corners, outside CI, and draws ``doc/linearity.png``. The load idles until the track bench's step time, rises to 248 mA in 24,800 clocks (0.01 uA of sense current a clock) and falls back to 0 in as many. The error of each reading is CODE less the sense current (load over 1000) at the decision behind it, in LSB of CODE's range. Mismatch was not simulated.
+
+   .. list-table:: ``make linearity`` at commit 2b9dd7a (``signoff sim signoff/ragtrack.toml linearity --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4``)
+      :header-rows: 1
+
+      * - Corner
+        - Fine range, below 16 uA
+        - Coarse range, 16 uA and up
+        - Worst
+      * - tt
+        - -1.188 to -0.008 LSB
+        - -1.032 to -0.022 LSB
+        - 1.188 LSB
+      * - ss_cold
+        - -1.168 to -0.008 LSB
+        - -1.030 to -0.019 LSB
+        - 1.168 LSB
+      * - ss_hot
+        - -1.248 to -0.008 LSB
+        - -1.035 to -0.029 LSB
+        - 1.248 LSB
+      * - ff_hot
+        - -1.218 to -0.008 LSB
+        - -1.034 to -0.025 LSB
+        - 1.218 LSB
+
+   The loop bobbles between the two codes that bracket the sense current less the offset over 1 kohm, and CODE is the lower of them. The error therefore runs from -1 LSB less the offset to 0 less the offset. In the fine range 1 LSB is 1 mV at the comparator, so the trimmed offset of 0.155 to 0.235 mV moves the band down by 0.16 to 0.24 LSB, and in the coarse range by an eighth of that. The band's top reads -0.008 LSB only at the start of the ramp, where CODE stays 0 while the sense current is below the offset. A further 0.01 LSB is the ramp's own step between clocks. Full scale (248 mA) reads 240, 1 LSB low. A band of plus or minus 1 LSB is therefore missed at every corner, by 0.17 to 0.25 LSB in the fine range and by 0.03 to 0.035 LSB in the coarse range. With the offsets that the specification allows after trim (0.3 mV at 27 C, 2 mV over temperature) the fine range would reach -1.3 and -3 LSB.
+
+   We state the band as it is and do not centre it. Centring needs half an LSB of offset current in each range's DAC (0.5 uA in the fine DAC and 4 uA in the coarse DAC), which is a circuit change that is not made now.
+
 Crossed corners
 ---------------
 

@@ -106,7 +106,7 @@ make track    # the 0 to 150 mA step at the typical corner, printing the code ea
 make test     # the unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make build` writes the sizing tables, the logic's standard-cell netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
+`make build` writes the sizing tables, the logic's standard-cell netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout. `make linearity` runs the real-number model over a ramp from 0 to 248 mA and back at the four corners, each with its own block parameters, prints the worst code error and draws `doc/linearity.png`. It is not part of CI, and its run at commit 2b9dd7a took 204 s on 4 cores and 694 s of CPU.
 
 The project needs these tools on the machine:
 
@@ -123,8 +123,9 @@ The project needs these tools on the machine:
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | the gdstk generator of the cmp_core layout and its picture renderer |
 | `rtl/` | the control logic |
+| `model/` | the real-number model of the analog blocks and its Icarus testbench |
 | `benches/` | ngspice decks |
-| `scripts/` | sizing tables, synthesis, the trim search and approximation, settling, bad-step and noise measurements, the track, trim and power benches |
+| `scripts/` | sizing tables, synthesis, the trim search and approximation, settling, bad-step and noise measurements, the track, trim, power, model and linearity benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbench, test inputs and the planted faults |
 | `doc/` | design review and design notes |
