@@ -198,6 +198,12 @@ def test_ideal_step_climbs_each_range_and_bobbles(tmp_path):
     assert douts in ([0, 1] * 5, [1, 0] * 5)
 
 
+@pytest.mark.parametrize("load, code", [(0.0035, 3), (0.0155, 15), (0.020, 16), (0.0875, 80), (0.1275, 120)])
+def test_code_is_the_lower_of_the_bobble(tmp_path, load, code):
+    _, codes, _, _ = model_codes(tmp_path, profile=[(0.0, 0.0), (track.STEP, 0.0), (track.STEP + track.STEP_RISE, load)])
+    assert set(codes[-6:]) == {code}
+
+
 def test_offset_moves_the_balance(tmp_path):
     # 50 mV at the comparator is 50 uA of sense current, so the bobble moves from 144/152 to 96/104.
     _, codes, _, _ = model_codes(tmp_path, {**IDEAL, "offset": 0.05})
