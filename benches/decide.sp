@@ -42,12 +42,10 @@ xload dec 0 0 vdd vdd decbar sky130_fd_sc_hd__inv_1
 .control
 save v(clk) v(dec) v(mid)
 tran 1n 4.6u
-let half = v(mid)[0]
-meas tran rising trig v(clk) val=$&half rise=1 td=2.9u targ v(dec) val=$&half rise=1 td=2.9u
-meas tran falling trig v(clk) val=$&half rise=1 td=3.9u targ v(dec) val=$&half fall=1 td=3.9u
-let time_ns = rising * 1e9
-print time_ns
-let time_ns = falling * 1e9
-print time_ns
+
+* DEC can cross more than once at 1 mV overdrive, so scripts/decision_time.py times its last crossing.
+set wr_singlescale
+set wr_vecnames
+wrdata decision_waves.txt v(clk) v(dec) v(mid)
 .endc
 .end

@@ -108,6 +108,13 @@ Trimmed offset of the extracted core
    The wiring is now mirrored (the layout below). Every swinging net of the latch couples to OUTP and to OUTN alike within 0.08 fF, and OUTP and OUTN carry 193.8 and 193.0 fF. ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` on the extracted core then read +0.040, +0.0175 and -0.0075 mV at 1.62, 1.8 and 1.98 V on sample 1 and -0.115, -0.1175 and -0.1175 mV on sample 2. These are other dies than the samples above, because the kit hands out its mismatch draws in the order of the instances and the extraction has changed, so only the slope compares, which is now below 0.1 mV per volt.
 
 
+DEC crosses three times at 1 mV overdrive
+   The first model bench timed DEC on the search deck of the track bench at ss_hot and saw it rise 16.8 ns after the clock edge, fall at 20.0 ns and rise for good at 27.5 ns. ``benches/decide.sp`` took DEC's first crossing, so the decision time of every earlier run (16.64 ns worst at ss_hot) was the glitch's first edge on the rising decisions. A trace of the decide deck on the extracted core at ss_hot with drop 0 shows the cause. Both StrongARM outputs fall together for about 10 ns, and the winning side Q2 dips to 0.82 V before the cross-coupled PMOS pull it back. That crosses the threshold of its minimum inverter, so RESETN is asserted from 20 to 27 ns while SETN already is, and the NAND latch passes both. The falling decisions were clean.
+
+   - The decide bench now writes CLK and DEC and ``scripts/decision_time.py`` times the last crossing before the falling edge (tested in ``tests/test_decision_time.py``). ``signoff sim signoff/ragtrack.toml decide --corner ss_hot`` reads 26.33 ns for the rising decision and 16.58 ns for the falling one, against 100 ns.
+   - The count is not affected, because the counter takes DEC on the falling edge, 470 ns after the last crossing, and the production trim reads DOUT as late.
+   - The circuit was left as it is. A first latch buffer whose threshold sits below the dip (a wider NMOS) would keep RESETN quiet, but it changes the drawn logic row of the core, and it was not done here.
+
 
 Logic
 -----
