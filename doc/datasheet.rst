@@ -116,10 +116,12 @@ Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI ru
 .. image:: datasheet_step.png
    :alt: CODE after the 0 to 150 mA step at each corner
 
+A step from no load to beyond full scale needs 45 moves of the count (16 of 1 uA and 29 of 8 uA), so it settles in 47 clocks, which the logic bench holds on the model. The specification's 40 clocks bind the 0 to 150 mA step.
+
 Transfer curve
    CODE is the lower of the last two counts, so a code that bobbles between two counts reads up to one LSB low, and the trimmed offset adds to that. In the fine range, where one LSB is 1 mV at the comparator, the trimmed offset alone is worth up to 0.3 LSB. The error band is stated as it is, not centred. The curve and its error come from the real-number model with each corner's block parameters (design notes, linearity).
 
-.. image:: datasheet_linearity.png
+.. image:: linearity.png
    :alt: transfer curve and code error of the model
 
 .. image:: datasheet_handover.png
