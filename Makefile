@@ -3,6 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/ragtrack_ctrl/base
 
 .PHONY: build tables logic layout layout_image track trim test clean
 
@@ -18,11 +20,15 @@ build/tables/latch_delay.csv: scripts/latch_delay_table.py
 
 logic: build/ragtrack_ctrl.spice build/stdcells.spice
 
-build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl
-	yosys -q -c scripts/synth.tcl
+# The flow's own targets do not follow its configuration, so it starts afresh.
+build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv flow/config.mk flow/constraint.sdc flow/report.tcl flow/run.sh scripts/flow_report.py
+	rm -rf $(FLOW_WORK)
+	flow/run.sh $(FLOW_WORK)
+	cp $(FLOW_RESULTS)/6_final.v $@
 
 build/ragtrack_ctrl.spice: build/ragtrack_ctrl.v scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py build/ragtrack_ctrl.v $@ --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT
+	$(PYTHON) scripts/netlist_to_spice.py build/ragtrack_ctrl.v $@ --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT \
+	  --layout $(FLOW_RESULTS)/6_final.def
 
 # The benches include these extracted cells in place of the kit's plain SPICE, which has no junction areas.
 build/stdcells.spice: build/ragtrack_ctrl.spice
@@ -43,12 +49,12 @@ build/gds/cmp_core.gds: layout/cmp_core.py cells/cmp_core.spice
 layout_image: build/gds/cmp_core.gds layout/render.py
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/render.py build/gds/cmp_core.gds doc/cmp_core_layout.png
 
-track: logic
+track: logic layout
 	@$(SIGNOFF) sim signoff/ragtrack.toml track --corner tt --samples 0; status=$$?; \
 	grep -h -E '^(clock|trim_code|gain_error_pct|idle_code_max|bad_steps|settle_clocks|error_lsb)' build/signoff/ragtrack.sim.track/spec/track/tt/command.log; \
 	exit $$status
 
-trim: logic
+trim: logic layout
 	$(SIGNOFF) sim signoff/ragtrack.toml trim --corner tt
 
 test: build

@@ -127,6 +127,19 @@ Flip-flop upsets on the kit's plain cells
 
    The upsets are therefore numerical, in the solve of the whole circuit, on storage nodes that the plain cells hold by gate capacitance alone, and not a race in the circuit or the logic. The benches now simulate the standard cells from their extracted layouts, with junction areas and wiring capacitance, which ``make logic`` extracts into ``build/stdcells.spice`` for every cell of the synthesised netlist. The same 16 us with those cells read 0 on every idle clock, and ``signoff sim signoff/ragtrack.toml track --corner CORNER --samples 0`` read bad_steps 0 and idle_code_max 0 at tt, ss_cold, ss_hot and ff_hot (the runs of the budget table below).
 
+Routed logic in the benches
+   The track, trim and power benches simulate the logic as the stock OpenROAD flow routed it. ``make logic`` runs ``flow/run.sh`` into ``build/flow`` and converts the flow's final netlist, which holds the clock tree (three clkbuf_8, and a clkinvlp_2 as a dummy load), a buffer on every port but CLK, one hold buffer (dlygate4sd3_1) and the tie cell, and it extracts every cell that the netlist uses. The final netlist leaves out the 31 tap and 265 fill cells. Their SPICE in the kit holds no device, and the wells that they tie are the body pins that the netlist already puts on the rails, so the netlist without them holds every transistor that is drawn. The platform fills with fill cells alone, so no decap cell is placed. A decap cell has transistors, so the converter reads the final DEF and stops when the layout places a cell with devices that the netlist leaves out.
+
+   ``signoff sim signoff/ragtrack.toml flow --out /tmp/wt_flow_run`` read no routing or DRC violation (detailed router, antenna check and the platform's KLayout deck), a worst setup slack of 97.12 ns (C1 against its 100 ns after the falling edge, slow corner) and a worst hold slack of 0.0998 ns (removal of the synchronised reset at the count flip-flops, fast corner), in 258 s of CPU on one thread. The flow repairs hold to a margin of 0.1 ns, so the last figure sits at that margin. ``make logic`` ran the same flow in 269 s and wrote the same netlist, and CI runs it twice, once in ``make build`` and once in the bench.
+
+   DEC now drives one buf_1 port buffer, and the searches of the trim and track benches load DEC with that cell in place of the clkinv_1 that stood for the synthesised logic. A test holds them to the routed netlist.
+
+Delay cells on the ports
+   The first run of the flow put a clkdlybuf4s15_1 (8 transistors) on 27 of the 30 ports other than CLK, because buffer_ports picks its own cell when none is named. The flow now names buf_1 (4 transistors), and repair_design sizes up the buffers that drive the DAC gates (buf_12 on C4, buf_4 and buf_2 on the others).
+
+Larger logic from the flow's synthesis
+   The flow's synthesis maps the logic to more transistors than ``scripts/synth.tcl`` (plain abc), which gave 91 cells and 1143 transistors in the kit's SPICE. Synthesis alone in the flow gave 1497 with its default speed script, 1662 with the area script, 1468 with the area script and ``SYNTH_ARGS = -noabc`` (no generic abc pass), and 1366 with the speed script and ``-noabc``, which is kept. Naming the 1 us period to abc in ps in place of the SDC's 1000 did not change the mapping. The routed block then holds 143 cells and 1584 transistors with 6236 wiring capacitors, against 91 cells, 1141 transistors and 4771 capacitors on the extracted cells of the Yosys netlist (counted from ``build/ragtrack_ctrl.spice`` and ``build/stdcells.spice`` before and after). The buffers, the clock tree and the hold buffer add 246 of them. Since the logic's transistors take most of an iteration of the track bench (the run time entry below), its run time grows too.
+
 Layout
 ------
 
@@ -220,7 +233,7 @@ Trim pins held at 1.8 V
 Decisions inside one transient
    The first trim bench ran every decision as a transient of its own from a fresh operating point, and each bisection decided its two ends twice. On tt sample 1 with the cells of attempt 3, a scratch run of it took 90 transients and 165,121 Newton iterations, 170 s of one core next to other jobs. Timed scratch transients of its deck gave this profile: an operating point takes 400 to 900 iterations of dynamic gmin stepping, and a clock about 1,000 iterations, most of them within 25 ns of either clock edge, so the number of decisions sets the run time.
 
-   The sense, TEST and TRIM sources are now external sources of the session. Inside one transient the bench reads DEC 450 ns after each rising edge, hands the decision to the search or approximation in hand, and moves the inputs of the next clock 550 ns after the edge, with the latch in reset. Every decision is checked against DEC at 0.9 of its clock, so one that was not final when read fails the run, as a read at 200 ns did on a scratch latch with 16/4 cross-coupled pairs. Each offset is a successive approximation to 5 uV in a window placed from earlier results, and a flip at a window's end reruns it in a window four times as wide, from a new operating point. The bench selects KLU, which took 0.6 to 0.9 of the sparse solver's time an iteration on this deck in back-to-back scratch runs, with the same decisions. An offset read in a running clock sits about 5 uV above the first decision after an operating point (tt sample 1, 1.8 V, a staircase of 2.5 uV steps), which is within the resolution. The deck loads DEC with a clkinv_1 from ``build/stdcells.spice``, the first cell that DEC drives in the logic, in place of the kit's plain inv_1, and fails when that file has not been built.
+   The sense, TEST and TRIM sources are now external sources of the session. Inside one transient the bench reads DEC 450 ns after each rising edge, hands the decision to the search or approximation in hand, and moves the inputs of the next clock 550 ns after the edge, with the latch in reset. Every decision is checked against DEC at 0.9 of its clock, so one that was not final when read fails the run, as a read at 200 ns did on a scratch latch with 16/4 cross-coupled pairs. Each offset is a successive approximation to 5 uV in a window placed from earlier results, and a flip at a window's end reruns it in a window four times as wide, from a new operating point. The bench selects KLU, which took 0.6 to 0.9 of the sparse solver's time an iteration on this deck in back-to-back scratch runs, with the same decisions. An offset read in a running clock sits about 5 uV above the first decision after an operating point (tt sample 1, 1.8 V, a staircase of 2.5 uV steps), which is within the resolution. The deck loads DEC with the first cell that DEC drives in the logic (now the routed logic's buf_1 port buffer), taken from ``build/stdcells.spice`` in place of the kit's plain cell, and fails when that file has not been built.
 
    A sample on the schematic now takes 5 or 6 transients, 49 to 57 decisions and 53,000 to 71,000 iterations, 39 to 80 s of one core in the runs of attempt 6 above (two samples at a time, with other jobs on the machine), against 90 transients and 165,121 iterations before. With the cells of attempt 4 it took 30 to 33 s a sample on tt samples 1 and 2 while the machine was quieter (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
 
@@ -254,7 +267,7 @@ Run time of the track bench
    CPU seconds of the same run moved by a fifth with the load of the host, so the bench now prints the Newton iterations of the search and of the step beside their CPU time.
 
 Mismatch draw of the track bench's search
-   A search on the trim bench's deck, which holds the reference cells of the DACs and no arrays, would trim another comparator than the one that tracks. ngspice draws the mismatch of each kit device as it expands the netlist, in order, so a device added or left out ahead of cmp_core moves the draw of every later one. With mismatch on (tt, seed 3, scratch sessions), all 158 devices of bias, inmux and cmp_core drew other threshold shifts in that deck than in the whole circuit, and with seeds 1 and 2 the whole circuit's search found codes 31 and 30 where that deck found 31 and 28. The search deck of the track bench therefore holds bias, both whole DACs, inmux and cmp_core in the order of the top level, with a clkinv_1 on DEC for the logic, behind the bench's 0.2 ohm and 2 nH. VS and VL sit at the trim bench's 1.65 V rather than at the rail, which the pass gates keep off the comparator in test mode. Each of those devices drew the shift it has in the whole circuit, the searches found 31 and 30, and a test holds the deck to the order of ``cells/ragtrack.spice``. The decoupling block sits last in the top level, so that every other block keeps its draw.
+   A search on the trim bench's deck, which holds the reference cells of the DACs and no arrays, would trim another comparator than the one that tracks. ngspice draws the mismatch of each kit device as it expands the netlist, in order, so a device added or left out ahead of cmp_core moves the draw of every later one. With mismatch on (tt, seed 3, scratch sessions), all 158 devices of bias, inmux and cmp_core drew other threshold shifts in that deck than in the whole circuit, and with seeds 1 and 2 the whole circuit's search found codes 31 and 30 where that deck found 31 and 28. The search deck of the track bench therefore holds bias, both whole DACs, inmux and cmp_core in the order of the top level, with the logic's first cell on DEC, behind the bench's 0.2 ohm and 2 nH. VS and VL sit at the trim bench's 1.65 V rather than at the rail, which the pass gates keep off the comparator in test mode. Each of those devices drew the shift it has in the whole circuit, the searches found 31 and 30, and a test holds the deck to the order of ``cells/ragtrack.spice``. The decoupling block sits last in the top level, so that every other block keeps its draw.
 
 Power bench
    The power bench ramped the supply and tracked from reset to the 20 mA point before it averaged ten clocks, and its print step of 5 ns capped the time step at 5 ns (632 s for 45 us in the review's CI run). It now starts from an operating point with the supply up. RST_N is released before the first edge, and TEST is high for half a clock around the third falling edge, which steps the count from FCODE (16 uA) to 24. From the fourth rising edge on every decision and step belongs to the 16/24 uA bobble, and the average covers one period of it, two clocks from 3.85 to 5.85 us. TEST is low at every rising edge, so no decision is taken with the inputs shorted, and the time step is capped at 50 ns.

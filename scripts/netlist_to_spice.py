@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -41,6 +42,25 @@ def read_kit_pins(path):
     if not pins:
         raise NetlistError(f"no .subckt found in {path}")
     return pins
+
+
+def read_kit_devices(path):
+    """Number of device lines in every .subckt of the kit's SPICE library."""
+    devices, cell = {}, None
+    for line in Path(path).read_text().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) >= 2:
+            cell = fields[1]
+            devices[cell] = 0
+        elif fields[0].lower().startswith(".ends"):
+            cell = None
+        elif cell and fields[0][0].upper() in "XMRCD":
+            devices[cell] += 1
+    if not devices:
+        raise NetlistError(f"no .subckt found in {path}")
+    return devices
 
 
 def read_kit_outputs(path):
@@ -322,6 +342,35 @@ def convert(text, kit_pins, kit_outputs, top=None, order=None, source="netlist")
     return "\n".join(lines) + "\n"
 
 
+# CELLS LEFT OUT OF THE NETLIST
+
+def layout_masters(text):
+    """Count of each master in the COMPONENTS section of a DEF file."""
+    match = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", text, re.M | re.S)
+    if not match:
+        raise NetlistError("layout has no COMPONENTS section")
+    masters = re.findall(r"^\s*-\s+\S+\s+(\S+)", match.group(2), re.M)
+    if len(masters) != int(match.group(1)):
+        raise NetlistError(f"layout lists {len(masters)} components, its header says {match.group(1)}")
+    return Counter(masters)
+
+
+def left_out_cells(layout_text, netlist_text, kit_devices, top=None):
+    """Cells that the layout places and the netlist leaves out, by master. Each must hold no device."""
+    placed = layout_masters(layout_text)
+    used = Counter(cell for cell, _, _ in parse_netlist(netlist_text, top)["cells"])
+    missing = used - placed
+    if missing:
+        raise NetlistError(f"netlist cells not in the layout: {', '.join(sorted(missing))}")
+    left_out = placed - used
+    for master in sorted(left_out):
+        if master not in kit_devices:
+            raise NetlistError(f"layout cell {master} is not in the kit")
+        if kit_devices[master]:
+            raise NetlistError(f"layout holds {left_out[master]} {master} with devices that the netlist leaves out")
+    return left_out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Convert a Yosys netlist of sky130_fd_sc_hd cells to a SPICE subcircuit.")
@@ -329,12 +378,18 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--top")
     parser.add_argument("--ports", nargs="+", help="port order of the .subckt line, VDD and VSS come first")
+    parser.add_argument("--layout", type=Path, help="DEF of the placed block, checked for cells left out")
     parser.add_argument("--kit-spice", type=Path, default=KIT_SPICE)
     parser.add_argument("--kit-verilog", type=Path, default=KIT_VERILOG)
     args = parser.parse_args(argv)
     try:
-        spice = convert(args.netlist.read_text(), read_kit_pins(args.kit_spice),
-                        read_kit_outputs(args.kit_verilog), args.top, args.ports, args.netlist.as_posix())
+        text = args.netlist.read_text()
+        spice = convert(text, read_kit_pins(args.kit_spice), read_kit_outputs(args.kit_verilog),
+                        args.top, args.ports, args.netlist.as_posix())
+        if args.layout:
+            left_out = left_out_cells(args.layout.read_text(), text, read_kit_devices(args.kit_spice), args.top)
+            for master, count in sorted(left_out.items()):
+                print(f"left out, no device: {count} {master}")
     except (OSError, NetlistError) as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1

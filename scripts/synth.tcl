@@ -4,7 +4,7 @@ yosys -import
 set ::env(TMPDIR) /tmp
 
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set out [expr {[info exists ::env(SYNTH_DIR)] ? $::env(SYNTH_DIR) : "build"}]
+set out [expr {[info exists ::env(SYNTH_DIR)] ? $::env(SYNTH_DIR) : "build/synth"}]
 file mkdir $out
 
 read_slang rtl/ragtrack_ctrl.sv

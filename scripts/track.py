@@ -7,7 +7,7 @@ from pathlib import Path
 from bench_parts import environment, netlist_copy, pins, reference_source
 from ngspice_session import Session, SimulationError, sample
 from settling import HOLD, SettlingError, bad_steps, logic_level, settle, word
-from trim import Bench, Search, TRIM_PINS
+from trim import Bench, DEC_LOAD, Search, TRIM_PINS
 from trim import deck as search_deck
 from trim_search import TrimError
 
@@ -30,7 +30,8 @@ SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
 # SEARCH DECK
 # The search runs on the analog blocks alone, in the order of cells/ragtrack.spice with both DAC arrays whole,
 # because ngspice draws mismatch device by device in netlist order. Each device then has the draw it has in the
-# whole circuit. The DAC arrays are off in test mode with FCODE at 0, and a clkinv_1 stands for the logic on DEC.
+# whole circuit. The DAC arrays are off in test mode with FCODE at 0, and the logic's port buffer on DEC stands
+# for the logic.
 SEARCH_BLOCKS = [
     "* BLOCKS IN THE ORDER OF THE TOP LEVEL",
     "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
@@ -38,7 +39,7 @@ SEARCH_BLOCKS = [
     "Xfine rail 0 IFINE VCN VS 0 0 0 dac_fine",
     "Xmux rail 0 VS VL TEST IREF INP INN inmux",
     f"Xcmp rail 0 INP INN CLK TEST {TRIM_PINS} ITAIL ITRIM DEC cmp_core",
-    "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__clkinv_1",
+    DEC_LOAD,
     "Xdecap rail 0 decap",
 ]
 

@@ -48,6 +48,7 @@ HOT_RATIO = -1.75            # drift from 27 C to 125 C over the drift from 27 C
 # SUPPLY AND BLOCKS OF THE TRIM BENCH
 TRIM_PINS = " ".join(f"TRIM{bit}" for bit in range(6))
 SUPPLY = ["Rsupply source rail 0.2"]
+DEC_LOAD = "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__buf_1"  # port buffer of the routed logic
 BLOCKS = [
     "* DAC REFERENCES",
     "* The reference cells alone stand for the DACs, whose switched-off arrays would triple the run time.",
@@ -58,7 +59,7 @@ BLOCKS = [
     "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
     "Xmux rail 0 VS VL TEST IREF INP INN inmux",
     f"Xcmp rail 0 INP INN CLK TEST {TRIM_PINS} ITAIL ITRIM DEC cmp_core",
-    "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__clkinv_1",
+    DEC_LOAD,
 ]
 
 

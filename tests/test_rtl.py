@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from netlist_to_spice import KIT_SPICE, read_kit_pins
+from trim import DEC_LOAD
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl/ragtrack_ctrl.sv"
 BENCH = ROOT / "tests/rtl/tb_ragtrack_ctrl.sv"
@@ -44,6 +47,14 @@ def gates(tmp_path_factory):
     return simulate(work, sources, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
 
 
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    netlist = ROOT / "build/ragtrack_ctrl.v"
+    assert netlist.is_file(), "build/ragtrack_ctrl.v is missing, and make logic runs the flow"
+    sources = [netlist, KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    return simulate(tmp_path_factory.mktemp("routed"), sources, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+
+
 # RTL
 
 @pytest.mark.parametrize("case", CASES)
@@ -67,3 +78,29 @@ def test_gate_case(gates, case):
 def test_gate_totals(gates):
     assert gates["failures"] == 0 and gates["unknowns"] == 0, gates["log"]
     assert gates["returncode"] == 0
+
+
+# ROUTED NETLIST
+
+@pytest.mark.parametrize("case", CASES)
+def test_routed_case(routed, case):
+    assert routed["cases"].get(case) == "pass", routed["log"]
+
+
+def test_routed_totals(routed):
+    assert routed["failures"] == 0 and routed["unknowns"] == 0, routed["log"]
+    assert routed["returncode"] == 0
+
+
+def test_search_decks_load_dec_as_the_routed_logic():
+    """The trim and track searches put the one cell that DEC drives in the routed logic on DEC, on the same pin."""
+    netlist = ROOT / "build/ragtrack_ctrl.spice"
+    assert netlist.is_file(), "build/ragtrack_ctrl.spice is missing, and make logic writes it"
+    pins = read_kit_pins(KIT_SPICE)
+    loads = []
+    for line in netlist.read_text().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and "DEC" in fields[1:-1]:
+            loads.append((fields[-1], pins[fields[-1]][fields[1:-1].index("DEC")]))
+    fields = DEC_LOAD.split()
+    assert loads == [(fields[-1], pins[fields[-1]][fields[1:-1].index("DEC")])]

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-${SIGNOFF_DIR:?give a work folder}}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+export TMPDIR=/tmp
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
+
+# FLOW, KLAYOUT DRC AND SLACK AT EACH CORNER
+# The flow writes into the folder it runs in, so it runs inside WORK.
+step() {
+  if ! "${flow[@]}" "$@" >> flow.log 2>&1; then
+    tail -n 40 flow.log >&2
+    echo "flow: make $1 failed, log in $work/flow.log" >&2
+    exit 1
+  fi
+}
+cd "$work"
+step finish
+step drc
+step run RUN_SCRIPT="$root/flow/report.tcl"
+
+python3 "$root/scripts/flow_report.py" "$work"
+
+# CPU TIME
+times > cpu_times.txt
+awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } }
+  END { printf "flow CPU time: %.0f s\n", total }' cpu_times.txt

@@ -106,13 +106,14 @@ make track    # the 0 to 150 mA step at the typical corner, printing the code ea
 make test     # the unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make build` writes the sizing tables, the logic's standard-cell netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
+`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, port buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner and sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with libngspice, which the trim and track benches drive from Python.
 - Yosys with read_slang, and Icarus Verilog.
+- OpenROAD and OpenROAD-flow-scripts with the sky130hd platform in `FLOW_HOME`.
 - Magic, netgen and KLayout, which signoff runs for the drawn core, and KLayout's Python module in `PYTHON_EXE` for the layout picture.
 - The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk.
 
@@ -123,8 +124,9 @@ The project needs these tools on the machine:
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | the gdstk generator of the cmp_core layout and its picture renderer |
 | `rtl/` | the control logic |
+| `flow/` | configuration, constraints and run script of the OpenROAD flow for the logic |
 | `benches/` | ngspice decks |
-| `scripts/` | sizing tables, synthesis, the trim search and approximation, settling, bad-step and noise measurements, the track, trim and power benches |
+| `scripts/` | sizing tables, synthesis, the flow's report, the trim search and approximation, settling, bad-step and noise measurements, the track, trim and power benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbench, test inputs and the planted faults |
 | `doc/` | design review and design notes |
