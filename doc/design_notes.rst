@@ -138,7 +138,7 @@ Delay cells on the ports
    The first run of the flow put a clkdlybuf4s15_1 (8 transistors) on 27 of the 30 ports other than CLK, because buffer_ports picks its own cell when none is named. The flow now names buf_1 (4 transistors), and repair_design sizes up the buffers that drive the DAC gates (buf_12 on C4, buf_4 and buf_2 on the others).
 
 Larger logic from the flow's synthesis
-   The flow's synthesis maps the logic to more transistors than ``scripts/synth.tcl`` (plain abc), which gave 91 cells and 1143 transistors in the kit's SPICE. Synthesis alone in the flow gave 1497 with its default speed script, 1662 with the area script, 1468 with the area script and ``SYNTH_ARGS = -noabc`` (no generic abc pass), and 1366 with the speed script and ``-noabc``, which is kept. Naming the 1 us period to abc in ps in place of the SDC's 1000 did not change the mapping. The routed block then holds 143 cells and 1584 transistors with 6236 wiring capacitors, against 91 cells, 1141 transistors and 4771 capacitors on the extracted cells of the Yosys netlist (counted from ``build/ragtrack_ctrl.spice`` and ``build/stdcells.spice`` before and after). The buffers, the clock tree and the hold buffer add 246 of them. Since the logic's transistors take most of an iteration of the track bench (the run time entry below), its run time grows too.
+   The flow's synthesis maps the logic to more transistors than ``scripts/synth.tcl`` (plain abc), which gave 91 cells and 1143 transistors in the kit's SPICE. Synthesis alone in the flow gave 1497 with its default speed script, 1662 with the area script, 1468 with the area script and ``SYNTH_ARGS = -noabc`` (no generic abc pass), and 1366 with the speed script and ``-noabc``, which is kept. Naming the 1 us period to abc in ps in place of the SDC's 1000 did not change the mapping. The routed block then holds 143 cells and 1584 transistors with 6236 wiring capacitors, against 91 cells, 1141 transistors and 4771 capacitors on the extracted cells of the Yosys netlist (counted from ``build/ragtrack_ctrl.spice`` and ``build/stdcells.spice`` before and after). The buffers, the clock tree and the hold buffer add 246 of them. The logic's transistors take most of an iteration of the track bench (the run time entry below), so its run time grew. ``make track`` on the routed logic read trim code 31, idle_code_max 0, bad_steps 0, settle_clocks 34 and error_lsb 0.75, as before, and took 1081 s of CPU, 27 s and 7,934 iterations for the search and 1029 s and 59,616 iterations for the ramp and the step, while other simulations shared the machine. The last run of the same bench on the Yosys netlist took 811 s, 26 s and 7,975 iterations, and 766 s and 52,167 iterations (the budget table below). An iteration of the step now costs about 17 ms against 15 ms. ``signoff sim signoff/ragtrack.toml power --corner tt --samples 0`` read 114.69 uW in 162 s of CPU, against 114.08 uW in the CI run that the README names.
 
 Layout
 ------

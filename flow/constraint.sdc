@@ -13,16 +13,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_input_delay -clock clk -max 100 [get_ports DEC]
 set_input_delay -clock clk -min 0 [get_ports DEC]
 
-# The host changes TEST and FCODE only between measurements and waits several clocks before it reads the
-# code again, so no clock edge times them.
+# TEST and FCODE are quasi-static host settings, so no clock edge times them.
 set_false_path -from [get_ports {TEST FCODE[*]}]
 
 # RST_N is released through the two-stage synchroniser, so its only timed edge is inside the block.
 set_false_path -from [get_ports RST_N]
 
 # DAC SWITCH GATES
-# C and F must be stable 100 ns after the falling edge, which leaves 300 ns of the low half for the DACs,
-# VS and the preamp before the next decision.
+# C and F must be stable 100 ns after the falling edge, so that the 300 ns that the DACs, VS and the preamp
+# need still fit in the low half.
 set_output_delay -clock clk -max 400 [get_ports {C[*] F[*]}]
 set_output_delay -clock clk -min 0 [get_ports {C[*] F[*]}]
 
@@ -40,7 +39,7 @@ set_load 0.028 [get_ports {F[1]}]
 set_load 0.036 [get_ports {F[2]}]
 
 # HOST OUTPUTS
-# The host reads CODE, RANGE, OVR and DOUT on the rising edge.
+# The outputs to the host are timed against the next rising edge.
 set_output_delay -clock clk -max 100 [get_ports {CODE[*] RANGE OVR DOUT}]
 set_output_delay -clock clk -min 0 [get_ports {CODE[*] RANGE OVR DOUT}]
 set_load 0.020 [get_ports {CODE[*] RANGE OVR DOUT}]
