@@ -130,7 +130,7 @@ Flip-flop upsets on the kit's plain cells
 Routed logic in the benches
    The track, trim and power benches simulate the logic as the stock OpenROAD flow routed it. ``make logic`` runs ``flow/run.sh`` into ``build/flow`` and converts the flow's final netlist, which holds the clock tree (three clkbuf_8, and a clkinvlp_2 as a dummy load), a buffer on every port but CLK, one hold buffer (dlygate4sd3_1) and the tie cell, and it extracts every cell that the netlist uses. The final netlist leaves out the 31 tap and 265 fill cells. Their SPICE in the kit holds no device, and the wells that they tie are the body pins that the netlist already puts on the rails, so the netlist without them holds every transistor that is drawn. The platform fills with fill cells alone, so no decap cell is placed. A decap cell has transistors, so the converter reads the final DEF and stops when the layout places a cell with devices that the netlist leaves out.
 
-   ``signoff sim signoff/ragtrack.toml flow --out /tmp/wt_flow_run`` read no routing or DRC violation (detailed router, antenna check and the platform's KLayout deck), a worst setup slack of 97.12 ns (C1 against its 100 ns after the falling edge, slow corner) and a worst hold slack of 0.0998 ns (removal of the synchronised reset at the count flip-flops, fast corner), in 258 s of CPU on one thread. The flow repairs hold to a margin of 0.1 ns, so the last figure sits at that margin. ``make logic`` ran the same flow in 269 s and wrote the same netlist, and CI runs it twice, once in ``make build`` and once in the bench.
+   ``signoff sim signoff/ragtrack.toml flow --out /tmp/wt_flow_run`` read no routing or DRC violation (detailed router, antenna check and the platform's KLayout deck), a worst setup slack of 97.12 ns (C1 against its 100 ns after the falling edge, slow corner) and a worst hold slack of 0.0998 ns (removal of the synchronised reset at the count flip-flops, fast corner), in 258 s of CPU on one thread, and 218 s in a second run on the final constraints, whose changes were comments alone. The flow repairs hold to a margin of 0.1 ns, so the last figure sits at that margin. ``make logic`` ran the same flow in 269 s and wrote the same netlist, and CI runs it twice, once in ``make build`` and once in the bench.
 
    DEC now drives one buf_1 port buffer, and the searches of the trim and track benches load DEC with that cell in place of the clkinv_1 that stood for the synthesised logic. A test holds them to the routed netlist.
 
