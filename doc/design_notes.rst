@@ -344,7 +344,7 @@ Model parameters ignored by Icarus
    The model read its parameter file with a case statement on the name. Icarus 13 matches no string in a case statement and reports a width error at run time for each line, so every parameter kept its ideal value and an unknown name passed. A scratch run of the model testbench with an offset of 50 mV still settled the 150 mA step at 144, where it must read 96. The names are now compared one by one, and the tests run the model with that offset and with a top bit of half its weight.
 
 DEC glitch at 1 mV overdrive
-   The first ``make linearity`` (commit 14ce3a4) stopped at ss_hot, because DEC crossed half the supply three times in the clock that was to raise it. A scratch session of the same search deck (ss_hot, trim code 31, 1 mV above the offset) showed DEC rising 16.8 ns after the clock edge, falling back at 20.0 ns and rising for good at 27.5 ns. The counter takes DEC about 470 ns later, so the count is not affected, but DOUT shows the glitch. The model's decision time is now DEC's last crossing in the high half of the clock. Note that the decide bench measures DEC's first rising crossing, and whether DEC glitches in that bench was not checked. Its 16.64 ns at ss_hot lies near the first crossing seen here.
+   The first ``make linearity`` (commit 14ce3a4) stopped at ss_hot, because DEC crossed half the supply three times in the clock that was to raise it. A scratch session of the same search deck (ss_hot, trim code 31, 1 mV above the offset) showed DEC rising 16.8 ns after the clock edge, falling back at 20.0 ns and rising for good at 27.5 ns. The counter takes DEC about 470 ns later, so the count is not affected, but DOUT shows the glitch. The model's decision time is now DEC's last crossing in the high half of the clock. The decide bench glitched in the same way, and its cause and the bench's fix are under the comparator above (DEC crosses three times at 1 mV overdrive).
 
 Leakage counted with every bit
    The first parameters took each bit as the current at that bit's code, which holds the leakage of every switched-off cell. At 125 C the sum of the bits of code 152 then read 152.108 uA at ff_hot against 152.061 uA on transistors, and the fine range of the linearity record reached -1.308 LSB there (``make linearity`` at commit 7a4ebea), against -1.218 LSB with the leakage taken off (the table below). The current at code 0 is now taken off every bit.
