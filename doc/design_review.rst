@@ -128,3 +128,8 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
      - low
      - Removed, and ``.gitignore`` keeps ``*.out`` out of the tree.
      - ``.gitignore`` alone, no test
+   * - R15
+     - CODE is the lower of the last two counts, so it reads up to one LSB low before any offset, and in the fine range the trimmed offset adds up to 0.3 LSB.
+     - medium
+     - The band is stated as it is and not centred, because centring needs half an LSB of offset current in each range's DAC, a circuit change. The datasheet gives the band with the model's transfer curve.
+     - the linearity record of the model in the design notes (``make linearity``, -1.25 to 0 LSB at the worst corner), and the datasheet's error plot
