@@ -4,9 +4,8 @@ export PLATFORM    = sky130hd
 PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))..)
 KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/ragtrack_ctrl.sv
-export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/ragtrack_ctrl.sv
+export SDC_FILE      = $(PROJECT_DIR)/flow/constraint.sdc
 
 # TIMING CORNERS
 # The slow corner is the hot one, because the DAC gate loads dominate its delays.
@@ -16,11 +15,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # SYNTHESIS AND PORT BUFFERS
-# Every transistor of the logic costs time in the track bench. Of the flow's synthesis options, -noabc
-# with the speed script gave the fewest, and the ports get the smallest buffer. repair_design sizes up
-# those that drive the DACs.
-export SYNTH_ARGS        = -noabc
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+# Every transistor of the logic costs time in the track bench. flow/run.sh hands the flow the netlist of
+# scripts/synth.tcl (SYNTH_NETLIST_FILES), which maps the logic to fewer transistors than any of the flow's
+# own synthesis scripts. Only the inputs get port buffers, so DEC sees one buf_1. The outputs meet the loads
+# that the constraints give, and repair_design sizes the drivers of the DAC gates.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
 
 # FLOORPLAN
 export CORE_UTILIZATION = 40

@@ -7,7 +7,8 @@ work=$(cd "$work" && pwd)
 export TMPDIR=/tmp
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
-flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
+  SYNTH_NETLIST_FILES="$work/synth/ragtrack_ctrl.v")
 
 # FLOW, KLAYOUT DRC AND SLACK AT EACH CORNER
 # The flow writes into the folder it runs in, so it runs inside WORK.
@@ -18,6 +19,9 @@ step() {
     exit 1
   fi
 }
+# SYNTHESIS
+(cd "$root" && SYNTH_DIR="$work/synth" yosys -q -c scripts/synth.tcl) || { echo "flow: synthesis failed" >&2; exit 1; }
+
 cd "$work"
 step finish
 step drc

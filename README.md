@@ -108,7 +108,7 @@ make test     # the unit tests, then signoff run on each configuration in signof
 
 `signoff sim signoff/ragtrack.toml rtl` runs the self-checking logic bench around the real-number model and the power-up reset test in Icarus, each on the RTL and on the routed netlist.
 
-`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, port buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
+`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is synthesised by `scripts/synth.tcl` and placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, input buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
 
 The project needs these tools on the machine:
 
