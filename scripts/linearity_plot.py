@@ -6,11 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLUMNS = ["load_ma", "code", "error_lsb", "direction"]
 
@@ -48,6 +43,11 @@ def main():
     parser.add_argument("image", type=Path)
     args = parser.parse_args()
     tables = {corner: table(args.runs / "spec" / "linearity" / corner / f"linearity_{corner}.csv") for corner in CORNERS}
+
+    # matplotlib is loaded here, so that the tests of table() run without it.
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
 
     figure, (transfer, error, fine) = plt.subplots(3, 1, figsize=(7.0, 8.0), dpi=90, height_ratios=(1.0, 1.0, 1.0))
     for corner, (loads, codes, errors) in tables.items():
