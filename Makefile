@@ -68,7 +68,9 @@ linearity: logic
 	$(SIGNOFF) sim signoff/ragtrack.toml linearity --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/signoff/linearity
 	$(PYTHON) scripts/linearity_plot.py build/signoff/linearity doc/linearity.png
 
-test: build
+# The sizing tables, the flow and the layout are independent and each runs on one core, so they build side by side.
+test:
+	$(MAKE) -j 3 build
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
