@@ -7,7 +7,9 @@ work=$(cd "$work" && pwd)
 export TMPDIR=/tmp
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
-flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
+# A parent make's job server would run the flow's steps out of order, so the flow runs serially.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+flow=(make -j 1 -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
   SYNTH_NETLIST_FILES="$work/synth/ragtrack_ctrl.v")
 
 # FLOW, KLAYOUT DRC AND SLACK AT EACH CORNER
