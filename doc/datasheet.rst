@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI run that the table's first line names, at the four corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V with -40 C and 125 C, ff at 1.98 V and 125 C). Min and Max are taken over the corners and mismatch samples of each row, and Typ is the tt figure where the row has one. The source column says what was simulated. "Extracted core" means that cmp_core was simulated from its drawn layout (capacitance only) and the other analog blocks from their schematics. The noise figure is an estimate from ``.noise`` of the preamp, because ngspice has no periodic noise analysis.
+Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI run of commit d3e189c (``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), which ended in SIGNOFF PASS, at the four corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V with -40 C and 125 C, ff at 1.98 V and 125 C). Min and Max are taken over the corners and mismatch samples of each row, and Typ is the tt figure where the row has one. The source column says what was simulated. "Extracted core" means that cmp_core was simulated from its drawn layout (capacitance only) and the other analog blocks from their schematics. "Schematic" means the DAC and bias blocks alone, and "model" the real-number model against the transistors on the same step. The noise figure is an estimate from ``.noise`` of the preamp, because ngspice has no periodic noise analysis. The decision time is counted to DEC's last crossing, because at 1 mV overdrive DEC can cross three times on a rising decision (26.3 ns at ss with 125 C, against 16.6 ns to its first crossing). The track runs at the four corners read the same code on every clock, the model matched it on every clock, and one of the two mismatch samples at ss and 125 C settled a clock earlier (33 clocks).
 
 .. include:: datasheet_characteristics.rst
 
@@ -119,7 +119,7 @@ Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI ru
 A step from no load to beyond full scale needs 45 moves of the count (16 of 1 uA and 29 of 8 uA), so it settles in 47 clocks, which the logic bench holds on the model. The specification's 40 clocks bind the 0 to 150 mA step.
 
 Transfer curve
-   CODE is the lower of the last two counts, so a code that bobbles between two counts reads up to one LSB low, and the trimmed offset adds to that. In the fine range, where one LSB is 1 mV at the comparator, the trimmed offset alone is worth up to 0.3 LSB. The error band is stated as it is, not centred. The curve and its error come from the real-number model with each corner's block parameters (design notes, linearity).
+   CODE is the lower of the last two counts, so a code that bobbles between two counts reads up to one LSB low, and the trimmed offset adds to that. In the fine range, where one LSB is 1 mV at the comparator, the trimmed offset alone is worth up to 0.3 LSB. The error band is stated as it is, not centred. The curve and its error come from the real-number model with each corner's block parameters (``make linearity`` at commit 2b9dd7a, design notes, linearity record). The error runs from -1.25 to 0 LSB in the fine range and from -1.04 to 0 LSB in the coarse range at the worst corner (ss at 125 C). Full scale (248 mA) reads 240.
 
 .. image:: linearity.png
    :alt: transfer curve and code error of the model

@@ -191,7 +191,7 @@ The trim units have dummies on three sides only, because the cascode row takes t
      - 307, of which 101 are dummies with every terminal on one net
      - the same extracted netlist
    * - Decision time at 1 mV overdrive
-     - 16.64 ns worst
+     - 16.64 ns worst to DEC's first crossing, 26.33 ns to its last (CI run of commit d3e189c)
      - ss_hot, drop 0 V (8.70 ns best)
 
 Latch-up distance in the trim array
@@ -417,7 +417,7 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-These are counts from the CI run that the README's results name (commit 269233b), in which eight runs at a time shared eight cores and every bench that holds cmp_core simulated its extraction. The track and trim benches print their own CPU time, and ngspice prints the power run's analysis time. They are records, not limits of any test.
+These are counts from the CI run that the README's results name (commit d3e189c), in which eight runs at a time shared eight cores. Every bench that holds cmp_core simulated its extraction, the logic ran as the routed netlist (115 cells, 1360 transistors), and the model bench ran for the first time in CI. The track, trim and model benches print their own CPU time and iterations, and ngspice prints the power run's analysis time. They are records, not limits of any test.
 
 .. list-table::
    :header-rows: 1
@@ -427,22 +427,30 @@ These are counts from the CI run that the README's results name (commit 269233b)
      - Measured
    * - track, one corner or sample
      - 400 core-seconds
-     - 19 to 26 s for the search and 742 to 877 s for the ramp and the step, 48,819 to 53,634 iterations (missed)
+     - 788 to 999 s, of which 16 to 27 s for the search and 772 to 976 s and 52,746 to 58,905 iterations for the ramp and the step (missed)
+   * - model, one corner
+     - 400 core-seconds
+     - 1083 to 1210 s, of which 74 to 88 s for the search, offsets and decision time, 76 to 99 s for the DAC operating points and 925 to 1028 s for the step (missed)
    * - trim, one sample
      - 40 s, one ngspice session
-     - 65 to 146 s, 43,103 to 56,396 iterations, 53 of the 60 samples in 5 transients (missed)
+     - 37.5 to 71.4 s, 33,786 to 45,554 iterations, 48 of the 60 samples in 28 decisions and 5 transients (missed)
    * - power
      - 150 s
-     - 109 s of analysis
+     - 164 s of analysis (missed)
+   * - flow
+     -
+     - 374 s in the bench, and once more in ``make build``
    * - CI, whole
-     - 30 minutes on 8 cores and 2 core-hours
-     - 2370 s and 12646 s of CPU, 3.51 core-hours (missed)
+     - 30 minutes on 8 cores and 2.5 core-hours with the model bench
+     - 2478 s and 14930 s of CPU, 4.15 core-hours (missed)
 
-The trim samples take 6112 s of it and the six track runs about 5000 s. A second CI run on commit 41dcded, which changed only documents and this list, read the same figures in every row and took 2076 s and 10856 s of CPU (3.02 core-hours), with trim samples of 52 to 108 s and track runs of 709 to 837 s, and a third on commit a5961e2 (the split tail and trim reference, same extraction) read the same figures again in 1871 s and 10004 s (2.78 core-hours), with trim samples of 50 to 118 s and track runs of 647 to 777 s, so these counts move by about a fifth from run to run. An iteration costs more when eight runs share the machine: ten clocks of the trim deck took 11.0 s alone, 11.5 s with four copies at once and 14.8 s with eight (scratch batch runs). On a 2-core machine the same CI would need about 105 minutes of CPU against its limit of 120, less the part of that which the load adds here.
+The six track runs take about 5300 s of it, the four model runs about 4600 s and the 60 trim samples 3009 s. The trim samples cost 4478 s in the CI run of commit a5961e2 and the resolutions fitted to each row (the bench's entry) took a third off. The routed logic holds 219 more transistors than the plain synthesis, and a step took 52,167 to 53,634 iterations before against 52,746 to 58,905 now, so a track run costs about a fifth more than in the earlier runs below. On a 2-core machine this CI would need over 2 hours of CPU against its limit of 120 minutes, less the part of that which the load of eight runs adds here.
 
-The drawn core in the trim bench first cost 270 to 382 s a sample. The folded trim rows, the dummies left out and a resolution fitted to each row brought it to the figures above (the bench's entry), and no cut of another factor of two was found that keeps the tolerance: bypass made a decision go the wrong way. The track bench is bound by the logic's transistors at each tracking clock (its entry). A further cut needs fewer decisions a sample or fewer tracking clocks a run, and neither was found that keeps the physics that the rows need.
+The model bench repeats the track bench's step at each corner, because it must run the transistors on the same step and read nothing from another bench's folder. The track bench is bound by the logic's transistors at each tracking clock and by the comparator's edges (its entry), and no cut of the clocks of a run was found that keeps the physics that the rows need: the ramp, the reset, the whole step and five clocks of hold. The budgets are therefore missed, and ``signoff/pending`` holds the miss.
 
 Earlier records
+   Three CI runs with the drawn core, the Yosys netlist of the logic and no model bench came before. Commit 269233b took 2370 s and 12646 s of CPU (3.51 core-hours), with trim samples of 65 to 146 s and track runs of 761 to 903 s. Commit 41dcded, which changed only documents, took 2076 s and 10856 s (3.02 core-hours), and commit a5961e2 took 1871 s and 10004 s (2.78 core-hours), with trim samples of 50 to 118 s and track runs of 647 to 777 s. The three read the same figure in every row, so these counts move by about a fifth from run to run with the load of the host. An iteration costs more when eight runs share the machine: ten clocks of the trim deck took 11.0 s alone, 11.5 s with four copies at once and 14.8 s with eight (scratch batch runs).
+
    The runs below came before the drawn core entered the whole design's benches. The first table is from the CI run of commit 19c9abe.
 
    .. list-table::

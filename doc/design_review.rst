@@ -116,7 +116,7 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
    * - R12
      - CI took 1804 s on 8 cores and about 2.75 core-hours, so a 2-core machine would pass the 120-minute limit once the core is extracted and the model bench exists.
      - high
-     - The profile put about 85 % of every Newton iteration of the track bench in the logic. The track bench takes the DAC gain from an operating point, holds the clock low while the supply ramps, ends each trim decision once it is read and stops the step five clocks after settling. The power bench starts from an operating point and averages one bobble period. The trim bench finds each offset within one transient, to a resolution that fits each row's limit. The track bench runs its search in a session of its own on the analog blocks, and a damped decoupling block on the rail cuts the points of the edges at balance. The drawn core's trim cascodes and switches are folded, and the command benches leave out its shorted dummies. The track and trim benches and the whole CI still miss their budgets (design notes, run budgets).
+     - The profile put about 85 % of every Newton iteration of the track bench in the logic. The track bench takes the DAC gain from an operating point, holds the clock low while the supply ramps, ends each trim decision once it is read and stops the step five clocks after settling. The power bench starts from an operating point and averages one bobble period. The trim bench finds each offset within one transient, to a resolution that fits each row's limit. The track bench runs its search in a session of its own on the analog blocks, and a damped decoupling block on the rail cuts the points of the edges at balance. The drawn core's trim cascodes and switches are folded, and the command benches leave out its shorted dummies. The flow places and routes the netlist of the plain synthesis with buffers on the inputs alone, which keeps the routed logic at 1360 transistors against 1584 from the flow's own synthesis. The track, trim and model benches and the whole CI still miss their budgets, at 14930 s of CPU (4.15 core-hours) in the CI run of commit d3e189c (design notes, run budgets).
      - the CPU and wall times that ``.ci/run`` prints, the run budgets in the design notes
    * - R13
      - The trimmed offset had 11 % margin over the supply on the schematic, because the trim currents followed the supply faster than the pair's gm.

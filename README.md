@@ -47,55 +47,59 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 
 ## Results
 
-These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit 269233b on 2026-12-21.
+These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit d3e189c on 2026-12-21, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
 
-The drawn comparator core alone (`signoff/cmp_core.toml`) ended in SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS match, 35092 um2 and 2158 fF of wiring, and this row on its C-only extraction.
+The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match, 35092 um2 and 2158 fF of wiring, and this row on its C-only extraction.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 16.64 ns | ss_hot drop=0.0 | met on the extracted layout |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 26.33 ns | ss_hot drop=0.0 | met on the extracted layout |
 
-The whole design (`signoff/ragtrack.toml`) ended in SIGNOFF OPEN. Its trim, decide, noise, track and power benches simulate cmp_core as extracted from its layout (C only), and the other analog blocks as schematics. The logic runs as standard cells extracted from their layouts. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The rows without a figure belong to parts that are not built yet, and `signoff/pending` lists them.
+The whole design (`signoff/ragtrack.toml`) met all 31 rows, and each of its three planted faults was caught. Its trim, decide, noise, track, power and model benches simulate cmp_core as extracted from its layout (C only) and the other analog blocks as schematics. The logic runs as the routed netlist of the OpenROAD flow, on standard cells extracted from their layouts. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The decision time is counted to DEC's last crossing (design notes, DEC crosses three times at 1 mV overdrive).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | 0 to 150 mA load step settles within 1 LSB, typical corner alone | at most 40 | 34 clocks | tt | met, cmp_core extracted |
 | 0 to 150 mA load step settles within 1 LSB, every corner | at most 40 | 34 clocks | tt | met, cmp_core extracted |
 | code error once settled, in LSB of the present range | at most 1 | 0.75 LSB | tt | met, cmp_core extracted |
-| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.225 mV | ss_cold sample 14 | met, cmp_core extracted |
-| offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.7703 mV | ss_cold sample 6 | met, cmp_core extracted |
-| stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.7703 mV | ss_cold sample 6 | met, cmp_core extracted (stretch) |
-| trim range, half of the offset difference between codes 63 and 0 | at least 10 | 11.095 mV | ff_hot sample 15 | met, cmp_core extracted |
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 16.637 ns | ss_hot drop=0.0 | met, cmp_core extracted |
+| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.2263 mV | ss_cold sample 14 | met, cmp_core extracted |
+| offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.7465 mV | ss_cold sample 6 | met, cmp_core extracted |
+| stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.7465 mV | ss_cold sample 6 | met, cmp_core extracted (stretch) |
+| trim range, half of the offset difference between codes 63 and 0 | at least 10 | 11.103 mV | tt sample 15 | met, cmp_core extracted |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 26.333 ns | ss_hot drop=0.0 | met, cmp_core extracted |
 | input noise of the preamp from .noise, 1 kHz to 1 GHz, rms | at most 0.12 | 0.05816 mV | tt | met, cmp_core extracted |
-| coarse code 15 current error, schematic, -40 C | at most 0.1111 | 0.035954 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| coarse code 16 current error, schematic, -40 C | at most 0.1111 | 0.033198 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| error of the step from coarse code 15 to 16, schematic, -40 C | at most 0.1111 | 0.016486 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| 15 uA (coarse 1, fine 7) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| 16 uA (coarse 2) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| error of the step from 15 to 16 uA across the handover, in fine LSB, schematic, -40 C | at most 0.1111 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | missed on the schematic (stretch) |
-| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met on the schematic (stretch) |
-| stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | missed on the schematic (stretch) |
-| power while tracking, sense current excluded, on transistors | at most 150 | 114.08 uW | tt | met, cmp_core extracted |
-| model code against the transistors' code on the same load step, once settled | at most 1 | not measured |  | not measured |
-| failed checks of the self-checking logic bench | at most 0 | not measured |  | not measured |
-| outputs still unknown after reset in Icarus | at most 0 | not measured |  | not measured |
-| routing and DRC violations of the logic after the stock OpenROAD flow | at most 0 | not measured |  | not measured |
-| worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | not measured |  | not measured |
-| worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | not measured |  | not measured |
-| 15 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.022687 LSB | ff_hot | met on the schematic |
-| 16 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.019907 LSB | ff_hot | met on the schematic |
-| 15 to 16 uA step error without mismatch, schematic | at least -0.1175, at most 0.1175 | -0.0027801 LSB | ff_hot | met on the schematic |
-| 15 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| 16 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| handover step error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met on the schematic |
-| DAC gain from IREF at code 152 without mismatch, schematic | at least -0.5, at most 0.5 | 0.040587 % | ff_hot | met on the schematic |
+| coarse code 15 current error, schematic, -40 C | at most 0.1111 | 0.035954 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| coarse code 16 current error, schematic, -40 C | at most 0.1111 | 0.033198 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| error of the step from coarse code 15 to 16, schematic, -40 C | at most 0.1111 | 0.016486 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| 15 uA (coarse 1, fine 7) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| 16 uA (coarse 2) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| error of the step from 15 to 16 uA across the handover, in fine LSB, schematic, -40 C | at most 0.1111 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
+| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic (stretch) |
+| stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
+| power while tracking, sense current excluded, on transistors | at most 150 | 114.54 uW | tt | met, cmp_core extracted |
+| model code against the transistors' code on the same load step, once settled | at most 1 | 0 LSB | tt | met, model against transistors, cmp_core extracted |
+| failed checks of the self-checking logic bench | at most 0 | 0 checks | tt | met, RTL and routed netlist |
+| outputs still unknown after reset in Icarus | at most 0 | 0 outputs | tt | met, RTL and routed netlist |
+| routing and DRC violations of the logic after the stock OpenROAD flow | at most 0 | 0 violations | tt | met, routed logic |
+| worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 96.879 ns | tt | met, routed logic |
+| worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.1041 ns | tt | met, routed logic |
+| 15 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.022687 LSB | ff_hot | met, schematic |
+| 16 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.019907 LSB | ff_hot | met, schematic |
+| 15 to 16 uA step error without mismatch, schematic | at least -0.1175, at most 0.1175 | -0.0027801 LSB | ff_hot | met, schematic |
+| 15 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| 16 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| handover step error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| DAC gain from IREF at code 152 without mismatch, schematic | at least -0.5, at most 0.5 | 0.040587 % | ff_hot | met, schematic |
 | code error once settled, trimmed at 27 C and 1.8 V and run hot, mismatch samples | at most 1 | 0.75 LSB | ss_hot sample 1 | met, cmp_core extracted |
 | clocks on which the code moves by other than 0 or one LSB of its range, from the idle clocks to the end of the step | at most 0 | 0 clocks | tt | met, cmp_core extracted |
 | highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met, cmp_core extracted |
 
-`.ci/run` took 2370 s on 8 cores and 12646 s of CPU (3.51 core-hours), against 30 minutes and 2 core-hours that the plan allows. Two later runs read the same figures: commit 41dcded, with only documents changed, took 2076 s and 10856 s (3.02 core-hours), and commit a5961e2, whose schematic gives the tail and trim reference units instances of their own with the same extraction, took 1871 s and 10004 s (2.78 core-hours) in a clone without shared/ beside it, so its lock was not compared. The run budgets in the design notes say where the time goes.
+Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0623 and 0.0643 LSB against 0.0555), and they gate nothing. The model's linearity record (`make linearity` at commit 2b9dd7a, outside CI) and the datasheet give the code error over the whole range.
+
+`.ci/run` took 2478 s on 8 cores and 14930 s of CPU (4.15 core-hours), against 30 minutes and 2.5 core-hours that the plan allows. The run budgets in the design notes say where the time goes, and `signoff/pending` holds the miss.
+
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
 ## Using it
 
@@ -108,7 +112,7 @@ make test     # the unit tests, then signoff run on each configuration in signof
 
 `signoff sim signoff/ragtrack.toml rtl` runs the self-checking logic bench around the real-number model and the power-up reset test in Icarus, each on the RTL and on the routed netlist.
 
-`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is synthesised by `scripts/synth.tcl` and placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, input buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout.
+`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is synthesised by `scripts/synth.tcl` and placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, input buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout. `make datasheet RUN='CI run of commit ...'` draws the datasheet's plots and writes its table of characteristics from the folders of the last `signoff run`, and prints the run's name on each.
 
 The project needs these tools on the machine:
 
@@ -132,4 +136,4 @@ The project needs these tools on the machine:
 | `scripts/` | sizing tables, synthesis, the flow's report, the trim search and approximation, settling, bad-step, decision-time and noise measurements, the track, trim, power, logic, model and linearity benches, the datasheet's plots and table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbenches, test inputs and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet and its plots, design review and design notes |
