@@ -398,7 +398,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
      - systematic 15 uA, 16 uA and step errors within 0.0227 LSB, gain error 0.030 to 0.049 %
    * - decide
      - cmp_core, extracted
-     - 8.46 to 21.6 ns (ff at 1.62 V and 125 C)
+     - 8.46 to 21.6 ns (ff at 1.62 V and 125 C), to DEC's first crossing and again to its last (``signoff sim tests/cases/crossed_corners.toml decide -j 3`` at the six crossings, commit 6372e54)
    * - noise
      - cmp_core, extracted
      - 0.047 to 0.076 mV (ff at 1.62 V and 125 C)
