@@ -58,7 +58,7 @@ Xtrimref13 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0
 Xtrimref14 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xtrimref15 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xtrimref16 TRIMTAP ITRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xtrimcascode ITRIM ITAIL TRIMTAP VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 m=2 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 2 um a unit like the units' cascodes, so the reference sits at their VDS
+Xtrimcascode ITRIM ITAIL TRIMTAP VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 m=2 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 2 um a unit like the units' cascodes, so the reference sits at their VDS. Its fingers share one mismatch draw, which moves no current of the l=8 units below
 
 * PREAMP
 Xinp OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm/ID 20 at 10 uA, 24 um2 for 0.7 mV sigma

@@ -143,7 +143,7 @@ OVR in the low half below full scale
 Routed logic in the benches
    The track, trim and power benches simulate the logic as the stock OpenROAD flow routed it. ``make logic`` runs ``flow/run.sh`` into ``build/flow`` and converts the flow's final netlist, which holds the clock tree (three clkbuf_8 and a small inverter as a dummy load), a buffer on every input but CLK, the drivers that repair_design put on the DAC gate lines, one hold buffer (dlygate4sd3_1) and the tie cell, and it extracts every cell that the netlist uses. The final netlist leaves out the 31 tap and 265 fill cells. Their SPICE in the kit holds no device, and the wells that they tie are the body pins that the netlist already puts on the rails, so the netlist without them holds every transistor that is drawn. The platform fills with fill cells alone, so no decap cell is placed. A decap cell has transistors, so the converter reads the final DEF and stops when the layout places a cell with devices that the netlist leaves out.
 
-   ``signoff sim signoff/ragtrack.toml flow --out /tmp/wt_flow_run`` read no routing or DRC violation (detailed router, antenna check and the platform's KLayout deck), a worst setup slack of 97.12 ns (C1 against its 100 ns after the falling edge, slow corner) and a worst hold slack of 0.0998 ns (removal of the synchronised reset at the count flip-flops, fast corner), in 258 s of CPU on one thread, and 218 s in a second run on the final constraints, whose changes were comments alone. The flow repairs hold to a margin of 0.1 ns, so the last figure sits at that margin. ``make logic`` ran the same flow in 269 s and wrote the same netlist, and CI runs it twice, once in ``make build`` and once in the bench.
+   ``signoff sim signoff/ragtrack.toml flow``, run on the flow's own synthesis with every port buffered, read no routing or DRC violation (detailed router, antenna check and the platform's KLayout deck), a worst setup slack of 97.12 ns (C1 against its 100 ns after the falling edge, slow corner) and a worst hold slack of 0.0998 ns (removal of the synchronised reset at the count flip-flops, fast corner), in 258 s of CPU on one thread, and 218 s in a second run on the final constraints, whose changes were comments alone. The flow repairs hold to a margin of 0.1 ns, so the last figure sits at that margin. ``make logic`` ran the same flow in 269 s and wrote the same netlist, and CI runs it twice, once in ``make build`` and once in the bench.
 
    DEC now drives one buf_1 port buffer, and the searches of the trim and track benches load DEC with that cell in place of the clkinv_1 that stood for the synthesised logic. A test holds them to the routed netlist.
 
@@ -153,7 +153,10 @@ Delay cells on the ports
 Larger logic from the flow's synthesis
    The flow's synthesis maps the logic to more transistors than ``scripts/synth.tcl`` (plain abc), which gave 91 cells and 1143 transistors in the kit's SPICE. Synthesis alone in the flow gave 1497 with its default speed script, 1662 with the area script, 1468 with the area script and ``SYNTH_ARGS = -noabc`` (no generic abc pass), and 1366 with the speed script and ``-noabc``, which is kept. Naming the 1 us period to abc in ps in place of the SDC's 1000 did not change the mapping. The routed block then holds 143 cells and 1584 transistors with 6236 wiring capacitors, against 91 cells, 1141 transistors and 4771 capacitors on the extracted cells of the Yosys netlist (counted from ``build/ragtrack_ctrl.spice`` and ``build/stdcells.spice`` before and after). The buffers, the clock tree and the hold buffer add 246 of them. The logic's transistors take most of an iteration of the track bench (the run time entry below), so its run time grew. ``make track`` on the routed logic read trim code 31, idle_code_max 0, bad_steps 0, settle_clocks 34 and error_lsb 0.75, as before, and took 1081 s of CPU, 27 s and 7,934 iterations for the search and 1029 s and 59,616 iterations for the ramp and the step, while other simulations shared the machine. The last run of the same bench on the Yosys netlist took 811 s, 26 s and 7,975 iterations, and 766 s and 52,167 iterations (the budget table below). An iteration of the step now costs about 17 ms against 15 ms. ``signoff sim signoff/ragtrack.toml power --corner tt --samples 0`` read 114.69 uW in 162 s of CPU, against 114.08 uW in the CI run that the README names.
 
-   The flow now takes the netlist of ``scripts/synth.tcl`` (the flow's SYNTH_NETLIST_FILES, written by ``flow/run.sh`` into the flow's own folder), and only the inputs get port buffers. The outputs meet the loads that the constraints give, and repair_design still sizes the drivers of the DAC gates (buf_12 on C4, buf_2 and mux2_4 on others). ``bash flow/run.sh /tmp/flowexp2`` then routed 115 cells and 1360 transistors with no violation, a worst setup slack of 96.88 ns and a worst hold slack of 0.1041 ns, in 323 s of CPU while other simulations shared the machine. A scratch run with no port buffer at all held 103 cells and 1312 transistors, but then DEC drives several gates, where the searches of the trim and track benches hold one cell on DEC for the logic.
+   The flow now takes the netlist of ``scripts/synth.tcl`` (the flow's SYNTH_NETLIST_FILES, written by ``flow/run.sh`` into the flow's own folder), and only the inputs get port buffers. The outputs meet the loads that the constraints give, and repair_design still sizes the drivers of the DAC gates (buf_12 on C4, buf_2 and mux2_4 on others). ``bash flow/run.sh`` into a scratch folder then routed 115 cells and 1360 transistors with no violation, a worst setup slack of 96.88 ns and a worst hold slack of 0.1041 ns, in 323 s of CPU while other simulations shared the machine. A scratch run with no port buffer at all held 103 cells and 1312 transistors, but then DEC drives several gates, where the searches of the trim and track benches hold one cell on DEC for the logic.
+
+Flow steps out of order under a parallel make
+   The first ``.ci/run`` with ``make -j 3 build`` (commit a728d59) stopped in the flow, whose make found no rule for ``2_1_floorplan.sdc`` while it ran the synthesis step. The parent make's job server reached the flow's own make through MAKEFLAGS, and the flow's steps are not written to run side by side. ``flow/run.sh`` now clears MAKEFLAGS and runs the flow with ``-j 1``, and the next ``.ci/run`` (commit d3e189c) built the tables, the flow and the layout side by side.
 
 Layout
 ------

@@ -8,6 +8,7 @@ from pathlib import Path
 WAVES = "decision_waves.txt"
 COLUMNS = ("time", "v(clk)", "v(dec)", "v(mid)")
 FIRST_EDGE = 2.9e-6          # edges before this are the bench's warm-up
+SETTLED = (1, -1)            # the overdrive flips every clock, so DEC rises at the first measured edge and falls at the next
 
 
 class WaveError(ValueError):
@@ -70,12 +71,20 @@ def decision_times(rows, first_edge=FIRST_EDGE):
     return results
 
 
+def check_directions(results, expected=SETTLED):
+    """Fails unless DEC settled the way the bench's overdrive asks at each measured edge."""
+    found = tuple(sense for _, sense in results)
+    if found != tuple(expected):
+        raise WaveError(f"DEC settled {found} at the measured edges, where the overdrive asks for {tuple(expected)}")
+    return results
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")
     try:
-        results = decision_times(read_waves(Path(folder) / WAVES))
+        results = check_directions(decision_times(read_waves(Path(folder) / WAVES)))
     except WaveError as error:
         sys.exit(f"decision_time: {error}")
     for delay, sense in results:

@@ -11,9 +11,8 @@ import track
 from bench_parts import environment, netlist_copy
 from ngspice_session import Session, SimulationError, crossings
 from settling import HANDOVER, SettlingError, settle
-from track import SEARCH_BLOCKS, SUPPLY, Chip, cpu_seconds, deck, load_step
-from trim import EDGE, FIRST_EDGE, PERIOD, TRIM_STEP, Bench, Offset, Search
-from trim import deck as search_deck
+from track import SUPPLY, Chip, cpu_seconds, deck, load_step, searched
+from trim import EDGE, FIRST_EDGE, PERIOD, TRIM_STEP, Offset
 from trim_search import TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -217,17 +216,7 @@ def comparator(settings, folder, netlist):
     """Trim code, offset, test-mode flip and decision time, in the track bench's search session."""
     vdd, temp = float(settings["vdd"]), float(settings["temp"])
     started = cpu_seconds()
-    (folder / "search.sp").write_text(search_deck(settings, netlist, SUPPLY, SEARCH_BLOCKS))
-    with Session(folder / "search.sp", log=folder / "search.log") as session:
-        bench = Bench(session)
-        session.command("save dec")
-        session.command("option klu")
-
-        # TRIM AT 27 C AND 1.8 V
-        bench.conditions(track.TRIM_VDD, track.TRIM_TEMP)
-        search = Search(track.TRIM_VOTES)
-        bench.run(search)
-        code = search.steps.code
+    with searched(settings, folder, netlist) as (session, bench, code):
         print(f"trim_code = {code}")
 
         # OFFSET AT THE CORNER

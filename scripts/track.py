@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from bench_parts import environment, netlist_copy, pins, reference_source
@@ -142,6 +143,20 @@ def load_step(session, chip, readings):
     return codes
 
 
+@contextmanager
+def searched(settings, folder, netlist):
+    """The search deck's session and bench, after the production trim search at 27 C and 1.8 V, and its code."""
+    (folder / "search.sp").write_text(search_deck(settings, netlist, SUPPLY, SEARCH_BLOCKS))
+    with Session(folder / "search.sp", log=folder / "search.log") as session:
+        bench = Bench(session)
+        session.command("save dec")
+        session.command("option klu")
+        bench.conditions(TRIM_VDD, TRIM_TEMP)
+        search = Search(TRIM_VOTES)
+        bench.run(search)
+        yield session, bench, search.steps.code
+
+
 def main():
     settings = environment()
     folder = Path(settings["dir"])
@@ -152,15 +167,7 @@ def main():
     # TRIM AT 27 C AND 1.8 V
     # libngspice holds one circuit a process, so the search session closes before the whole circuit loads.
     started = cpu_seconds()
-    (folder / "search.sp").write_text(search_deck(settings, netlist, SUPPLY, SEARCH_BLOCKS))
-    with Session(folder / "search.sp", log=folder / "search.log") as session:
-        bench = Bench(session)
-        session.command("save dec")
-        session.command("option klu")
-        bench.conditions(TRIM_VDD, TRIM_TEMP)
-        search = Search(TRIM_VOTES)
-        bench.run(search)
-        code = search.steps.code
+    with searched(settings, folder, netlist) as (session, bench, code):
         iterations = session.iterations()
     print(f"trim_code = {code}")
     cpu = cpu_seconds() - started

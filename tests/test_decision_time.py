@@ -1,6 +1,6 @@
 import pytest
 
-from decision_time import WaveError, decision_times, read_waves
+from decision_time import WaveError, check_directions, decision_times, read_waves
 
 VDD = 1.8
 HALF = VDD / 2
@@ -83,3 +83,11 @@ def test_written_file_is_read(tmp_path):
     path.write_text(" time v(clk) v(dec) v(mid)\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
     [(delay, _)] = decision_times(read_waves(path))
     assert delay == pytest.approx(10e-9, abs=1e-9)
+
+
+def test_a_decision_that_settles_the_wrong_way_fails():
+    right = level((3e-6 + 8e-9, VDD), (4e-6 + 25e-9, 0.0))
+    assert len(check_directions(decision_times(waves([3e-6, 4e-6], right)))) == 2
+    wrong = level((1e-6, VDD), (3e-6 + 8e-9, 0.0), (4e-6 + 25e-9, VDD))
+    with pytest.raises(WaveError):
+        check_directions(decision_times(waves([3e-6, 4e-6], wrong)))
