@@ -64,7 +64,7 @@ trim: logic layout
 	$(SIGNOFF) sim signoff/ragtrack.toml trim --corner tt
 
 # No row names the linearity bench, so signoff run and CI leave it out.
-linearity: logic
+linearity: logic layout
 	$(SIGNOFF) sim signoff/ragtrack.toml linearity --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/signoff/linearity
 	$(PYTHON) scripts/linearity_plot.py build/signoff/linearity doc/linearity.png
 
