@@ -447,7 +447,7 @@ These are counts from the CI run that the README's results name (commit d3e189c)
      - 30 minutes on 8 cores and 2.5 core-hours with the model bench
      - 2478 s and 14930 s of CPU, 4.15 core-hours (missed)
 
-The six track runs take about 5300 s of it, the four model runs about 4600 s and the 60 trim samples 3009 s. The trim samples cost 4478 s in the CI run of commit a5961e2 and the resolutions fitted to each row (the bench's entry) took a third off. The routed logic holds 219 more transistors than the plain synthesis, and a step took 52,167 to 53,634 iterations before against 52,746 to 58,905 now, so a track run costs about a fifth more than in the earlier runs below. On a 2-core machine this CI would need over 2 hours of CPU against its limit of 120 minutes, less the part of that which the load of eight runs adds here.
+The six track runs take about 5300 s of it, the four model runs about 4600 s and the 60 trim samples 3009 s. A second CI run on commit 0d8dbce read the same value in every row and the same iterations in every track and model run, and took 2934 s and 17256 s of CPU (4.79 core-hours), with track runs of 931 to 1077 s, model runs of 992 to 1133 s and trim samples of 52.3 to 106.4 s (4629 s for the 60), so the CPU time of equal work moved by a sixth with the load of the host. The trim samples cost 4478 s in the CI run of commit a5961e2 and the resolutions fitted to each row (the bench's entry) took a third off. The routed logic holds 219 more transistors than the plain synthesis, and a step took 52,167 to 53,634 iterations before against 52,746 to 58,905 now, so a track run costs about a fifth more than in the earlier runs below. On a 2-core machine this CI would need over 2 hours of CPU against its limit of 120 minutes, less the part of that which the load of eight runs adds here.
 
 The model bench repeats the track bench's step at each corner, because it must run the transistors on the same step and read nothing from another bench's folder. The track bench is bound by the logic's transistors at each tracking clock and by the comparator's edges (its entry), and no cut of the clocks of a run was found that keeps the physics that the rows need: the ramp, the reset, the whole step and five clocks of hold. The budgets are therefore missed, and ``signoff/pending`` holds the miss.
 

@@ -97,7 +97,7 @@ The whole design (`signoff/ragtrack.toml`) met all 31 rows, and each of its thre
 
 Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0623 and 0.0643 LSB against 0.0555), and they gate nothing. The model's linearity record (`make linearity` at commit 2b9dd7a, outside CI) and the datasheet give the code error over the whole range.
 
-`.ci/run` took 2478 s on 8 cores and 14930 s of CPU (4.15 core-hours), against 30 minutes and 2.5 core-hours that the plan allows. The run budgets in the design notes say where the time goes, and `signoff/pending` holds the miss.
+`.ci/run` took 2478 s on 8 cores and 14930 s of CPU (4.15 core-hours), against 30 minutes and 2.5 core-hours that the plan allows. A second run on a clean clone of commit 0d8dbce, which shares the search session of the track and model benches and checks the direction of each decision in the decide bench, read the same value in every row and the same Newton iterations in every track and model run, and took 2934 s and 17256 s of CPU (4.79 core-hours) on a busier host. Its clone had no shared/ beside it, so the lock was not compared there, and the locked files were compared by hand (equal). The run budgets in the design notes say where the time goes, and `signoff/pending` holds the miss.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
