@@ -21,7 +21,7 @@ build/tables/latch_delay.csv: scripts/latch_delay_table.py
 logic: build/ragtrack_ctrl.spice build/stdcells.spice
 
 # The flow's own targets do not follow its configuration, so it starts afresh.
-build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl flow/config.mk flow/constraint.sdc flow/report.tcl flow/run.sh scripts/flow_report.py
+build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl flow/config.mk flow/constraint.sdc flow/report.tcl flow/run.sh
 	rm -rf $(FLOW_WORK)
 	flow/run.sh $(FLOW_WORK)
 	cp $(FLOW_RESULTS)/6_final.v $@

@@ -29,8 +29,6 @@ step finish
 step drc
 step run RUN_SCRIPT="$root/flow/report.tcl"
 
-python3 "$root/scripts/flow_report.py" "$work"
-
 # CPU TIME
 times > cpu_times.txt
 awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } }

@@ -1,5 +1,3 @@
-"""Datasheet plots from the folders that a signoff run leaves."""
-
 import argparse
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Electrical characteristics of the datasheet, from the values of a signoff run and the specification's rows."""
-
 import argparse
 import csv
 import sys

@@ -1,5 +1,3 @@
-"""StrongARM decision delay and clock charge against input pair width and input step, from ngspice transients."""
-
 import argparse
 import csv
 import os

@@ -1,5 +1,3 @@
-"""Transfer curve and code error of the model at each corner, from the linearity bench's tables, as a PNG."""
-
 import argparse
 import csv
 import subprocess

@@ -1,5 +1,3 @@
-"""gm/ID, current density, output conductance and mismatch tables of nfet_01v8 and pfet_01v8 from ngspice sweeps."""
-
 import argparse
 import csv
 import math

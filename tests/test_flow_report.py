@@ -23,7 +23,7 @@ def work_folder(tmp_path, skip=None):
 
 
 def report(tmp_path):
-    return subprocess.run([sys.executable, ROOT / "scripts/flow_report.py", tmp_path], capture_output=True, text=True)
+    return subprocess.run([sys.executable, ROOT / "benches/flow_report.py", tmp_path], capture_output=True, text=True)
 
 
 # KNOWN ANSWERS

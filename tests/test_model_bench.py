@@ -5,7 +5,7 @@ import pytest
 import track
 from linearity import bands, code_errors, ramp
 from linearity_plot import PlotError, table
-from model_bench import (BIT_CODES, NAMES, ModelError, bit_currents, code_difference, codes_at, decision_time,
+from model_parts import (BIT_CODES, NAMES, ModelError, bit_currents, code_difference, codes_at, decision_time,
                          lsb_position, model_current, model_parameters, readings, run_model, step_readings,
                          flip_in_test_mode, write_parameters, write_profile)
 from settling import SettlingError

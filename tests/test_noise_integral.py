@@ -6,10 +6,9 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import noise_integral  # noqa: E402
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "noise_integral.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "noise_integral.py"
 GAIN = 6.0
 DENSITY = 15e-9  # V/rtHz at the input
 POLE_HZ = 12e6

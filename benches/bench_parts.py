@@ -1,5 +1,3 @@
-"""Pieces that the command benches share."""
-
 import os
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Power while tracking, from benches/power.sp with the logic as extracted standard cells, in batch ngspice."""
-
 import re
 import subprocess
 import sys

@@ -1,5 +1,3 @@
-"""One ngspice session in this process, through libngspice, so a circuit keeps its mismatch draw across many runs."""
-
 import ctypes
 import ctypes.util
 import os

@@ -1,5 +1,3 @@
-"""The real-number model on the load step, with its parameters from block simulations at the corner, against the transistors."""
-
 import math
 import re
 import resource

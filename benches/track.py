@@ -1,5 +1,3 @@
-"""Load step of the whole circuit at one corner, after the production trim at 27 C and 1.8 V."""
-
 import resource
 import sys
 from contextlib import contextmanager

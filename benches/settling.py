@@ -1,5 +1,3 @@
-"""Settling count and settled error of the code after a load step."""
-
 HANDOVER = 16
 COARSE_LSB = 8
 FINE_LSB = 1

@@ -1,5 +1,3 @@
-"""Decision time of the comparator from the clock and DEC that benches/decide.sp writes, to DEC's last crossing."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""The production trim search and the offset measurements, on any comparator that can be asked for decisions."""
-
 import math
 from numbers import Real
 

@@ -1,5 +1,3 @@
-"""Code error of the real-number model over a slow ramp from 0 to full scale and back, with the corner's block parameters."""
-
 import csv
 import os
 import sys
@@ -7,7 +5,7 @@ from pathlib import Path
 
 import track
 from bench_parts import environment, netlist_copy
-from model_bench import ModelError, comparator, parameters, run_model, write_profile
+from model_parts import ModelError, comparator, parameters, run_model, write_profile
 from ngspice_session import Session, SimulationError
 from settling import HANDOVER, SettlingError, lsb
 from track import Chip, deck

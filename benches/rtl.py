@@ -1,5 +1,3 @@
-"""Logic bench around the real-number model and power-up reset test, on the RTL and on a gate-level netlist, in Icarus."""
-
 import argparse
 import os
 import subprocess

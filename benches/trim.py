@@ -1,5 +1,3 @@
-"""Production trim of one mismatch sample at 27 C and 1.8 V, then its offset over supply, temperature and code."""
-
 import math
 import sys
 import time

@@ -1,5 +1,3 @@
-"""Input-referred noise of the preamp from the output spectrum that benches/noise.sp writes."""
-
 import math
 import os
 import sys
