@@ -5,10 +5,10 @@ from pathlib import Path
 
 import track
 from bench_parts import environment, netlist_copy
-from model_parts import ModelError, comparator, parameters, run_model, write_profile
-from ngspice_session import Session, SimulationError
+from model_parts import ModelError, run_model, write_profile
+from ngspice_session import SimulationError
 from settling import HANDOVER, SettlingError, lsb
-from track import Chip, deck
+from track import block_results
 from trim_search import TrimError
 
 FULL_SCALE = 0.248           # A, code 248
@@ -64,18 +64,14 @@ def main():
     netlist, dropped = netlist_copy(settings, folder)
     print(f"shorted dummies left out: {dropped}")
 
-    found = comparator(settings, folder, netlist)
-    (folder / "track.sp").write_text(deck(settings, netlist))
-    with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
-        chip = Chip(session, float(settings["vdd"]))
-        session.command("save rail vs")
-        path = parameters(session, chip, folder, settings, found)
+    _, path = block_results(settings, folder, netlist, nominal=True)
 
     # MODEL ON THE RAMP
     profile = ramp()
     write_profile(folder / "ramp.txt", profile)
     clocks = int((profile[-1][0] - track.RAMP - track.FIRST_EDGE) / track.PERIOD)
-    rows = code_errors(run_model(folder, path, folder / "ramp.txt", clocks, GRID), track.STEP)
+    found = run_model(folder, path, folder / "ramp.txt", clocks, track.RAMP + track.FIRST_EDGE, track.RESET, GRID)
+    rows = code_errors(found, track.STEP)
     with open(folder / f"linearity_{corner}.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["load_ma", "code", "error_lsb", "direction"])

@@ -1,17 +1,11 @@
 import math
 import re
-import resource
 import subprocess
-import sys
 from pathlib import Path
 
-import track
-from bench_parts import environment, netlist_copy
-from ngspice_session import Session, SimulationError, crossings
-from settling import HANDOVER, SettlingError, settle
-from track import SUPPLY, Chip, cpu_seconds, deck, load_step, searched
+from ngspice_session import crossings
+from settling import HANDOVER, SettlingError
 from trim import EDGE, FIRST_EDGE, PERIOD, TRIM_STEP, Offset
-from trim_search import TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/tb_ragtrack.sv", ROOT / "model/ragtrack.sv", ROOT / "rtl/ragtrack_ctrl.sv"]
@@ -19,7 +13,7 @@ NAMES = ("vdd", "source_ohms", "coarse0", "coarse1", "coarse2", "coarse3", "coar
          "offset", "test_offset", "decision_ns")
 BIT_CODES = {**{f"coarse{bit}": 8 << bit for bit in range(5)}, **{f"fine{bit}": 1 << bit for bit in range(3)}}
 CHECK_CODES = (144, 152)     # the bobble of the 150 mA point
-SOURCE_OHMS = float(SUPPLY[0].split()[-1])
+SOURCE_OHMS = 0.2            # supply feed of the track bench
 OVERDRIVE = 1e-3             # as the decision-time row
 OFFSET_WINDOW = 0.64e-3
 NEXT_WINDOW = 0.16e-3
@@ -121,8 +115,9 @@ def readings(text, clocks):
     return found
 
 
-def run_model(folder, parameters, profile, clocks, grid=None):
-    """Icarus on the model testbench, clocked and reset as the track bench, for the given number of falling edges.
+def run_model(folder, parameters, profile, clocks, first_edge, reset, grid=None):
+    """Icarus on the model testbench for the given number of falling edges, with the clock's first rising edge and
+    the release of RST_N in seconds.
 
     grid, in ns, spaces the updates of the load current, 10 ns unless given.
     """
@@ -134,9 +129,8 @@ def run_model(folder, parameters, profile, clocks, grid=None):
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], capture_output=True, text=True)
     if build.returncode != 0:
         raise ModelError(f"iverilog failed: {(build.stdout + build.stderr).strip()[-300:]}")
-    first_edge = (track.RAMP + track.FIRST_EDGE) * 1e9
     run = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}", f"+profile={profile}",
-                          f"+first_edge={first_edge:.3f}", f"+reset={track.RESET * 1e9:.3f}", f"+clocks={clocks}",
+                          f"+first_edge={first_edge * 1e9:.3f}", f"+reset={reset * 1e9:.3f}", f"+clocks={clocks}",
                           *([f"+grid={grid}"] if grid else [])],
                          capture_output=True, text=True)
     (folder / "model.log").write_text(run.stdout + run.stderr)
@@ -158,16 +152,6 @@ def codes_at(found, moments):
     return codes
 
 
-def step_readings():
-    """The track bench's reading times: idle clocks, the clock across the step, and the clocks after it."""
-    edges = [track.RAMP + track.FIRST_EDGE + track.PERIOD / 2 + index * track.PERIOD
-             for index in range(int(track.STEP / track.PERIOD) + track.CLOCKS)]
-    idle = [edge + 0.9 * track.PERIOD for edge in edges if track.RESET + 2 * track.PERIOD < edge + 0.9 * track.PERIOD < track.STEP]
-    between = [edge + 0.9 * track.PERIOD for edge in edges if track.STEP < edge + 0.9 * track.PERIOD and edge < track.STEP]
-    after = [edge + 0.9 * track.PERIOD for edge in edges if edge > track.STEP][:track.CLOCKS]
-    return len(edges), idle, between, after
-
-
 # CODE COMPARISON
 
 def lsb_position(code):
@@ -177,17 +161,12 @@ def lsb_position(code):
     return code if code < HANDOVER else HANDOVER + (code - HANDOVER) / 8
 
 
-def code_difference(model, transistors, target):
-    """(first compared clock, largest difference in LSB) between two code sequences after a step, once both have settled.
-
-    Both start at the first clock after the step. Both end with the shorter sequence, because the transistor run
-    stops once its code has held its band, and each must have settled by then.
-    """
-    end = min(len(model), len(transistors))
-    model, transistors = list(model)[:end], list(transistors)[:end]
-    first = max(settle(model, target)[0], settle(transistors, target)[0])
-    worst = max(abs(lsb_position(model[index]) - lsb_position(transistors[index])) for index in range(first - 1, end))
-    return first, worst
+def code_difference(model, transistors):
+    """The largest difference between two code sequences, clock by clock, in LSB of the range at that clock."""
+    model, transistors = list(model), list(transistors)
+    if not model or len(model) != len(transistors):
+        raise SettlingError(f"the model has {len(model)} codes and the transistors {len(transistors)}")
+    return max(abs(lsb_position(ours) - lsb_position(theirs)) for ours, theirs in zip(model, transistors))
 
 
 # BLOCK SIMULATIONS
@@ -210,49 +189,51 @@ class Overdrive:
         self.decisions.append(decision)
 
 
-def comparator(settings, folder, netlist):
-    """Trim code, offset, test-mode flip and decision time, in the track bench's search session."""
-    vdd, temp = float(settings["vdd"]), float(settings["temp"])
-    started = cpu_seconds()
-    with searched(settings, folder, netlist) as (session, bench, code):
-        print(f"trim_code = {code}")
+def comparator(bench, code, vdd, temp):
+    """Offset, test-mode flip and decision time at the corner, in a search session that has found the trim code."""
+    # Test mode shorts the inputs, so its flip can't be measured. It is placed half the step to the next code
+    # above the offset, where the half-step unit puts it.
+    bench.conditions(vdd, temp)
+    trimmed = Offset(code, 0.0, OFFSET_WINDOW, RESOLUTION)
+    following = Offset(code + 1, lambda: trimmed.result() - TRIM_STEP, NEXT_WINDOW, RESOLUTION)
+    bench.run(trimmed, following)
+    offset, flip = trimmed.result(), flip_in_test_mode(trimmed.result(), following.result())
+    print(f"offset at {vdd:g} V, {temp:g} C: {offset * 1e3:+.4f} mV at code {code}, {following.result() * 1e3:+.4f} mV at code {code + 1}")
 
-        # OFFSET AT THE CORNER
-        # Test mode shorts the inputs, so its flip can't be measured. It is placed half the step to the next code
-        # above the offset, where the half-step unit puts it.
-        bench.conditions(vdd, temp)
-        trimmed = Offset(code, 0.0, OFFSET_WINDOW, RESOLUTION)
-        following = Offset(code + 1, lambda: trimmed.result() - TRIM_STEP, NEXT_WINDOW, RESOLUTION)
-        bench.run(trimmed, following)
-        offset, flip = trimmed.result(), flip_in_test_mode(trimmed.result(), following.result())
-        print(f"offset at {vdd:g} V, {temp:g} C: {offset * 1e3:+.4f} mV at code {code}, {following.result() * 1e3:+.4f} mV at code {code + 1}")
-
-        # DECISION TIME AT 1 MV OVERDRIVE
-        job = Overdrive(code, offset)
-        bench.run(job)
-        if job.decisions != [0, 1, 0]:
-            raise ModelError(f"1 mV about the offset decided {job.decisions}, not [0, 1, 0]")
-        delay = decision_time(session.vector("time"), session.vector("dec"), [FIRST_EDGE + PERIOD, FIRST_EDGE + 2 * PERIOD], vdd)
-        iterations = session.iterations()
-    print(f"cpu of the search, offsets and decision time: {cpu_seconds() - started:.0f} s and {iterations} iterations "
-          f"in {bench.decisions} decisions")
-    return code, offset, flip, delay
+    # DECISION TIME AT 1 MV OVERDRIVE
+    job = Overdrive(code, offset)
+    bench.run(job)
+    if job.decisions != [0, 1, 0]:
+        raise ModelError(f"1 mV about the offset decided {job.decisions}, not [0, 1, 0]")
+    session = bench.session
+    delay = decision_time(session.vector("time"), session.vector("dec"), [FIRST_EDGE + PERIOD, FIRST_EDGE + 2 * PERIOD], vdd)
+    return offset, flip, delay
 
 
-def dac_currents(session, chip, code, vdd, temp):
-    """DAC current at code 0, at each bit's code and at the bobble codes, from operating points in test mode."""
-    started, counted = cpu_seconds(), session.iterations()
-    session.command(f"option temp={temp}")
-    chip.supply(vdd, ramp=False)
-    session.command(f"alter vtest dc = {vdd}")
-    chip.drive("trim", 6, code)
+def dac_currents(bench, vdd, temp):
+    """DAC current at code 0, at each bit's code and at the bobble codes, from operating points of the search deck.
+
+    The switch gates are driven from the deck's pins, and the sense source stands at the supply, so the 1 kohm
+    replica sets VS as it does in the whole circuit.
+    """
+    session = bench.session
+    bench.conditions(vdd, temp)
+    levels = {"vsense": vdd, "vtest": 0.0, **{f"vtrim{bit}": 0.0 for bit in range(6)}}
+    served, listened = session.source, session.listener
+    session.source, session.listener = (lambda name, _: levels[name]), None
     currents = {}
-    for fcode in [0, *BIT_CODES.values(), *CHECK_CODES]:
-        chip.drive("fcode", 8, fcode)
-        session.command("op")
-        currents[fcode] = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
-    print(f"cpu of the DAC operating points: {cpu_seconds() - started:.0f} s and {session.iterations() - counted} iterations "
-          f"in {len(currents)} points")
+    try:
+        for code in [0, *BIT_CODES.values(), *CHECK_CODES]:
+            for bit in range(5):
+                session.command(f"alter vc{bit} dc = {vdd if code >> (3 + bit) & 1 else 0}")
+            for bit in range(3):
+                session.command(f"alter vf{bit} dc = {vdd if code >> bit & 1 else 0}")
+            session.command("op")
+            currents[code] = (vdd - session.vector("vs")[0]) / 1e3
+    finally:
+        session.source, session.listener = served, listened
+        for name in [*(f"vc{bit}" for bit in range(5)), *(f"vf{bit}" for bit in range(3))]:
+            session.command(f"alter {name} dc = 0")
     return currents
 
 
@@ -262,11 +243,9 @@ def model_current(values, code):
     return coarse + sum(values[f"fine{bit}"] for bit in range(3) if code >> bit & 1)
 
 
-def parameters(session, chip, folder, settings, found):
+def parameters(folder, vdd, currents, found):
     """The model's parameter file at the corner, from the comparator's results and the DAC's operating points."""
-    vdd, temp = float(settings["vdd"]), float(settings["temp"])
-    code, offset, flip, delay = found
-    currents = dac_currents(session, chip, code, vdd, temp)
+    offset, flip, delay = found
     values = model_parameters(vdd, currents, offset, flip, delay)
     path = Path(folder) / "model_parameters.txt"
     write_parameters(path, values)
@@ -277,49 +256,3 @@ def parameters(session, chip, folder, settings, found):
         print(f"DAC at code {check}: {currents[check] * 1e6:.4f} uA on transistors, "
               f"{model_current(values, check) * 1e6:.4f} uA as the sum of its bits")
     return path
-
-
-def main():
-    settings = environment()
-    folder = Path(settings["dir"])
-    vdd = float(settings["vdd"])
-    netlist, dropped = netlist_copy(settings, folder)
-    print(f"shorted dummies left out: {dropped}")
-
-    found = comparator(settings, folder, netlist)
-    (folder / "track.sp").write_text(deck(settings, netlist))
-    with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
-        chip = Chip(session, vdd)
-        session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
-        path = parameters(session, chip, folder, settings, found)
-
-        # MODEL ON THE STEP
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        write_profile(folder / "step.txt", [(0.0, 0.0), (track.STEP, 0.0), (track.STEP + track.STEP_RISE, track.LOAD)])
-        edges, _, _, after = step_readings()
-        model = codes_at(run_model(folder, path, folder / "step.txt", edges), after)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu of the model: {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f} s in Icarus")
-
-        # TRANSISTORS ON THE STEP
-        started, counted = cpu_seconds(), session.iterations()
-        chip.drive("fcode", 8, 0)
-        session.command("alter vtest dc = 0")
-        chip.supply(vdd, ramp=True)
-        transistors = load_step(session, chip, after)
-        print(f"cpu of the load step: {cpu_seconds() - started:.0f} s and {session.iterations() - counted} iterations "
-              f"for {len(transistors)} clocks after the step")
-
-    for index, model_code in enumerate(model, 1):
-        shown = f"{transistors[index - 1]:3d}" if index <= len(transistors) else "  -"
-        print(f"clock {index:2d}  model {model_code:3d}  transistors {shown}")
-    first, worst = code_difference(model, transistors, track.TARGET)
-    print(f"compared from clock {first} to clock {min(len(model), len(transistors))}")
-    print(f"code_diff_lsb = {worst:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ModelError, SimulationError, SettlingError, TrimError, FileNotFoundError, ValueError) as error:
-        sys.exit(f"model: {error}")

@@ -9,6 +9,10 @@ LOW_HZ = 1e3
 HIGH_HZ = 1e9
 COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
 
+# The loads make 3.3 to 6.6 % of the output noise power at the four corners, so a share below this floor means
+# that ngspice has dropped their noise.
+LOAD_SHARE_FLOOR = 1.0       # percent
+
 
 class SpectrumError(ValueError):
     pass
@@ -64,7 +68,10 @@ def resistor_share(path):
              if name.startswith("onoise_total_r.") and name.endswith((".rbody", ".rhead"))]
     if not parts or not all(math.isfinite(value) for value in parts):
         raise SpectrumError(f"{path}: no resistor body or head among the totals, or one is not finite")
-    return 100 * sum(value ** 2 for value in parts) / total ** 2
+    share = 100 * sum(value ** 2 for value in parts) / total ** 2
+    if share < LOAD_SHARE_FLOOR:
+        raise SpectrumError(f"{path}: the poly resistors make {share:.3g} % of the output noise, below {LOAD_SHARE_FLOOR:g} %")
+    return share
 
 
 def integrate(rows):

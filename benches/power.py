@@ -8,7 +8,9 @@ from bench_parts import environment, netlist_copy
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/power.sp"
 INCLUDES = ("cells/ragtrack.spice", "build/ragtrack_ctrl.spice", "build/stdcells.spice")
-FIGURES = ("total_uw", "dout_down", "dout_up", "code_at_end")
+FIGURES = ("total_uw", "dout_first", "dout_second", "sink_first", "sink_second")
+BOBBLE = (16.0, 24.0)        # uA, the two counts about the 20 mA point
+SINK_TOLERANCE = 1.0         # uA
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ERROR = re.compile(r"(?im)^(?:error|fatal)\b|timestep too small|no such vector|unknown subckt")
 
@@ -46,6 +48,27 @@ def figures(output):
     return values
 
 
+def tracking(values, vdd):
+    """Fails unless the window holds both counts of the bobble, with DOUT asking for more at 16 and less at 24 uA.
+
+    A count of 16 uA leaves VS 4 mV above VL, so DEC asks for more.
+    """
+    sinks = (values["sink_first"], values["sink_second"])
+    douts = (values["dout_first"], values["dout_second"])
+    counts = []
+    for sink in sinks:
+        near = [count for count in BOBBLE if abs(sink - count) <= SINK_TOLERANCE]
+        if not near:
+            raise PowerError(f"the DACs sink {sink:.3g} uA in the window, not one of the bobble's {BOBBLE} uA")
+        counts.append(near[0])
+    if sorted(counts) != sorted(BOBBLE):
+        raise PowerError(f"the DACs sink {sinks[0]:.3g} and {sinks[1]:.3g} uA, so the count does not bobble")
+    for count, dout in zip(counts, douts):
+        wanted = vdd if count == BOBBLE[0] else 0.0
+        if abs(dout - wanted) > 0.1 * vdd:
+            raise PowerError(f"DOUT reads {dout:.3g} V at {count:g} uA, where tracking puts it at {wanted:g} V")
+
+
 def main():
     settings = environment()
     folder = Path(settings["dir"])
@@ -57,7 +80,9 @@ def main():
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise PowerError(f"ngspice exited with {run.returncode}")
-    for name, value in figures(run.stdout + run.stderr).items():
+    values = figures(run.stdout + run.stderr)
+    tracking(values, float(settings["vdd"]))
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
 

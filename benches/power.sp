@@ -61,13 +61,16 @@ Xchip chip_vdd 0 IREF CLK RST_N VS VL TEST FCODE_LOW FCODE_LOW FCODE_LOW FCODE_L
 * The fourth falling edge holds the count at 24, so from the fourth rising edge on every decision and step is
 * one of the bobble between 16 and 24 uA. The window is one period of that bobble, two whole clocks from the
 * middle of a low half.
+* DOUT and the DAC current (the drop over the 1 kohm replica, in uA) are read at 0.9 of the clocks that the
+* window covers.
 * The time step is capped at 50 ns, and not at the 5 ns that the print step would set, because between clock
 * edges nothing moves and the edges set their own steps.
 .tran 5n 5.9u 0 50n
 .meas tran chip_current avg i(Vchip) from=3.85u to=5.85u
 .meas tran reference_current avg i(Vreference) from=3.85u to=5.85u
 .meas tran total_uw param='vdd*(chip_current+reference_current)*1e6'
-.meas tran dout_down find v(DOUT) at=4.5u
-.meas tran dout_up find v(DOUT) at=5.5u
-.meas tran code_at_end find v(CODE4) at=5.85u
+.meas tran dout_first find v(DOUT) at=4.5u
+.meas tran dout_second find v(DOUT) at=5.5u
+.meas tran sink_first find par('(v(rail)-v(VS))*1e3') at=4.5u
+.meas tran sink_second find par('(v(rail)-v(VS))*1e3') at=5.5u
 .end

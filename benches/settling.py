@@ -44,12 +44,28 @@ def legal_step(before, after):
     return False
 
 
-def bad_steps(codes):
-    """The number of clocks on which the code moves by anything but 0 or one LSB of its range."""
-    codes = list(codes)
-    if len(codes) < 2 or any(not isinstance(code, int) or not 0 <= code <= 255 for code in codes):
-        raise SettlingError(f"steps need two or more whole codes from 0 to 255, got {codes[:8]}")
-    return sum(not legal_step(before, after) for before, after in zip(codes, codes[1:]))
+def bad_steps(counts, codes):
+    """The clocks on which the count moves by anything but 0 or one LSB of its range, holds fine bits from 16 up,
+    or CODE is not the lower of the last two counts.
+
+    counts are rebuilt from the DAC's switch gates (8 C + F) and codes read from CODE on the same clocks.
+    """
+    counts, codes = list(counts), list(codes)
+    if len(counts) < 2 or len(codes) != len(counts):
+        raise SettlingError(f"steps need two or more counts and a code for each, got {len(counts)} counts and {len(codes)} codes")
+    if any(not isinstance(value, int) or not 0 <= value <= 255 for value in counts + codes):
+        raise SettlingError(f"counts and codes are whole numbers from 0 to 255, got {counts[:8]} and {codes[:8]}")
+    bad = 0
+    for index in range(1, len(counts)):
+        before, after = counts[index - 1], counts[index]
+        fine_part = after >= HANDOVER and after % COARSE_LSB
+        bad += not legal_step(before, after) or bool(fine_part) or codes[index] != min(before, after)
+    return bad
+
+
+def count(coarse, fine):
+    """The count that the DAC's switch gates hold, 8 uA a coarse unit and 1 uA a fine unit."""
+    return COARSE_LSB * word(coarse) + word(fine)
 
 
 def word(bits):

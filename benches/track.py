@@ -1,11 +1,13 @@
+import os
 import resource
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
 from bench_parts import environment, netlist_copy, pins, reference_source
+from model_parts import ModelError, code_difference, codes_at, comparator, dac_currents, parameters, run_model, write_profile
 from ngspice_session import Session, SimulationError, sample
-from settling import HOLD, SettlingError, bad_steps, logic_level, settle, word
+from settling import SettlingError, bad_steps, count, logic_level, settle, word
 from trim import Bench, DEC_LOAD, Search, TRIM_PINS
 from trim import deck as search_deck
 from trim_search import TrimError
@@ -13,29 +15,37 @@ from trim_search import TrimError
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
 FIRST_EDGE = 0.1e-6          # first rising clock edge after the supply is up
-RAMP = 10e-6                 # supply ramp, shows start-up
-RESET = 10.7e-6              # RST_N released
-STEP = 15.3e-6               # load step starts, between clock edges
+RAMP = 2e-6                  # supply ramp, shows start-up
+RESET = 2.7e-6               # RST_N released
+STEP = 7.3e-6                # load step starts, between clock edges
 STEP_RISE = 100e-9
 LOAD = 0.150                 # A
 TARGET = 150                 # uA of sense current at balance
-CLOCKS = 45                  # most clocks after the step
+CLOCKS = 45                  # clocks after the step, five past the settling row's 40
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TRIM_VOTES = 1               # the simulation is noise-free, so one decision is the majority of any number
 GAIN_CODE = 152
 MAX_STEP = "50n"
 SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
 
+# MISMATCH SAMPLES
+# A sample only bears on the settled error, so it enters tracking from test mode a few codes below the balance.
+START_CODE = 136
+TEST_END = STEP + 1.0e-6     # TEST falls in the high half of a clock, after the step
+SAMPLE_CLOCKS = 12           # clocks after TEST falls
+
 # SEARCH DECK
 # The search runs on the analog blocks alone, in the order of cells/ragtrack.spice with both DAC arrays whole,
 # because ngspice draws mismatch device by device in netlist order. Each device then has the draw it has in the
-# whole circuit. The DAC arrays are off in test mode with FCODE at 0, and the logic's port buffer on DEC stands
-# for the logic.
+# whole circuit. The DAC switch gates come from pins, which are low during the search, and the logic's port
+# buffer on DEC stands for the logic.
 SEARCH_BLOCKS = [
     "* BLOCKS IN THE ORDER OF THE TOP LEVEL",
+    *pins("c", 5),
+    *pins("f", 3),
     "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
-    "Xcoarse rail 0 IREF VCN VS 0 0 0 0 0 dac_coarse",
-    "Xfine rail 0 IFINE VCN VS 0 0 0 dac_fine",
+    "Xcoarse rail 0 IREF VCN VS C0 C1 C2 C3 C4 dac_coarse",
+    "Xfine rail 0 IFINE VCN VS F0 F1 F2 dac_fine",
     "Xmux rail 0 VS VL TEST IREF INP INN inmux",
     f"Xcmp rail 0 INP INN CLK TEST {TRIM_PINS} ITAIL ITRIM DEC cmp_core",
     DEC_LOAD,
@@ -72,7 +82,7 @@ def deck(settings, netlist):
         "Rclock clock_source CLK 50",
         f"Vreset reset_source 0 pwl(0 0 {RESET} 0 {RESET + 2e-9} {vdd})",
         "Rreset reset_source RST_N 1k",
-        "Vtest test_source 0 0",
+        "Vtest test_source 0 pwl(0 0 1 0 2 0)",
         "Rtest test_source TEST 1k",
     ]
     lines += pins("fcode", 8) + pins("trim", 6)
@@ -88,6 +98,16 @@ def deck(settings, netlist):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def readings(clocks=CLOCKS):
+    """Reading times at 0.9 of each clock from its falling edge: idle clocks, the clock across the step, and the
+    given number of clocks after it, with the number of falling edges up to the last reading."""
+    edges = [RAMP + FIRST_EDGE + PERIOD / 2 + index * PERIOD for index in range(int(STEP / PERIOD) + clocks)]
+    idle = [edge + 0.9 * PERIOD for edge in edges if RESET + 2 * PERIOD < edge + 0.9 * PERIOD < STEP]
+    between = [edge + 0.9 * PERIOD for edge in edges if STEP < edge + 0.9 * PERIOD and edge < STEP]
+    after = [edge + 0.9 * PERIOD for edge in edges if edge > STEP][:clocks]
+    return len(edges), idle, between, after
 
 
 def cpu_seconds():
@@ -107,6 +127,13 @@ class Chip:
         self.session.command(f"alter @vreset[pwl] = [ 0 0 {RESET} 0 {RESET + 2e-9} {vdd} ]")
         self.vdd = vdd
 
+    def test(self, high_until=None):
+        """TEST high throughout, low throughout, or high until a moment in seconds."""
+        vdd = self.vdd
+        points = [0, vdd, 1, vdd, 2, vdd] if high_until == "always" else [0, 0, 1, 0, 2, 0] if high_until is None \
+            else [0, vdd, high_until, vdd, high_until + 2e-9, 0]
+        self.session.command(f"alter @vtest[pwl] = [ {' '.join(f'{point:g}' for point in points)} ]")
+
     def drive(self, name, width, value):
         for bit in range(width):
             self.session.command(f"alter v{name}{bit} dc = {self.vdd if value >> bit & 1 else 0}")
@@ -114,31 +141,24 @@ class Chip:
     def level(self, name, at):
         return [logic_level(volts, self.vdd) for volts in sample(self.session.vector("time"), self.session.vector(name), at)]
 
+    def word(self, name, width, at):
+        bits = [self.level(f"{name}{bit}", at) for bit in range(width)]
+        return [word([bits[bit][index] for bit in range(width)]) for index in range(len(at))]
+
     def codes(self, at):
-        bits = [self.level(f"code{bit}", at) for bit in range(8)]
-        return [word([bits[bit][index] for bit in range(8)]) for index in range(len(at))]
+        return self.word("code", 8, at)
+
+    def counts(self, at):
+        """The count on the DAC's switch gates, which CODE hides in the bobble."""
+        return [count(coarse, fine) for coarse, fine in zip(self.bits("xchip.c", 5, at), self.bits("xchip.f", 3, at))]
+
+    def bits(self, name, width, at):
+        levels = [self.level(f"{name}{bit}", at) for bit in range(width)]
+        return [[levels[bit][index] for bit in range(width)] for index in range(len(at))]
 
 
-def load_step(session, chip, readings):
-    """Codes at the readings after the step, from one transient that stops once the code has held for HOLD clocks.
-
-    The transient pauses after each reading from the HOLD-th on and is resumed only while the settling count
-    still lacks its hold, so a run that settles early skips the clocks that would tell nothing more.
-    """
-    end = readings[-1] + 20e-9
-    codes = []
-    for index in range(HOLD - 1, len(readings)):
-        session.command("delete all")
-        session.command(f"stop when time > {readings[index]}")
-        session.command(f"tran 50n {end} 0 {MAX_STEP}" if index == HOLD - 1 else "resume")
-        codes = chip.codes(readings[:index + 1])
-        try:
-            settle(codes, TARGET)
-        except SettlingError:
-            continue
-        break
-    session.command("delete all")
-    return codes
+SAVED = ["rail", "vs", "dout", *(f"code{bit}" for bit in range(8)), *(f"xchip.c{bit}" for bit in range(5)),
+         *(f"xchip.f{bit}" for bit in range(3))]
 
 
 @contextmanager
@@ -147,7 +167,7 @@ def searched(settings, folder, netlist):
     (folder / "search.sp").write_text(search_deck(settings, netlist, SUPPLY, SEARCH_BLOCKS))
     with Session(folder / "search.sp", log=folder / "search.log") as session:
         bench = Bench(session)
-        session.command("save dec")
+        session.command("save dec vs")
         session.command("option klu")
         bench.conditions(TRIM_VDD, TRIM_TEMP)
         search = Search(TRIM_VOTES)
@@ -155,62 +175,113 @@ def searched(settings, folder, netlist):
         yield session, bench, search.steps.code
 
 
+def block_results(settings, folder, netlist, nominal):
+    """Trim code, and at the nominal run the comparator's and the DAC's figures for the model, from the search deck."""
+    vdd, temp = float(settings["vdd"]), float(settings["temp"])
+    started = cpu_seconds()
+    with searched(settings, folder, netlist) as (session, bench, code):
+        searched_at = session.iterations()
+        print(f"trim_code = {code}")
+        print(f"cpu of the trim search: {cpu_seconds() - started:.0f} s and {searched_at} iterations in {bench.decisions} decisions")
+        if not nominal:
+            return code, None
+        started = cpu_seconds()
+        found = comparator(bench, code, vdd, temp)
+        currents = dac_currents(bench, vdd, temp)
+        print(f"cpu of the offsets, decision time and DAC operating points: {cpu_seconds() - started:.0f} s and "
+              f"{session.iterations() - searched_at} iterations")
+    return code, parameters(folder, vdd, currents, found)
+
+
+def gain(session, chip, code, vdd, temp):
+    """DAC gain from IREF at the corner, from an operating point with the DAC code on FCODE through the test mux."""
+    session.command(f"option temp={temp}")
+    chip.supply(vdd, ramp=False)
+    chip.test("always")
+    chip.drive("trim", 6, code)
+    chip.drive("fcode", 8, GAIN_CODE)
+    session.command("op")
+    current = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
+    print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
+
+
+def load_step(session, chip, vdd, end, test_end=None):
+    """One transient from the supply ramp through the load step, with TEST high until test_end where given."""
+    chip.drive("fcode", 8, START_CODE if test_end else 0)
+    chip.supply(vdd, ramp=True)
+    chip.test(test_end)
+    started, counted = cpu_seconds(), session.iterations()
+    session.command(f"tran 50n {end + 20e-9} 0 {MAX_STEP}")
+    return cpu_seconds() - started, session.iterations() - counted
+
+
+def tracked(settings, folder, netlist, code, test_end=None):
+    """The whole circuit from the supply ramp through the load step, with the codes and counts of every reading."""
+    vdd, temp = float(settings["vdd"]), float(settings["temp"])
+    edges, idle, between, after = readings(SAMPLE_CLOCKS + 1 if test_end else CLOCKS)
+    if test_end:
+        after = [moment for moment in after if moment > test_end + PERIOD / 2][:SAMPLE_CLOCKS]
+    (folder / "track.sp").write_text(deck(settings, netlist))
+    with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
+        chip = Chip(session, vdd)
+        session.command("save " + " ".join(SAVED))
+        if not test_end:
+            gain(session, chip, code, vdd, temp)
+        session.command(f"option temp={temp}")
+        chip.drive("trim", 6, code)
+        cpu, iterations = load_step(session, chip, vdd, after[-1], test_end)
+        moments = idle + between + after
+        found = {"codes": chip.codes(moments), "counts": chip.counts(moments)}
+    print(f"cpu of the load step: {cpu:.0f} s and {iterations} iterations for {len(after)} clocks after the step")
+    first = len(idle) + len(between)
+    return edges, idle, after, found["codes"], found["counts"], first
+
+
 def main():
     settings = environment()
     folder = Path(settings["dir"])
-    corner_vdd, corner_temp = float(settings["vdd"]), float(settings["temp"])
+    nominal = not os.environ.get("SIGNOFF_SEED")
     netlist, dropped = netlist_copy(settings, folder)
     print(f"shorted dummies left out: {dropped}")
 
-    # TRIM AT 27 C AND 1.8 V
+    # TRIM AT 27 C AND 1.8 V, AND BLOCK FIGURES AT THE CORNER
     # libngspice holds one circuit a process, so the search session closes before the whole circuit loads.
-    started = cpu_seconds()
-    with searched(settings, folder, netlist) as (session, bench, code):
-        iterations = session.iterations()
-    print(f"trim_code = {code}")
-    cpu = cpu_seconds() - started
-    print(f"cpu of the trim search: {cpu:.0f} s and {iterations} iterations in {bench.decisions} decisions")
+    code, model_file = block_results(settings, folder, netlist, nominal)
 
-    (folder / "track.sp").write_text(deck(settings, netlist))
-    with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
-        chip = Chip(session, corner_vdd)
-        session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
-
-        # DAC GAIN FROM IREF AT THE CORNER
-        # The DAC code comes from FCODE through the test mux alone, so an operating point holds all that the gain needs.
-        session.command(f"option temp={corner_temp}")
-        chip.supply(corner_vdd, ramp=False)
-        session.command(f"alter vtest dc = {corner_vdd}")
-        chip.drive("trim", 6, code)
-        chip.drive("fcode", 8, GAIN_CODE)
-        session.command("op")
-        current = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
-        print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
-
-        # LOAD STEP
-        started, counted = cpu_seconds(), session.iterations()
-        chip.drive("fcode", 8, 0)
-        session.command("alter vtest dc = 0")
-        chip.supply(corner_vdd, ramp=True)
-        edges = [RAMP + FIRST_EDGE + PERIOD / 2 + index * PERIOD for index in range(int(STEP / PERIOD) + CLOCKS)]
-        idle = [edge + 0.9 * PERIOD for edge in edges if RESET + 2 * PERIOD < edge + 0.9 * PERIOD < STEP]
-        between = [edge + 0.9 * PERIOD for edge in edges if STEP < edge + 0.9 * PERIOD and edge < STEP]
-        after = [edge + 0.9 * PERIOD for edge in edges if edge > STEP][:CLOCKS]
-        codes = load_step(session, chip, after)
-        before = chip.codes(idle + between)
-        for index, code in enumerate(codes, 1):
-            print(f"clock {index:2d}  code {code:3d}")
-        cpu, iterations = cpu_seconds() - started, session.iterations() - counted
-        print(f"cpu of the load step: {cpu:.0f} s and {iterations} iterations for {len(codes)} clocks after the step")
-        print(f"idle_code_max = {max(before[:len(idle)])}")
-        print(f"bad_steps = {bad_steps(before + codes)}")
-        clocks, error = settle(codes, TARGET)
-        print(f"settle_clocks = {clocks}")
+    # MISMATCH SAMPLE FROM TEST MODE
+    if not nominal:
+        _, _, _, codes, counts, first = tracked(settings, folder, netlist, code, TEST_END)
+        for index, (value, held) in enumerate(zip(codes[first:], counts[first:]), 1):
+            print(f"clock {index:2d}  code {value:3d}  count {held:3d}")
+        print(f"bad_steps = {bad_steps(counts[first:], codes[first:])}")
+        clocks, error = settle(codes[first:], TARGET)
+        print(f"clocks to the band from code {START_CODE} in test mode: {clocks}")
         print(f"error_lsb = {error:.4f}")
+        return
+
+    # LOAD STEP ON TRANSISTORS
+    edges, idle, after, codes, counts, first = tracked(settings, folder, netlist, code)
+
+    # MODEL ON THE SAME STEP
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    write_profile(folder / "step.txt", [(0.0, 0.0), (STEP, 0.0), (STEP + STEP_RISE, LOAD)])
+    model = codes_at(run_model(folder, model_file, folder / "step.txt", edges, RAMP + FIRST_EDGE, RESET), after)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu of the model: {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f} s in Icarus")
+
+    transistors = codes[first:]
+    for index, (value, held, ours) in enumerate(zip(transistors, counts[first:], model), 1):
+        print(f"clock {index:2d}  code {value:3d}  count {held:3d}  model {ours:3d}")
+    print(f"idle_code_max = {max(codes[:len(idle)])}")
+    print(f"bad_steps = {bad_steps(counts, codes)}")
+    clocks, error = settle(transistors, TARGET)
+    print(f"settle_clocks = {clocks}")
+    print(f"error_lsb = {error:.4f}")
+    print(f"code_diff_lsb = {code_difference(model, transistors):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, SettlingError, TrimError, FileNotFoundError, ValueError) as error:
+    except (ModelError, SimulationError, SettlingError, TrimError, FileNotFoundError, ValueError) as error:
         sys.exit(f"track: {error}")

@@ -126,3 +126,32 @@ def test_wrong_columns_fail(tmp_path):
     path.write_text(path.read_text().replace("onoise_spectrum", "v(out)", 1))
     with pytest.raises(noise_integral.SpectrumError):
         noise_integral.read_spectrum(path)
+
+
+# RESISTOR SHARE FLOOR
+
+def test_silent_loads_fail(tmp_path):
+    lines = ["onoise_total = 1.000000e-04",
+             "onoise_total_r.xcmp.x154.x0.rbody = 0.000000e+00",
+             "onoise_total_r.xcmp.x253.x0.rbody = 0.000000e+00",
+             "onoise_total_m.xcmp.x12.msky130_fd_pr__nfet_01v8 = 1.000000e-04"]
+    with pytest.raises(noise_integral.SpectrumError):
+        noise_integral.resistor_share(totals(tmp_path, lines))
+
+
+@pytest.mark.parametrize("volts, passes", [(0.9e-5, False), (1.1e-5, True)])
+def test_share_about_the_floor(tmp_path, volts, passes):
+    # 1e-5 V of 1e-4 V is 1 % of the noise power.
+    lines = ["onoise_total = 1.000000e-04", f"onoise_total_r.xcmp.x154.x0.rbody = {volts:.6e}"]
+    if passes:
+        assert noise_integral.resistor_share(totals(tmp_path, lines)) == pytest.approx(100 * (volts / 1e-4) ** 2)
+    else:
+        with pytest.raises(noise_integral.SpectrumError):
+            noise_integral.resistor_share(totals(tmp_path, lines))
+
+
+def test_silent_loads_print_no_noise(tmp_path):
+    one_pole(tmp_path)
+    totals(tmp_path, ["onoise_total = 1.000000e-04", "onoise_total_r.xcmp.x154.x0.rbody = 0.000000e+00"])
+    done = run(tmp_path)
+    assert done.returncode != 0 and "input_mv" not in done.stdout

@@ -1,13 +1,14 @@
 import pytest
 
-from power import FIGURES, PowerError, deck, figures
+from power import FIGURES, PowerError, deck, figures, tracking
 
 GOOD = """Circuit: * ragtrack power while tracking
 chip_current        =  -6.01200e-05 from=  3.85000e-06 to=  5.85000e-06
 total_uw            =  1.106800e+02
-dout_down           =  2.10000e-03
-dout_up             =  1.79900e+00
-code_at_end         =  1.80000e+00
+dout_first          =  2.10000e-03
+dout_second         =  1.79900e+00
+sink_first          =  2.40300e+01
+sink_second         =  1.60200e+01
 """
 
 
@@ -15,8 +16,33 @@ def test_reads_each_figure():
     values = figures(GOOD)
     assert set(values) == set(FIGURES)
     assert values["total_uw"] == pytest.approx(110.68)
-    assert values["dout_down"] == pytest.approx(2.1e-3)
-    assert values["dout_up"] == pytest.approx(1.799)
+    assert values["dout_first"] == pytest.approx(2.1e-3)
+    assert values["sink_second"] == pytest.approx(16.02)
+
+
+# TRACKING IN THE WINDOW
+
+def test_bobble_in_either_order_tracks():
+    values = figures(GOOD)
+    tracking(values, 1.8)
+    swapped = {**values, "dout_first": values["dout_second"], "dout_second": values["dout_first"],
+               "sink_first": values["sink_second"], "sink_second": values["sink_first"]}
+    tracking(swapped, 1.8)
+
+
+@pytest.mark.parametrize("change", [
+    {"dout_first": 1.8},                           # DEC stuck high
+    {"dout_second": 0.0},                          # DEC stuck low
+    {"dout_first": 1.8, "dout_second": 0.0},       # DEC of the wrong sign
+    {"sink_first": 16.02},                         # count stuck at 16
+    {"sink_second": 24.03},                        # count stuck at 24
+    {"sink_first": 32.0},                          # bobble one LSB too high
+    {"sink_first": 12.0, "sink_second": 8.0},      # count moving by half an LSB
+    {"dout_first": 0.9},                           # DOUT between the rails
+])
+def test_power_without_tracking_fails(change):
+    with pytest.raises(PowerError):
+        tracking({**figures(GOOD), **change}, 1.8)
 
 
 @pytest.mark.parametrize("broken", [

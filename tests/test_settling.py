@@ -1,6 +1,6 @@
 import pytest
 
-from settling import SettlingError, bad_steps, logic_level, lsb, settle, word
+from settling import SettlingError, bad_steps, count, legal_step, logic_level, lsb, settle, word
 
 RAMP = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112,
         120, 128, 136, 144, 152, 144, 152, 144, 152, 144, 152]
@@ -65,19 +65,28 @@ def test_logic_levels():
         logic_level(0.9, 1.8)
 
 
-# STEP CHECK
+# STEP CHECK ON THE COUNT
+
+def lower(counts):
+    """CODE as the register makes it, the lower of the last two counts, with the first count standing alone."""
+    return [counts[0], *(min(before, after) for before, after in zip(counts, counts[1:]))]
+
+
+def steps(counts):
+    return bad_steps(counts, lower(counts))
+
 
 def test_ramp_has_no_bad_steps():
-    assert bad_steps(RAMP) == 0
-    assert bad_steps(list(reversed(RAMP))) == 0
+    assert steps(RAMP) == 0
+    assert steps(list(reversed(RAMP))) == 0
 
 
 def test_handover_is_one_lsb_both_ways():
-    assert bad_steps([14, 15, 16, 24, 16, 15, 14]) == 0
-    assert bad_steps([15, 16, 15, 16]) == 0
+    assert steps([14, 15, 16, 24, 16, 15, 14]) == 0
+    assert steps([15, 16, 15, 16]) == 0
 
 
-@pytest.mark.parametrize("codes, count", [
+@pytest.mark.parametrize("counts, bad", [
     ([3, 4, 6, 7], 1),                   # fine skip up
     ([7, 5, 4], 1),                      # fine skip down
     ([96, 104, 120, 128], 1),            # coarse skip up, the ss_cold fault
@@ -92,11 +101,47 @@ def test_handover_is_one_lsb_both_ways():
     ([0, 0, 13, 0, 0], 2),               # idle glitch, out and back
     ([0, 1, 3, 2, 16, 24, 40, 32, 31], 4),
 ])
-def test_skips_are_counted(codes, count):
-    assert bad_steps(codes) == count
+def test_skips_are_counted(counts, bad):
+    assert steps(counts) == bad
 
 
-@pytest.mark.parametrize("codes", [[], [5], [1.0, 2], [0, 256], [-1, 0], ["8", "16"]])
-def test_garbled_steps_fail(codes):
+def test_a_wrong_count_hidden_in_the_bobble_is_counted():
+    # The count should go from 152 to 144 but goes to 160. CODE reads 144, 144, 152, 144 and moves by one LSB
+    # at most, while the count jumps back from 160 to 144.
+    counts = [144, 152, 160, 144]
+    codes = lower(counts)
+    assert codes == [144, 144, 152, 144]
+    assert all(legal_step(before, after) for before, after in zip(codes, codes[1:]))
+    assert bad_steps(counts, codes) == 1
+
+
+def test_fine_bits_above_the_handover_are_counted():
+    assert bad_steps([144, 152, 152], [144, 144, 152]) == 0
+    assert bad_steps([144, 152, 153], [144, 144, 152]) == 1
+
+
+@pytest.mark.parametrize("codes", [
+    [144, 152, 144, 152],                # CODE the higher of the bobble
+    [144, 144, 144, 136],                # CODE one clock late
+    [144, 144, 144, 152],
+])
+def test_code_that_is_not_the_lower_count_is_counted(codes):
+    assert bad_steps([144, 152, 144, 152], codes) >= 1
+
+
+def test_each_bad_clock_counts_once():
+    assert bad_steps([0, 16], [0, 16]) == 1
+
+
+@pytest.mark.parametrize("counts, codes", [([], []), ([5], [5]), ([1.0, 2], [1, 2]), ([0, 256], [0, 0]), ([-1, 0], [0, 0]),
+                                           (["8", "16"], [8, 8]), ([8, 16], [8]), ([8, 16], [8, 8.5])])
+def test_garbled_steps_fail(counts, codes):
     with pytest.raises(SettlingError):
-        bad_steps(codes)
+        bad_steps(counts, codes)
+
+
+def test_count_from_the_switch_gates():
+    assert count([0, 1, 0, 0, 1], [0, 0, 0]) == 144
+    assert count([1, 0, 0, 0, 0], [1, 1, 1]) == 15
+    with pytest.raises(SettlingError):
+        count([0, 1], [2, 0, 0])

@@ -3,74 +3,66 @@ from pathlib import Path
 import pytest
 
 import trim
-from settling import HOLD, SettlingError, settle
-from track import SEARCH_BLOCKS, SUPPLY, deck, load_step
+from settling import SettlingError, settle
+from track import CLOCKS, PERIOD, RESET, SEARCH_BLOCKS, STEP, SUPPLY, TARGET, Chip, deck, readings
 from trim import deck as search_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTINGS = {"header": "header.spice", "netlist": "cells.spice", "vdd": "1.8"}
 NETLIST = "cells_without_dummies.spice"
 
-RAMP = [0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 128, 136, 144, 152, 144, 152, 144,
-        152, 144, 152, 144]
+CLIMB = [0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 128, 136, 144]
 
 
-class Session:
-    """Records commands and how far the run has got."""
+# READINGS
 
-    def __init__(self):
-        self.commands, self.reached = [], None
-
-    def command(self, text):
-        self.commands.append(text)
-        if text.startswith("stop when time > "):
-            self.reached = float(text.split()[-1])
-
-
-class Chip:
-    def __init__(self, session, codes, readings):
-        self.session, self.all = session, dict(zip(readings, codes))
-
-    def codes(self, at):
-        if any(moment > self.session.reached for moment in at):
-            raise AssertionError("a reading beyond the pause was asked for")
-        return [self.all[moment] for moment in at]
+def test_every_run_ends_five_clocks_past_the_row():
+    edges, idle, between, after = readings()
+    assert len(after) == 45 == CLOCKS
+    assert after[0] > STEP and between[0] > STEP > between[0] - PERIOD
+    assert all(later - earlier == pytest.approx(PERIOD) for earlier, later in zip(after, after[1:]))
+    assert edges == int(STEP / PERIOD) + 45
+    assert len(idle) == 2 and all(RESET + 2 * PERIOD < moment < STEP for moment in idle)
 
 
-def run(codes):
-    readings = [float(index) for index in range(1, len(codes) + 1)]
-    session = Session()
-    return load_step(session, Chip(session, codes, readings), readings), session.commands
+def test_excursion_after_a_hold_of_five_clocks_is_seen():
+    bobble = [152, 144] * 3
+    codes = [*CLIMB, *bobble[:5], 152, 160, 152, 136, 144, *bobble * 2]
+    assert len(codes) <= CLOCKS
+    clocks, worst = settle(codes, TARGET)
+    assert codes[clocks - 2] == 136 and worst == pytest.approx(0.75)
 
 
-def test_stops_once_the_hold_is_met():
-    codes, commands = run(RAMP)
-    assert codes == RAMP[:21 + HOLD]
-    assert RAMP[21] == 144 and RAMP[20] == 136
-    assert sum(command == "resume" for command in commands) == 21
-    assert sum(command.startswith("tran ") for command in commands) == 1
+class Vectors:
+    """A session whose saved vectors hold one level a reading, as a stand-in for ngspice."""
+
+    def __init__(self, moments, levels, vdd=1.8):
+        self.times = [moment for at in moments for moment in (at - 1e-9, at + 1e-9)]
+        self.levels = {name: [volts * vdd for volts in values for _ in range(2)] for name, values in levels.items()}
+
+    def vector(self, name):
+        return self.times if name == "time" else self.levels[name]
 
 
-def test_first_pause_is_the_hold_th_reading():
-    _, commands = run(RAMP)
-    stops = [command for command in commands if command.startswith("stop when")]
-    assert stops[0] == f"stop when time > {float(HOLD)}"
-    assert commands.index(stops[0]) < [index for index, command in enumerate(commands) if command.startswith("tran ")][0]
+def gates(counts):
+    levels = {f"xchip.c{bit}": [count >> (3 + bit) & 1 for count in counts] for bit in range(5)}
+    levels.update({f"xchip.f{bit}": [(count & 7) >> bit & 1 for count in counts] for bit in range(3)})
+    return levels
 
 
-def test_late_excursion_runs_on():
-    codes = RAMP[:24] + [160] + RAMP[25:]
-    result, _ = run(codes)
-    assert result == codes[:25 + HOLD]
+def test_counts_come_from_the_switch_gates():
+    counts = [0, 7, 15, 16, 144, 152, 248]
+    moments = [1e-6 * (index + 1) for index in range(len(counts))]
+    chip = Chip(Vectors(moments, gates(counts)), 1.8)
+    assert chip.counts(moments) == counts
 
 
-def test_never_settled_runs_to_the_end():
-    codes = RAMP[:20]
-    result, commands = run(codes)
-    assert result == codes
-    assert commands[-1] == "delete all"
+def test_a_gate_between_the_rails_fails():
+    moments = [1e-6, 2e-6]
+    levels = gates([144, 152])
+    levels["xchip.c0"] = [0.5, 0.5]
     with pytest.raises(SettlingError):
-        settle(result, 150)
+        Chip(Vectors(moments, levels), 1.8).counts(moments)
 
 
 def instances(text):
@@ -106,5 +98,7 @@ def test_search_deck_draws_mismatch_in_the_order_of_the_whole_circuit(built):
 
 
 def test_draw_order_sees_a_swap(built):
-    swapped = [SEARCH_BLOCKS[0], SEARCH_BLOCKS[2], SEARCH_BLOCKS[1], *SEARCH_BLOCKS[3:]]
+    bias, coarse = (SEARCH_BLOCKS.index(line) for line in SEARCH_BLOCKS if line.startswith(("Xbias", "Xcoarse")))
+    swapped = list(SEARCH_BLOCKS)
+    swapped[bias], swapped[coarse] = swapped[coarse], swapped[bias]
     assert draws(search_deck(SETTINGS, NETLIST, SUPPLY, swapped))[:6] != draws(deck(SETTINGS, NETLIST))[:6]

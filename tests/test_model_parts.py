@@ -6,7 +6,7 @@ import track
 from linearity import bands, code_errors, ramp
 from linearity_plot import PlotError, table
 from model_parts import (BIT_CODES, NAMES, ModelError, bit_currents, code_difference, codes_at, decision_time,
-                         lsb_position, model_current, model_parameters, readings, run_model, step_readings,
+                         lsb_position, model_current, model_parameters, readings, run_model,
                          flip_in_test_mode, write_parameters, write_profile)
 from settling import SettlingError
 from trim import EDGE, FIRST_EDGE, PERIOD
@@ -33,24 +33,35 @@ def test_lsb_position_refuses_a_garbled_code(code):
         lsb_position(code)
 
 
+def test_equal_runs_differ_by_nothing():
+    assert code_difference(settled(CLIMB), settled(CLIMB)) == 0
+
+
+def test_model_two_clocks_late_reads_two_lsb():
+    transistors = [*CLIMB, *[144, 152] * 6]
+    model = [0, 0, *transistors[:-2]]
+    assert code_difference(model, transistors) == 2.0
+    assert code_difference(transistors, model) == 2.0
+
+
+def test_model_settled_long_before_the_transistors_is_seen():
+    # A model that jumps to the band at once, while the transistors climb, would read 0 once both are settled.
+    transistors = settled([0, *range(16, 145, 8)])
+    model = [144] * len(transistors)
+    assert code_difference(model, transistors) == lsb_position(144) - lsb_position(0)
+
+
 def test_one_coarse_step_apart_is_one_lsb():
-    first, worst = code_difference(settled(CLIMB), settled([*CLIMB, 152]), 150)
-    assert worst == 1.0
-    assert first == len(CLIMB)
-
-
-def test_difference_has_no_sign():
-    low, high = settled(CLIMB), settled([*CLIMB, 152])
-    assert code_difference(low, high, 150) == code_difference(high, low, 150)
+    assert code_difference(settled(CLIMB), settled([*CLIMB[:-1], 152])) == 1.0
 
 
 def test_fine_range_difference_is_in_fine_lsb():
-    assert code_difference(settled([0, 4, 8, 12]), settled([0, 4, 8, 10]), 11)[1] == 2.0
+    assert code_difference([0, 4, 8, 12], [0, 4, 8, 10]) == 2.0
 
 
 def test_across_the_handover():
-    assert code_difference(settled([15]), settled([16]), 16)[1] == 1.0
-    assert code_difference(settled([15]), settled([24]), 16)[1] == 2.0
+    assert code_difference([15], [16]) == 1.0
+    assert code_difference([15], [24]) == 2.0
 
 
 @pytest.mark.parametrize("late", [False, True])
@@ -58,32 +69,15 @@ def test_largest_difference_wins_in_either_order(late):
     climb = list(range(12))
     model = [*climb, 12, 11, 12, 12, 12, 12, 12]
     if late:
-        model = [*climb, 12, 12, 12, 12, 11, 12, 12]
+        model = [*climb, 12, 12, 12, 12, 10, 12, 12]
     transistors = [*climb, 12, 13, 12, 12, 13, 12, 12]
-    assert code_difference(model, transistors, 12) == (len(climb), 2.0)
+    assert code_difference(model, transistors) == (3.0 if late else 2.0)
 
 
-def test_clocks_before_both_settled_are_left_out():
-    # The model climbs two clocks late, 16 LSB apart before it settles.
-    model = [0, 0, *CLIMB[:-1], *[144] * 6]
-    transistors = [*CLIMB, *[144] * 8]
-    first, worst = code_difference(model, transistors, 150)
-    assert worst == 0 and first == len(CLIMB) + 2
-
-
-def test_comparison_ends_with_the_shorter_run():
-    model = [*CLIMB, *[144] * 20, 104]
-    assert code_difference(model, settled(CLIMB), 150)[1] == 0
-
-
-def test_not_settled_together_fails():
+@pytest.mark.parametrize("model, transistors", [([], []), ([0, 1], [0]), ([0], [0, 1])])
+def test_runs_of_other_lengths_fail(model, transistors):
     with pytest.raises(SettlingError):
-        code_difference(settled(CLIMB), [*CLIMB[:-3], 128, 136, 144, 144], 150)
-
-
-def test_unsettled_run_fails():
-    with pytest.raises(SettlingError):
-        code_difference(settled(CLIMB), CLIMB[:20], 150)
+        code_difference(model, transistors)
 
 
 # BLOCK RESULTS
@@ -179,11 +173,15 @@ def test_parameter_file_holds_every_name(tmp_path):
 
 # MODEL TESTBENCH
 
+def run(folder, parameters, profile, clocks):
+    return run_model(folder, parameters, profile, clocks, track.RAMP + track.FIRST_EDGE, track.RESET)
+
+
 def model_codes(tmp_path, values=IDEAL, profile=STEP):
     write_parameters(tmp_path / "parameters.txt", values)
     write_profile(tmp_path / "profile.txt", profile)
-    edges, idle, _, after = step_readings()
-    found = run_model(tmp_path, tmp_path / "parameters.txt", tmp_path / "profile.txt", edges)
+    edges, idle, _, after = track.readings()
+    found = run(tmp_path, tmp_path / "parameters.txt", tmp_path / "profile.txt", edges)
     return codes_at(found, idle), codes_at(found, after), found, after
 
 
@@ -225,7 +223,7 @@ def test_load_at_the_decision(tmp_path):
 def run_files(tmp_path, parameters, profile):
     (tmp_path / "parameters.txt").write_text(parameters)
     (tmp_path / "profile.txt").write_text(profile)
-    return run_model(tmp_path, tmp_path / "parameters.txt", tmp_path / "profile.txt", 20)
+    return run(tmp_path, tmp_path / "parameters.txt", tmp_path / "profile.txt", 20)
 
 
 GOOD_PARAMETERS = "".join(f"{name} {value}\n" for name, value in IDEAL.items())
@@ -246,9 +244,9 @@ def test_garbled_input_fails(tmp_path, parameters, profile):
 def test_missing_input_fails(tmp_path):
     write_parameters(tmp_path / "parameters.txt", IDEAL)
     with pytest.raises(ModelError):
-        run_model(tmp_path, tmp_path / "parameters.txt", tmp_path / "nothing.txt", 20)
+        run(tmp_path, tmp_path / "parameters.txt", tmp_path / "nothing.txt", 20)
     with pytest.raises(ModelError):
-        run_model(tmp_path, tmp_path / "nothing.txt", tmp_path / "parameters.txt", 20)
+        run(tmp_path, tmp_path / "nothing.txt", tmp_path / "parameters.txt", 20)
 
 
 def test_short_or_garbled_output_fails():
