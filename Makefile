@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/ragtrack_ctrl/base
 
-.PHONY: build tables logic layout layout_image datasheet track trim linearity test clean
+.PHONY: build tables logic layout layout_image datasheet track trim linearity common_mode test clean
 
 build: tables logic layout
 
@@ -67,6 +67,10 @@ trim: logic layout
 linearity: logic layout
 	$(SIGNOFF) sim signoff/ragtrack.toml linearity --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/signoff/linearity
 	$(PYTHON) scripts/linearity_plot.py build/signoff/linearity doc/linearity.png
+
+# The trimmed offset at four input common modes, on the mismatch samples at tt, outside CI.
+common_mode: logic layout
+	$(SIGNOFF) sim signoff/ragtrack.toml common_mode --corner tt --samples 20 -j 3 --out build/signoff/common_mode
 
 # The sizing tables, the flow and the layout are independent and each runs on one core, so they build side by side.
 test:

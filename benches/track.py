@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
 FIRST_EDGE = 0.1e-6          # first rising clock edge after the supply is up
 RAMP = 2e-6                  # supply ramp, shows start-up
-RESET = 2.7e-6               # RST_N released
+RESET = 2.7e-6               # RST_N released, after the first falling edge
 STEP = 7.3e-6                # load step starts, between clock edges
 STEP_RISE = 100e-9
 LOAD = 0.150                 # A
@@ -206,13 +206,20 @@ def gain(session, chip, code, vdd, temp):
 
 
 def load_step(session, chip, vdd, end, test_end=None):
-    """One transient from the supply ramp through the load step, with TEST high until test_end where given."""
+    """One transient from the supply ramp through the load step, with TEST high until test_end where given, and the
+    CPU seconds and iterations of its ramp, of its clocks before the step and of the rest."""
     chip.drive("fcode", 8, START_CODE if test_end else 0)
     chip.supply(vdd, ramp=True)
     chip.test(test_end)
-    started, counted = cpu_seconds(), session.iterations()
-    session.command(f"tran 50n {end + 20e-9} 0 {MAX_STEP}")
-    return cpu_seconds() - started, session.iterations() - counted
+    phases, profile = [("ramp", RAMP), ("reset and idle clocks", STEP), ("step", end + 20e-9)], []
+    for index, (name, until) in enumerate(phases):
+        started, counted = cpu_seconds(), session.iterations()
+        session.command("delete all")
+        if index < len(phases) - 1:
+            session.command(f"stop when time > {until}")
+        session.command(f"tran 50n {phases[-1][1]} 0 {MAX_STEP}" if index == 0 else "resume")
+        profile.append((name, cpu_seconds() - started, session.iterations() - counted))
+    return profile
 
 
 def tracked(settings, folder, netlist, code, test_end=None):
@@ -229,10 +236,13 @@ def tracked(settings, folder, netlist, code, test_end=None):
             gain(session, chip, code, vdd, temp)
         session.command(f"option temp={temp}")
         chip.drive("trim", 6, code)
-        cpu, iterations = load_step(session, chip, vdd, after[-1], test_end)
+        profile = load_step(session, chip, vdd, after[-1], test_end)
         moments = idle + between + after
         found = {"codes": chip.codes(moments), "counts": chip.counts(moments)}
-    print(f"cpu of the load step: {cpu:.0f} s and {iterations} iterations for {len(after)} clocks after the step")
+    for name, cpu, iterations in profile:
+        print(f"cpu of the {name}: {cpu:.0f} s and {iterations} iterations")
+    print(f"cpu of the load step: {sum(row[1] for row in profile):.0f} s and {sum(row[2] for row in profile)} iterations "
+          f"for {len(after)} clocks after the step")
     first = len(idle) + len(between)
     return edges, idle, after, found["codes"], found["counts"], first
 

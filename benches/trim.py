@@ -153,17 +153,18 @@ class Bench:
     """
 
     def __init__(self, session):
-        self.session, self.vdd = session, TRIM_VDD
+        self.session, self.vdd, self.drop = session, TRIM_VDD, DROP
         self.transients = self.decisions = 0
         self.settings, self.taken, self.queue, self.clocks, self.last, self.carry = [], [], [], 0, None, None
         session.source, session.listener = self.level, self.point
 
-    def conditions(self, vdd, temp):
+    def conditions(self, vdd, temp, drop=DROP):
+        """Supply, temperature and the input common mode below VDD."""
         self.session.command(f"option temp={temp}")
         self.session.command(f"alter vsupply dc = {vdd}")
         self.session.command(f"alter @vclock[pulse] = [ 0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD} ]")
-        self.session.command(f"alter vload dc = {vdd - DROP}")
-        self.vdd = vdd
+        self.session.command(f"alter vload dc = {vdd - drop}")
+        self.vdd, self.drop = vdd, drop
 
     def run(self, *jobs):
         self.queue = list(jobs)
@@ -212,7 +213,7 @@ class Bench:
 
     def levels(self, setting):
         test, code, differential = setting
-        levels = {"vsense": self.vdd - DROP + differential, "vtest": self.vdd if test else 0.0}
+        levels = {"vsense": self.vdd - self.drop + differential, "vtest": self.vdd if test else 0.0}
         levels.update({f"vtrim{bit}": self.vdd if code >> bit & 1 else 0.0 for bit in range(6)})
         return levels
 

@@ -295,17 +295,32 @@ Power bench
 Kit cells in a plain deck
    signoff replaces a deck's own copies of kit cells with the kit's plain SPICE, so the power deck runs the logic on plain cells although it includes ``build/stdcells.spice``. This was seen in the deck and cell files that ``signoff sim`` wrote for a copy of the power bench. The deck that ``signoff sim signoff/ragtrack.toml power --corner tt`` wrote read 111.4 uW in 94 s when it was run in batch ngspice with the extracted cells in place of the kit's, against 110.7 uW on the plain cells (budget table below). The command benches include the library themselves and are not affected. The power bench is now a command bench (``scripts/power.py``) that puts the same deck behind the corner's header and includes the extracted cells itself, and it read 113.02 uW at tt in the CI run that the README names.
 
+Track run stopped after five clocks in the band
+   The step transient paused after each reading and ended once the code had held its band for five clocks, so the runs ended at clock 38 or 39, before the settling row's own 40 clocks. A code that left the band after its hold (152, 160, 152, 136, 144) would have passed with no bad step. Every run now reads exactly 45 clocks after the step, and the settling count, the settled error, the bad steps and the model comparison are taken over all of them. ``tests/test_track.py`` holds that excursion and the 45 readings.
+
+Bad steps read on CODE
+   CODE is the lower of the last two counts, so a count that should go from 152 to 144 but goes to 160 reads 144, 144, 152, 144 on CODE and shows no bad step. The bench now rebuilds the count from the DAC switch gates (8 C + F, saved inside the chip) at every reading. A bad step is a clock on which the count moves by other than 0 or one LSB of its range, holds fine bits from 16 up, or on which CODE is not the lower of the last two counts. In the run at tt of commit 0c2d027 the count led CODE by one step on every clock of the climb and bobbled 144, 152 from clock 34, with no bad step.
+
+Power taken without tracking
+   The power bench printed DOUT at two readings and CODE4 at the end, and nothing judged them, so a run with DEC stuck or the count away from the load's point gave a power figure all the same. The deck now reads DOUT and the DAC current (the drop over the 1 kohm replica) at 0.9 of both clocks of the averaging window, and the bench fails unless the DACs sink 16 and 24 uA there, one on each clock, with DOUT high at 16 uA and low at 24 uA. ``signoff sim signoff/ragtrack.toml power --corner tt`` read 24.02 uA with DOUT at 0 V and 15.96 uA with DOUT at 1.796 V, and 114.54 uW.
+
+Resistor noise share accepting zero
+   The noise bench guards against ngspice dropping the poly loads' noise (R9 of the review) by their share of the output noise, but it accepted a share of zero. ``signoff sim signoff/ragtrack.toml noise`` read shares of 4.68 % at tt, 3.29 % at ss_cold, 4.89 % at ss_hot and 6.60 % at ff_hot, so the bench now fails below 1 %.
+
+
 Model
 -----
 
-The real-number model (``model/ragtrack.sv``) holds the rail, the load switch and its replica, both DACs bit by bit and the comparator as a threshold with a delay, around the unchanged control logic. ``model/tb_ragtrack.sv`` runs it in Icarus on a piecewise-linear load, clocked and reset at the track bench's times, and prints CODE 0.9 of a clock after each falling edge. Two command benches take the model's parameters from block simulations at their corner, in the same way:
+The real-number model (``model/ragtrack.sv``) holds the rail, the load switch and its replica, both DACs bit by bit and the comparator as a threshold with a delay, around the unchanged control logic. ``model/tb_ragtrack.sv`` runs it in Icarus on a piecewise-linear load, clocked and reset at the track bench's times, and prints CODE 0.9 of a clock after each falling edge. The track bench and the linearity bench take the model's parameters from block simulations at their corner, all in the track bench's search deck:
 
-- The trim search of the track bench runs at 27 C and 1.8 V on its own search deck, so the comparator is the one that tracks.
+- The trim search runs at 27 C and 1.8 V, so the comparator is the one that tracks.
 - At the corner's supply and temperature, with the inputs at the 150 mA point (VDD - 0.15 V), the bench finds the offset at the found code and at the code above to 10 uV. Test mode shorts the inputs, so its flip is placed half that step above the offset, where the half-step unit puts it.
 - Three decisions at 1 mV below, above and below the offset give the decision time, the later of DEC's rise and fall.
-- Operating points of the whole circuit in test mode give the DAC current at code 0, at the code of each bit alone and at 144 and 152. Each bit is its code's current less the current at code 0.
+- Operating points with the DAC switch gates driven from pins and the sense source at the supply give the DAC current at code 0, at the code of each bit alone and at 144 and 152. Each bit is its code's current less the current at code 0.
 
-The model bench (``scripts/model_bench.py``) then runs the model and the transistors on the track bench's 0 to 150 mA step, and ``code_diff_lsb`` is the largest difference between the two codes from the first clock at which both have settled, in LSB of the present range. The linearity bench (``scripts/linearity.py``) runs the model alone over a ramp.
+The track bench then runs the model on its own 0 to 150 mA step, and ``code_diff_lsb`` is the largest difference between the model's code and the transistors' code on every clock from the step to the end of the run, in LSB of the range at that clock. A model two clocks late on the climb reads 2 LSB there. The linearity bench (``benches/linearity.py``) runs the model alone over a ramp.
+
+The first model bench ran the operating points on the whole circuit with the logic, 59 to 99 s for 11 points, and compared the codes only from the clock at which both runs had settled. In the settled band at 150 uA (144 and 152, 1 LSB apart) that comparison could not exceed its own limit, and a model that settled 30 clocks early would have read 0. The operating points in the search deck read the same DAC currents to 0.1 nA at tt (152.0486 uA at code 152, against 152.049 uA before).
 
 .. list-table:: Block parameters from ``make linearity`` at commit 2b9dd7a, without mismatch
    :header-rows: 1
@@ -343,7 +358,7 @@ The model bench (``scripts/model_bench.py``) then runs the model and the transis
 
 At 125 C the model's DAC reads one code-0 leakage low (0.023 uA at ff_hot, 0.003 of a coarse LSB), because the model has no term for it.
 
-``signoff sim signoff/ragtrack.toml model --corner tt --samples 0`` at commit 2b9dd7a read code_diff_lsb 0 at tt, with the same code from both on all 38 clocks that the transistor run held (0 to 15, then 16 to 144 in steps of 8, settled from clock 34). It took 903 s of CPU (``/usr/bin/time``, with ``make linearity`` on the machine for its first minutes): 70 s and 26,705 iterations for the search, the offsets and the decision time, 59 s and 5,263 iterations for 11 operating points, 0.1 s in Icarus and 759 s and 52,167 iterations for the step, which is the track bench's own step. The bench misses its 400 core-seconds as the track bench does. CI runs it at four corners, about 3,600 core-seconds more if each costs what tt did here. The other three corners were not run here.
+The separate model bench of commit 2b9dd7a (``signoff sim signoff/ragtrack.toml model --corner tt --samples 0``) took 903 s of CPU, of which 759 s and 52,167 iterations went to a step that the track bench also ran. In the track bench the model adds the offsets, the decision time and the operating points in the search deck and 0.1 s in Icarus. ``signoff sim signoff/ragtrack.toml track --corner tt --samples 0`` at commit 0c2d027 read the same code from the model and the transistors on all 45 clocks after the step (0 to 15, then 16 to 144 in steps of 8, settled from clock 34 in the 144/152 bobble), so code_diff_lsb read 0. The offsets, the decision time and the 11 operating points took 25 s and 26,598 iterations there.
 
 Model parameters ignored by Icarus
    The model read its parameter file with a case statement on the name. Icarus 13 matches no string in a case statement and reports a width error at run time for each line, so every parameter kept its ideal value and an unknown name passed. A scratch run of the model testbench with an offset of 50 mV still settled the 150 mA step at 144, where it must read 96. The names are now compared one by one, and the tests run the model with that offset and with a top bit of half its weight.

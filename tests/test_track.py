@@ -4,7 +4,7 @@ import pytest
 
 import trim
 from settling import SettlingError, settle
-from track import CLOCKS, PERIOD, RESET, SEARCH_BLOCKS, STEP, SUPPLY, TARGET, Chip, deck, readings
+from track import CLOCKS, PERIOD, RAMP, RESET, SEARCH_BLOCKS, STEP, SUPPLY, TARGET, Chip, deck, load_step, readings
 from trim import deck as search_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,3 +102,28 @@ def test_draw_order_sees_a_swap(built):
     swapped = list(SEARCH_BLOCKS)
     swapped[bias], swapped[coarse] = swapped[coarse], swapped[bias]
     assert draws(search_deck(SETTINGS, NETLIST, SUPPLY, swapped))[:6] != draws(deck(SETTINGS, NETLIST))[:6]
+
+
+class Recorder:
+    """Records the commands of a run and counts 100 iterations a command."""
+
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def iterations(self):
+        return 100 * len(self.commands)
+
+
+def test_step_pauses_at_the_ramp_and_the_step_and_runs_to_the_end():
+    session = Recorder()
+    profile = load_step(session, Chip(session, 1.8), 1.8, 52e-6)
+    assert [name for name, _, _ in profile] == ["ramp", "reset and idle clocks", "step"]
+    runs = [command for command in session.commands if command.startswith(("tran", "resume"))]
+    assert len(runs) == 3 and runs[0].startswith("tran ") and runs[1:] == ["resume", "resume"]
+    stops = [command for command in session.commands if command.startswith("stop")]
+    assert stops == [f"stop when time > {RAMP}", f"stop when time > {STEP}"]
+    assert float(runs[0].split()[2]) == pytest.approx(52.02e-6)
+    assert all(iterations > 0 for _, _, iterations in profile)
