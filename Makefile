@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/ragtrack_ctrl/base
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: build tables logic layout layout_image datasheet track trim linearity test clean
 
@@ -18,7 +19,7 @@ build/tables/nfet_01v8.csv: scripts/sizing_tables.py
 build/tables/latch_delay.csv: scripts/latch_delay_table.py
 	$(PYTHON) scripts/latch_delay_table.py
 
-logic: build/ragtrack_ctrl.spice build/stdcells.spice
+logic: build/ragtrack_ctrl.spice build/stdcells.spice build/cosim/ragtrack_ctrl.spice build/cosim/ragtrack_ctrl_digital.vvp
 
 # The flow's own targets do not follow its configuration, so it starts afresh.
 build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl flow/config.mk flow/constraint.sdc flow/report.tcl flow/run.sh
@@ -39,6 +40,16 @@ build/stdcells.spice: build/ragtrack_ctrl.spice
 	  grep -q "^\.subckt $$cell " build/extracted/$$cell.spice || { echo "no extracted $$cell" >&2; exit 1; }; \
 	  cat build/extracted/$$cell.spice; \
 	done > $@.part && mv $@.part $@
+
+# The co-simulated logic: its port cells stay on transistors, the other cells run in Icarus behind d_cosim.
+build/cosim/ragtrack_ctrl.spice build/cosim/ragtrack_ctrl_digital.v &: build/ragtrack_ctrl.v scripts/cosim_netlist.py scripts/netlist_to_spice.py
+	$(PYTHON) scripts/cosim_netlist.py build/ragtrack_ctrl.v build/cosim/ragtrack_ctrl.spice \
+	  --verilog build/cosim/ragtrack_ctrl_digital.v --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT \
+	  --drivers C F --loads DEC
+
+build/cosim/ragtrack_ctrl_digital.vvp: build/cosim/ragtrack_ctrl_digital.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s ragtrack_ctrl_digital -o $@ $< \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 layout: build/gds/cmp_core.gds
 
