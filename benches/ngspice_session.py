@@ -8,7 +8,8 @@ DEFAULTS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 
 ERROR = re.compile(r"(?im)^(?:stderr )?(?:error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|undefined parameter|could not find a valid modelname|"
-                   r"too (?:few|many) parameters for subcircuit|unknown subckt")
+                   r"too (?:few|many) parameters for subcircuit|unknown subckt|"
+                   r"mismatched xspice/co-simulator|d_cosim failed")
 
 
 class SimulationError(RuntimeError):

@@ -1,3 +1,4 @@
+import argparse
 import resource
 import sys
 from contextlib import contextmanager
@@ -25,6 +26,8 @@ TRIM_VOTES = 1               # the simulation is noise-free, so one decision is 
 GAIN_CODE = 152
 MAX_STEP = "50n"
 SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
+# The co-simulated logic keeps its port cells on the extracted kit cells, so both views include those.
+LOGIC = {"transistors": "build/ragtrack_ctrl.spice", "cosim": "build/cosim/ragtrack_ctrl.spice"}
 
 # SEARCH DECK
 # The search runs on the analog blocks alone, in the order of cells/ragtrack.spice with both DAC arrays whole,
@@ -43,7 +46,7 @@ SEARCH_BLOCKS = [
 ]
 
 
-def deck(settings, netlist):
+def deck(settings, netlist, logic="transistors"):
     vdd = float(settings["vdd"])
     ports = " ".join([f"FCODE{bit}" for bit in range(8)] + [f"TRIM{bit}" for bit in range(6)] + [f"CODE{bit}" for bit in range(8)])
     lines = [
@@ -51,7 +54,7 @@ def deck(settings, netlist):
         f".include {settings['header']}",
         f".include {netlist}",
         f".include {ROOT}/cells/ragtrack.spice",
-        f".include {ROOT}/build/ragtrack_ctrl.spice",
+        f".include {ROOT}/{LOGIC[logic]}",
         f".include {ROOT}/build/stdcells.spice",
         ".option klu noinit",
         "",
@@ -155,7 +158,11 @@ def searched(settings, folder, netlist):
         yield session, bench, search.steps.code
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The 0 to 150 mA load step on the whole circuit.")
+    parser.add_argument("--logic", choices=sorted(LOGIC), default="transistors",
+                        help="the routed logic on transistors, or in Icarus behind its port cells")
+    options = parser.parse_args(argv)
     settings = environment()
     folder = Path(settings["dir"])
     corner_vdd, corner_temp = float(settings["vdd"]), float(settings["temp"])
@@ -171,7 +178,7 @@ def main():
     cpu = cpu_seconds() - started
     print(f"cpu of the trim search: {cpu:.0f} s and {iterations} iterations in {bench.decisions} decisions")
 
-    (folder / "track.sp").write_text(deck(settings, netlist))
+    (folder / "track.sp").write_text(deck(settings, netlist, options.logic))
     with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
         chip = Chip(session, corner_vdd)
         session.command("save " + " ".join(["rail", "vs", "dout", *(f"code{bit}" for bit in range(8))]))
@@ -183,9 +190,12 @@ def main():
         session.command(f"alter vtest dc = {corner_vdd}")
         chip.drive("trim", 6, code)
         chip.drive("fcode", 8, GAIN_CODE)
-        session.command("op")
-        current = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
-        print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
+        # d_cosim holds its outputs at 0 in an operating point, and Icarus runs once a process, so the co-simulated
+        # logic skips the gain and keeps Icarus for the step.
+        if options.logic == "transistors":
+            session.command("op")
+            current = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
+            print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
 
         # LOAD STEP
         started, counted = cpu_seconds(), session.iterations()

@@ -8,6 +8,7 @@ from pathlib import Path
 import cosim_netlist as cosim
 import netlist_to_spice as converter
 import pytest
+import track
 
 ROOT = Path(__file__).resolve().parents[1]
 TINY = ROOT / "tests/cases/tiny_cosim.v"
@@ -164,3 +165,15 @@ def test_command_line_fails(tmp_path, netlist):
     assert result.returncode != 0
     assert result.stderr.startswith("cosim_netlist: ")
     assert not (tmp_path / "out.spice").exists() and not (tmp_path / "out.v").exists()
+
+
+# TRACK DECK
+
+def test_track_deck_logic():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": "1.8"}
+    transistors = track.deck(settings, "cells_without_dummies.spice")
+    cosimulated = track.deck(settings, "cells_without_dummies.spice", "cosim")
+    assert f".include {ROOT}/build/ragtrack_ctrl.spice" in transistors.splitlines()
+    assert f".include {ROOT}/build/cosim/ragtrack_ctrl.spice" in cosimulated.splitlines()
+    assert f".include {ROOT}/build/ragtrack_ctrl.spice" not in cosimulated.splitlines()
+    assert f".include {ROOT}/build/stdcells.spice" in cosimulated.splitlines()
