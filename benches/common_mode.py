@@ -11,7 +11,7 @@ from trim_search import TrimError
 # The fine range puts the inputs within 16 mV of VDD, the 150 mA point 0.15 V below it and full scale 0.25 V.
 DROPS = (0.004, 0.016, DROP, 0.25)
 WINDOW = 60e-6               # half window about the trimmed offset
-FINE_RESOLUTION = 0.625e-6     # an eighth of the 20 uV that the offset rows could lose here
+FINE_RESOLUTION = 2.5e-6     # an eighth of the 20 uV that the offset rows could lose here
 
 
 def shift(offsets, reference=DROP):

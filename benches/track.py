@@ -28,6 +28,13 @@ GAIN_CODE = 152
 MAX_STEP = "50n"
 SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
 
+# LOGIC VIEWS
+# The co-simulated logic keeps its port cells (the drivers of C and F, and the buffer on DEC) on the extracted
+# kit cells, so both views include those. At tt the step runs on both and every reading must agree, and the other
+# corners and the mismatch samples co-simulate, which costs about a fifth of the transistors' CPU time.
+LOGIC = {"transistors": "build/ragtrack_ctrl.spice", "cosim": "build/cosim/ragtrack_ctrl.spice"}
+TRANSISTOR_CORNERS = ("tt",)
+
 # MISMATCH SAMPLES
 # A sample only bears on the settled error, so it enters tracking from test mode a few codes below the balance.
 START_CODE = 136
@@ -53,7 +60,7 @@ SEARCH_BLOCKS = [
 ]
 
 
-def deck(settings, netlist):
+def deck(settings, netlist, logic="transistors"):
     vdd = float(settings["vdd"])
     ports = " ".join([f"FCODE{bit}" for bit in range(8)] + [f"TRIM{bit}" for bit in range(6)] + [f"CODE{bit}" for bit in range(8)])
     lines = [
@@ -61,7 +68,7 @@ def deck(settings, netlist):
         f".include {settings['header']}",
         f".include {netlist}",
         f".include {ROOT}/cells/ragtrack.spice",
-        f".include {ROOT}/build/ragtrack_ctrl.spice",
+        f".include {ROOT}/{LOGIC[logic]}",
         f".include {ROOT}/build/stdcells.spice",
         ".option klu noinit",
         "",
@@ -222,17 +229,21 @@ def load_step(session, chip, vdd, end, test_end=None):
     return profile
 
 
-def tracked(settings, folder, netlist, code, test_end=None):
+def tracked(settings, folder, netlist, code, logic, test_end=None):
     """The whole circuit from the supply ramp through the load step, with the codes and counts of every reading."""
     vdd, temp = float(settings["vdd"]), float(settings["temp"])
     edges, idle, between, after = readings(SAMPLE_CLOCKS + 1 if test_end else CLOCKS)
     if test_end:
         after = [moment for moment in after if moment > test_end + PERIOD / 2][:SAMPLE_CLOCKS]
-    (folder / "track.sp").write_text(deck(settings, netlist))
-    with Session(folder / "track.sp", log=folder / "ngspice.log") as session:
+    path = folder / f"track_{logic}.sp"
+    path.write_text(deck(settings, netlist, logic))
+    with Session(path, log=folder / f"ngspice_{logic}.log") as session:
         chip = Chip(session, vdd)
         session.command("save " + " ".join(SAVED))
-        if not test_end:
+
+        # d_cosim holds its outputs at 0 in an operating point, and Icarus runs once a process, so the
+        # co-simulated logic leaves the gain out and keeps Icarus for the step.
+        if logic == "transistors" and not test_end:
             gain(session, chip, code, vdd, temp)
         session.command(f"option temp={temp}")
         chip.drive("trim", 6, code)
@@ -240,17 +251,26 @@ def tracked(settings, folder, netlist, code, test_end=None):
         moments = idle + between + after
         found = {"codes": chip.codes(moments), "counts": chip.counts(moments)}
     for name, cpu, iterations in profile:
-        print(f"cpu of the {name}: {cpu:.0f} s and {iterations} iterations")
-    print(f"cpu of the load step: {sum(row[1] for row in profile):.0f} s and {sum(row[2] for row in profile)} iterations "
-          f"for {len(after)} clocks after the step")
+        print(f"cpu of the {name}, {logic} logic: {cpu:.0f} s and {iterations} iterations")
+    print(f"cpu of the load step, {logic} logic: {sum(row[1] for row in profile):.0f} s and "
+          f"{sum(row[2] for row in profile)} iterations for {len(after)} clocks after the step")
     first = len(idle) + len(between)
     return edges, idle, after, found["codes"], found["counts"], first
+
+
+def disagreements(first, second):
+    """Readings on which two runs differ in CODE or in the count, from (codes, counts) of each."""
+    if len(first[0]) != len(second[0]) or len(first[1]) != len(second[1]) or len(first[0]) != len(first[1]):
+        raise SettlingError("the two runs hold different numbers of readings")
+    return sum(code != other_code or held != other_held
+               for code, held, other_code, other_held in zip(*first, *second))
 
 
 def main():
     settings = environment()
     folder = Path(settings["dir"])
     nominal = not os.environ.get("SIGNOFF_SEED")
+    transistors = nominal and os.environ.get("SIGNOFF_CORNER") in TRANSISTOR_CORNERS
     netlist, dropped = netlist_copy(settings, folder)
     print(f"shorted dummies left out: {dropped}")
 
@@ -260,7 +280,7 @@ def main():
 
     # MISMATCH SAMPLE FROM TEST MODE
     if not nominal:
-        _, _, _, codes, counts, first = tracked(settings, folder, netlist, code, TEST_END)
+        _, _, _, codes, counts, first = tracked(settings, folder, netlist, code, "cosim", TEST_END)
         for index, (value, held) in enumerate(zip(codes[first:], counts[first:]), 1):
             print(f"clock {index:2d}  code {value:3d}  count {held:3d}")
         print(f"bad_steps = {bad_steps(counts[first:], codes[first:])}")
@@ -269,8 +289,14 @@ def main():
         print(f"error_lsb = {error:.4f}")
         return
 
-    # LOAD STEP ON TRANSISTORS
-    edges, idle, after, codes, counts, first = tracked(settings, folder, netlist, code)
+    # LOAD STEP ON TRANSISTORS, WITH THE LOGIC IN ICARUS AWAY FROM TT
+    edges, idle, after, codes, counts, first = tracked(settings, folder, netlist, code, "transistors" if transistors else "cosim")
+    if transistors:
+        _, _, _, cosim_codes, cosim_counts, _ = tracked(settings, folder, netlist, code, "cosim")
+        for index, (value, held) in enumerate(zip(cosim_codes, cosim_counts)):
+            if (value, held) != (codes[index], counts[index]):
+                print(f"reading {index + 1}: code {value} and count {held} co-simulated, {codes[index]} and {counts[index]} on transistors")
+        print(f"cosim_diff_clocks = {disagreements((codes, counts), (cosim_codes, cosim_counts))}")
 
     # MODEL ON THE SAME STEP
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -279,15 +305,15 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu of the model: {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f} s in Icarus")
 
-    transistors = codes[first:]
-    for index, (value, held, ours) in enumerate(zip(transistors, counts[first:], model), 1):
+    transistor_codes = codes[first:]
+    for index, (value, held, ours) in enumerate(zip(transistor_codes, counts[first:], model), 1):
         print(f"clock {index:2d}  code {value:3d}  count {held:3d}  model {ours:3d}")
     print(f"idle_code_max = {max(codes[:len(idle)])}")
     print(f"bad_steps = {bad_steps(counts, codes)}")
-    clocks, error = settle(transistors, TARGET)
+    clocks, error = settle(transistor_codes, TARGET)
     print(f"settle_clocks = {clocks}")
     print(f"error_lsb = {error:.4f}")
-    print(f"code_diff_lsb = {code_difference(model, transistors):.4f}")
+    print(f"code_diff_lsb = {code_difference(model, transistor_codes):.4f}")
 
 
 if __name__ == "__main__":

@@ -133,3 +133,53 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
      - medium
      - The band is stated as it is and not centred, because centring needs half an LSB of offset current in each range's DAC, a circuit change. The datasheet gives the band with the model's transfer curve.
      - the linearity record of the model in the design notes (``make linearity``, -1.25 to 0 LSB at the worst corner), and the datasheet's error plot
+
+Review of the whole design
+--------------------------
+
+The whole design was read as it stood, rerun on a clean clone on 8 cores and pinned to two, and run on load cases beyond the locked step and on the waveforms of VS, VL and DEC. The rows below are those on run cost and on figures that could not fail. The other findings of that review (the error band, DAC settling at the decision edge, the latch's glitch at 1 mV and the layout) are taken up on their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - CI took 3396 s on 8 cores and 5.70 core-hours, and 8492 s pinned to two cores, past CI's limit of 120 minutes. The transistors' load step ran twice at every corner (track and model benches) and the OpenROAD flow twice.
+     - high
+     - The track bench runs the model on its own step, with the model's block figures from its search deck, and the model bench left CI. The flow runs once, in ``make build``, and the flow bench reads its reports. The supply ramps in 2 us, and the mismatch samples of the settled error enter tracking from test mode a few codes below the balance. Away from tt the track bench co-simulates the routed logic in Icarus, with the cells on the DAC gates and on DEC as transistors, and at tt it runs both and compares the codes clock by clock.
+     - the CPU and wall times that ``.ci/run`` prints, the run budgets in the design notes, project row track_cosim_agreement
+   * - R17
+     - code_diff_lsb compared the codes only once both runs had settled, where the band at 150 uA is 1 LSB wide, so the row could not fail. A test asserted 0 for a model two clocks late.
+     - high
+     - Every clock from the step to the end of the run is compared, in LSB of the range at that clock.
+     - model_agreement on ``track.code_diff_lsb``, ``tests/test_model_parts.py`` (a model two clocks late reads 2 LSB)
+   * - R18
+     - The step transient ended once the code had held its band for five clocks, at clock 38 or 39, so a code that left the band after that hold passed.
+     - medium
+     - Every run reads 45 clocks after the step, and every step figure is taken over all of them.
+     - settle, settled_error and track_bad_steps over the whole run, ``tests/test_track.py`` (an excursion after the hold)
+   * - R19
+     - bad_steps read CODE, the lower of the last two counts, so a count that jumps from 160 back to 144 in the bobble read no bad step.
+     - medium
+     - The bench rebuilds the count from the DAC switch gates, holds it to one LSB a clock and to multiples of 8 from 16 up, and checks that CODE is the lower of the last two counts on every clock.
+     - track_bad_steps on the count, ``tests/test_settling.py`` (that sequence)
+   * - R20
+     - The power bench printed the supply current of any run, whether or not DEC toggled and the count bobbled about the load.
+     - medium
+     - The bench fails unless the DACs sink 16 and 24 uA on the two clocks of the averaging window, with DOUT high at 16 and low at 24 uA.
+     - the power row, ``tests/test_power.py`` (DEC stuck either way, the count stuck or off by a step)
+   * - R21
+     - Every offset row was measured with the inputs 0.15 V below VDD, and the offset at the other input common modes of tracking was nowhere shown.
+     - low
+     - ``make common_mode`` measures the trimmed offset at 4, 16, 150 and 250 mV below VDD on the 20 mismatch samples at tt. It moved by at most 0.0169 mV against 0.02 mV, so the offset rows keep the 150 mA point (design notes, trimmed offset over the input common mode).
+     - the run of ``make common_mode`` recorded in the design notes, ``tests/test_common_mode.py``
+   * - R28
+     - The guard against ngspice dropping the loads' noise accepted a resistor share of zero.
+     - low
+     - The noise bench fails when the poly loads make less than 1 % of the output noise power. They make 3.3 to 6.6 % at the four corners.
+     - the noise row, ``tests/test_noise_integral.py`` (all-zero and below-floor shares)

@@ -4,7 +4,8 @@ import pytest
 
 import trim
 from settling import SettlingError, settle
-from track import CLOCKS, PERIOD, RAMP, RESET, SEARCH_BLOCKS, STEP, SUPPLY, TARGET, Chip, deck, load_step, readings
+from track import (CLOCKS, PERIOD, RAMP, RESET, SEARCH_BLOCKS, STEP, SUPPLY, TARGET, Chip, deck, disagreements, load_step,
+                   readings)
 from trim import deck as search_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,3 +128,20 @@ def test_step_pauses_at_the_ramp_and_the_step_and_runs_to_the_end():
     assert stops == [f"stop when time > {RAMP}", f"stop when time > {STEP}"]
     assert float(runs[0].split()[2]) == pytest.approx(52.02e-6)
     assert all(iterations > 0 for _, _, iterations in profile)
+
+
+def test_runs_that_agree_have_no_disagreement():
+    run = ([0, 1, 2, 144], [1, 2, 3, 152])
+    assert disagreements(run, run) == 0
+
+
+@pytest.mark.parametrize("other", [([0, 1, 3, 144], [1, 2, 3, 152]), ([0, 1, 2, 144], [1, 2, 3, 144])])
+def test_a_code_or_a_count_apart_is_one_disagreement(other):
+    run = ([0, 1, 2, 144], [1, 2, 3, 152])
+    assert disagreements(run, other) == 1
+    assert disagreements(other, run) == 1
+
+
+def test_runs_of_other_lengths_fail():
+    with pytest.raises(SettlingError):
+        disagreements(([0, 1], [1, 2]), ([0], [1]))
