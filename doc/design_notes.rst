@@ -308,6 +308,16 @@ Resistor noise share accepting zero
    The noise bench guards against ngspice dropping the poly loads' noise (R9 of the review) by their share of the output noise, but it accepted a share of zero. ``signoff sim signoff/ragtrack.toml noise`` read shares of 4.68 % at tt, 3.29 % at ss_cold, 4.89 % at ss_hot and 6.60 % at ff_hot, so the bench now fails below 1 %.
 
 
+Co-simulated logic
+   About 85 % of a track iteration went to the logic's transistors (the track bench's entry above). ``scripts/cosim_netlist.py`` splits the routed netlist at its port cells, found by their nets: the only driver of each bit of C and F (a clkinv_1, two buf_2, a buf_12 and four mux2 cells) and the buffer that takes DEC stay on extracted transistors, and the other 106 cells run in Icarus behind ngspice's d_cosim, with one input vector of 17 bits and one output vector of 23. So no bridge drives a DAC gate or loads the latch. These problems were met on the way:
+
+   - d_cosim holds its outputs at 0 in an operating point, and Icarus runs once a process, after which d_cosim silently drives 0. The co-simulated run therefore takes no gain operating point, and at tt the transistor run goes first and the co-simulated one second, each in its own session.
+   - At a d_cosim delay of 100 ps the shim reported a time reversal just after reset, because an analog step that passes an output of Icarus back is cut to a third of that delay. At 1 ns the runs are clean.
+   - The adc_bridges have no band between their thresholds (both at half the supply), because a slow edge in such a band hands Icarus an x, which the kit's flip-flop primitives can keep.
+
+   The track bench at tt of commit ed3d6a2, which still stopped once the code had held its band, read the same code on both logic views on all 38 clocks after the step, in 119 s and 73,424 iterations for the co-simulated step against 558 s and 58,102 iterations on transistors. An iteration cost 1.6 ms against 9.6 ms, and the co-simulated step took 26 % more of them. At ss_hot the co-simulated run of commit e3816dc read settle_clocks 34, error_lsb 0.75, bad_steps 0 and code_diff_lsb 0 on all 45 clocks, in 155 s and 80,010 iterations for the step.
+
+
 Model
 -----
 

@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from netlist_to_spice import (KIT_SPICE, KIT_VERILOG, SUPPLY_PINS, NetlistError, Nets, net_key, parse_netlist,
-                              port_bits, read_kit_outputs, read_kit_pins)
+from netlist_to_spice import (KIT_SPICE, KIT_VERILOG, NetlistError, Nets, instance_line, net_key,
+                              parse_netlist, port_bits, read_kit_outputs, read_kit_pins)
 
 # The Icarus shim packs each vector port into one 32-bit word.
 MAX_BITS = 32
@@ -170,23 +170,7 @@ def instance_lines(part, kit_pins, kit_outputs):
     for cell, name, pins in part.kept_cells():
         if cell not in kit_pins:
             raise NetlistError(f"cell {cell} ({name}) has no SPICE subcircuit in the kit")
-        base = "X" + re.sub(r"[^A-Za-z0-9_]", "_", name)
-        instance, count = base, 1
-        while instance.upper() in used:
-            count += 1
-            instance = f"{base}_{count}"
-        used.add(instance.upper())
-        nodes = []
-        for pin in kit_pins[cell]:
-            if pin in SUPPLY_PINS:
-                nodes.append(SUPPLY_PINS[pin])
-            elif pin in pins:
-                nodes.append(part.nets.spice(net_key(pins[pin])))
-            elif pin in kit_outputs.get(cell, ()):
-                nodes.append(part.nets.spice(f"{name}.{pin}.open"))
-            else:
-                raise NetlistError(f"input {pin} of {cell} ({name}) is not connected")
-        lines.append(f"{instance} " + " ".join(nodes) + f" {cell}")
+        lines.append(instance_line(cell, name, pins, kit_pins, kit_outputs, part.nets, used))
     return lines
 
 

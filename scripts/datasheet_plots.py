@@ -21,7 +21,7 @@ def read(path):
 
 def step_codes(text):
     """Codes after the step, one a clock, from a track log."""
-    codes = [(int(clock), int(code)) for clock, code in re.findall(r"^clock\s+(\d+)\s+code\s+(\d+)\s*$", text, re.M)]
+    codes = [(int(clock), int(code)) for clock, code in re.findall(r"^clock\s+(\d+)\s+code\s+(\d+)(?:\s+count\s+\d+\s+model\s+\d+)?\s*$", text, re.M)]
     if not codes:
         raise DataError("the track log holds no clock lines")
     if [clock for clock, _ in codes] != list(range(1, len(codes) + 1)):

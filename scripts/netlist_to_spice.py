@@ -294,6 +294,27 @@ def net_key(expression):
 
 # CONVERSION
 
+def instance_line(cell, name, pins, kit_pins, kit_outputs, nets, used):
+    """The SPICE line of one kit cell, named once among the instance names in used, which it extends."""
+    base = "X" + re.sub(r"[^A-Za-z0-9_]", "_", name)
+    instance, count = base, 1
+    while instance.upper() in used:
+        count += 1
+        instance = f"{base}_{count}"
+    used.add(instance.upper())
+    nodes = []
+    for pin in kit_pins[cell]:
+        if pin in SUPPLY_PINS:
+            nodes.append(SUPPLY_PINS[pin])
+        elif pin in pins:
+            nodes.append(nets.spice(net_key(pins[pin])))
+        elif pin in kit_outputs.get(cell, ()):
+            nodes.append(nets.spice(f"{name}.{pin}.open"))
+        else:
+            raise NetlistError(f"input {pin} of {cell} ({name}) is not connected")
+    return f"{instance} " + " ".join(nodes) + f" {cell}"
+
+
 def convert(text, kit_pins, kit_outputs, top=None, order=None, source="netlist"):
     module = parse_netlist(text, top)
     if order is None:
@@ -321,23 +342,7 @@ def convert(text, kit_pins, kit_outputs, top=None, order=None, source="netlist")
         unknown = set(pins) - set(kit_pins[cell])
         if unknown:
             raise NetlistError(f"cell {cell} ({name}) has no pin {', '.join(sorted(unknown))}")
-        base = "X" + re.sub(r"[^A-Za-z0-9_]", "_", name)
-        instance, count = base, 1
-        while instance.upper() in instance_names:
-            count += 1
-            instance = f"{base}_{count}"
-        instance_names.add(instance.upper())
-        nodes = []
-        for pin in kit_pins[cell]:
-            if pin in SUPPLY_PINS:
-                nodes.append(SUPPLY_PINS[pin])
-            elif pin in pins:
-                nodes.append(nets.spice(net_key(pins[pin])))
-            elif pin in kit_outputs.get(cell, ()):
-                nodes.append(nets.spice(f"{name}.{pin}.open"))
-            else:
-                raise NetlistError(f"input {pin} of {cell} ({name}) is not connected")
-        lines.append(f"{instance} " + " ".join(nodes) + f" {cell}")
+        lines.append(instance_line(cell, name, pins, kit_pins, kit_outputs, nets, instance_names))
     lines.append(f".ends {module['name']}")
     return "\n".join(lines) + "\n"
 

@@ -15,6 +15,11 @@ def test_step_codes_in_clock_order():
     assert step_codes("clock  1  code   0\nclock  2  code   1\nclock  3  code  16\n") == [0, 1, 16]
 
 
+def test_step_codes_beside_the_count_and_the_model():
+    text = "clock  1  code   0  count   1  model   0\nclock  2  code   1  count   2  model   1\n"
+    assert step_codes(text) == [0, 1]
+
+
 def test_step_codes_refuse_a_missing_clock():
     with pytest.raises(DataError):
         step_codes("clock  1  code   0\nclock  3  code   1\n")

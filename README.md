@@ -112,9 +112,9 @@ make test     # the unit tests, then signoff run on each configuration in signof
 
 `signoff sim signoff/ragtrack.toml rtl` runs the self-checking logic bench around the real-number model and the power-up reset test in Icarus, each on the RTL and on the routed netlist.
 
-`signoff sim signoff/ragtrack.toml track_cosim` runs the same load step with the logic co-simulated, which `make logic` writes into `build/cosim/`. The cells that drive the DAC switches (C[4:0], F[2:0]) and the input buffer on DEC stay on extracted transistors, and the other cells of the routed netlist run in Icarus through ngspice's d_cosim. At tt it read the same code on every clock as the transistor logic, in 119 s of CPU for the step against 558 s. It prints no gain error, because d_cosim holds its outputs at 0 in an operating point.
+The track bench runs the logic as the routed netlist on extracted transistors at tt. At the other corners and on the mismatch samples it co-simulates the logic, which `make logic` writes into `build/cosim/`. There the cells that drive the DAC switches (C[4:0], F[2:0]) and the input buffer on DEC stay on extracted transistors, and the other 106 cells run in Icarus through ngspice's d_cosim. At tt the bench runs the step on both and fails the row track_cosim_agreement on any reading where CODE or the count differ. The power bench always runs the logic on transistors.
 
-`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is synthesised by `scripts/synth.tcl` and placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, input buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout. `make datasheet RUN='CI run of commit ...'` draws the datasheet's plots and writes its table of characteristics from the folders of the last `signoff run`, and prints the run's name on each.
+`make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is synthesised by `scripts/synth.tcl` and placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, input buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, `make common_mode` measures the trimmed offset at four input common modes on those samples, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout. `make datasheet RUN='CI run of commit ...'` draws the datasheet's plots and writes its table of characteristics from the folders of the last `signoff run`, and prints the run's name on each.
 
 The project needs these tools on the machine:
 
@@ -134,8 +134,8 @@ The project needs these tools on the machine:
 | `rtl/` | the control logic |
 | `model/` | the real-number model of the analog blocks and its Icarus testbench |
 | `flow/` | configuration, constraints and run script of the OpenROAD flow for the logic |
-| `benches/` | ngspice decks |
-| `scripts/` | sizing tables, synthesis, the flow's report, the trim search and approximation, settling, bad-step, decision-time and noise measurements, the track, trim, power, logic, model and linearity benches, the split of the logic for co-simulation, the datasheet's plots and table |
+| `benches/` | ngspice decks and command benches (track, trim, power, logic, linearity, common mode, the flow's report) with the measurements that they use (trim search and approximation, settling and bad steps, decision time, noise, the model's parameters and run) |
+| `scripts/` | sizing and delay tables, synthesis, the netlist converters (SPICE and the split for co-simulation), the datasheet's plots and table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbenches, test inputs and the planted faults |
 | `doc/` | datasheet and its plots, design review and design notes |
