@@ -33,6 +33,7 @@ SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
 # kit cells, so both views include those. At tt the step runs on both and every reading must agree, and the other
 # corners and the mismatch samples co-simulate, which costs about a fifth of the transistors' CPU time.
 LOGIC = {"transistors": "build/ragtrack_ctrl.spice", "cosim": "build/cosim/ragtrack_ctrl.spice"}
+LOGIC_NAMES = {"transistors": "logic on transistors", "cosim": "co-simulated logic"}
 TRANSISTOR_CORNERS = ("tt",)
 
 # MISMATCH SAMPLES
@@ -251,8 +252,8 @@ def tracked(settings, folder, netlist, code, logic, test_end=None):
         moments = idle + between + after
         found = {"codes": chip.codes(moments), "counts": chip.counts(moments)}
     for name, cpu, iterations in profile:
-        print(f"cpu of the {name}, {logic} logic: {cpu:.0f} s and {iterations} iterations")
-    print(f"cpu of the load step, {logic} logic: {sum(row[1] for row in profile):.0f} s and "
+        print(f"cpu of the {name}, {LOGIC_NAMES[logic]}: {cpu:.0f} s and {iterations} iterations")
+    print(f"cpu of the load step, {LOGIC_NAMES[logic]}: {sum(row[1] for row in profile):.0f} s and "
           f"{sum(row[2] for row in profile)} iterations for {len(after)} clocks after the step")
     first = len(idle) + len(between)
     return edges, idle, after, found["codes"], found["counts"], first
