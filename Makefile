@@ -44,7 +44,8 @@ build/stdcells.spice: build/ragtrack_ctrl.spice
 # The co-simulated logic: its port cells stay on transistors, the other cells run in Icarus behind d_cosim.
 build/cosim/ragtrack_ctrl.spice build/cosim/ragtrack_ctrl_digital.v &: build/ragtrack_ctrl.v scripts/cosim_netlist.py scripts/netlist_to_spice.py
 	$(PYTHON) scripts/cosim_netlist.py build/ragtrack_ctrl.v build/cosim/ragtrack_ctrl.spice \
-	  --verilog build/cosim/ragtrack_ctrl_digital.v --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT \
+	  --verilog build/cosim/ragtrack_ctrl_digital.v --image build/cosim/ragtrack_ctrl_digital.vvp \
+	  --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT \
 	  --drivers C F --loads DEC
 
 build/cosim/ragtrack_ctrl_digital.vvp: build/cosim/ragtrack_ctrl_digital.v

@@ -34,6 +34,7 @@ SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
 # corners and the mismatch samples co-simulate, which costs about a fifth of the transistors' CPU time.
 LOGIC = {"transistors": "build/ragtrack_ctrl.spice", "cosim": "build/cosim/ragtrack_ctrl.spice"}
 LOGIC_NAMES = {"transistors": "logic on transistors", "cosim": "co-simulated logic"}
+COSIM_IMAGE = "build/cosim/ragtrack_ctrl_digital.vvp"   # from the project root, as the co-simulated netlist names it
 TRANSISTOR_CORNERS = ("tt",)
 
 # MISMATCH SAMPLES
@@ -236,6 +237,9 @@ def tracked(settings, folder, netlist, code, logic, test_end=None):
     edges, idle, between, after = readings(SAMPLE_CLOCKS + 1 if test_end else CLOCKS)
     if test_end:
         after = [moment for moment in after if moment > test_end + PERIOD / 2][:SAMPLE_CLOCKS]
+    # d_cosim waits for ever when Icarus can't open its image, so a missing image fails here.
+    if logic == "cosim" and not Path(COSIM_IMAGE).is_file():
+        raise FileNotFoundError(f"{COSIM_IMAGE} is missing below {Path.cwd()}, and make logic builds it")
     path = folder / f"track_{logic}.sp"
     path.write_text(deck(settings, netlist, logic))
     with Session(path, log=folder / f"ngspice_{logic}.log") as session:

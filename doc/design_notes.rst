@@ -302,10 +302,19 @@ Bad steps read on CODE
    CODE is the lower of the last two counts, so a count that should go from 152 to 144 but goes to 160 reads 144, 144, 152, 144 on CODE and shows no bad step. The bench now rebuilds the count from the DAC switch gates (8 C + F, saved inside the chip) at every reading. A bad step is a clock on which the count moves by other than 0 or one LSB of its range, holds fine bits from 16 up, or on which CODE is not the lower of the last two counts. In the run at tt of commit 0c2d027 the count led CODE by one step on every clock of the climb and bobbled 144, 152 from clock 34, with no bad step.
 
 Power taken without tracking
-   The power bench printed DOUT at two readings and CODE4 at the end, and nothing judged them, so a run with DEC stuck or the count away from the load's point gave a power figure all the same. The deck now reads DOUT and the DAC current (the drop over the 1 kohm replica) at 0.9 of both clocks of the averaging window, and the bench fails unless the DACs sink 16 and 24 uA there, one on each clock, with DOUT high at 16 uA and low at 24 uA. ``signoff sim signoff/ragtrack.toml power --corner tt`` read 24.02 uA with DOUT at 0 V and 15.96 uA with DOUT at 1.796 V, and 114.54 uW.
+   The power bench printed DOUT at two readings and CODE4 at the end, and nothing judged them, so a run with DEC stuck or the count away from the load's point gave a power figure all the same. The deck now reads DOUT and the DAC current (the drop over the 1 kohm replica) at 0.9 of both clocks of the averaging window, and the bench fails unless the DACs sink 16 and 24 uA there, one on each clock, with DOUT high at 16 uA and low at 24 uA. ``signoff sim signoff/ragtrack.toml power --corner tt`` at commit 0c2d027 read 24.02 uA with DOUT at 0 V and 15.96 uA with DOUT at 1.796 V, and 114.54 uW.
 
 Resistor noise share accepting zero
-   The noise bench guards against ngspice dropping the poly loads' noise (R9 of the review) by their share of the output noise, but it accepted a share of zero. ``signoff sim signoff/ragtrack.toml noise`` read shares of 4.68 % at tt, 3.29 % at ss_cold, 4.89 % at ss_hot and 6.60 % at ff_hot, so the bench now fails below 1 %.
+   The noise bench guards against ngspice dropping the poly loads' noise (R9 of the review) by their share of the output noise, but it accepted a share of zero. ``signoff sim signoff/ragtrack.toml noise`` at commit c8d1410 read shares of 4.68 % at tt, 3.29 % at ss_cold, 4.89 % at ss_hot and 6.60 % at ff_hot, so the bench now fails below 1 %.
+
+
+Trimmed offset over the input common mode
+   Every offset row is measured with the inputs at the 150 mA point, 0.15 V below VDD, while tracking puts them within 16 mV of VDD in the fine range and 0.25 V below it at full scale. ``make common_mode`` (``signoff sim signoff/ragtrack.toml common_mode --corner tt --samples 20 -j 3`` with the bench of commit 40e7f8f, outside CI) trims each of the 20 mismatch samples at 27 C and 1.8 V, as the trim bench does, and then finds the trimmed offset to 2.5 uV with the inputs 4, 16, 150 and 250 mV below VDD, each from an operating point of its own.
+
+   The offset moved by at most 0.0169 mV from its value at the 150 mA point (sample 6, +0.1209 mV at 4 mV and +0.1378 mV at 150 mV), and by 0.0094 mV or less on 15 of the 20 samples. The move has the same sign on most samples, lower near VDD and higher at full scale, by about 0.1 mV over the 0.25 V. Samples 1 to 6 were run again with the resolution set to 0.625 uV, with the same worst move, 0.0169 mV on sample 6. The worst move is below 0.02 mV, so the offset rows keep the 150 mA point. Against the margin of offset_trimmed_27c in the CI run of commit d3e189c (0.2263 mV against 0.3 mV) it is about a quarter, and the other supplies and corners were not run here.
+
+Mismatch samples of the settled error
+   The two samples of settled_error_mismatch ran the whole step, about 900 s each, for a figure that only needs the settled band. They now enter tracking from test mode: TEST holds the count at FCODE 136 until it falls in the high half of the clock after the load step, and the bench reads 12 clocks after that. Each sample keeps its own trim search at 27 C and 1.8 V and its supply ramp, and co-simulates the logic. ``signoff sim signoff/ragtrack.toml track --corner ss_hot --samples 2 -j 3`` at commit 40e7f8f read 136, 144 and then the 144/152 bobble on both samples, with error_lsb 0.75 and no bad step, in 74 and 81 s for the step.
 
 
 Co-simulated logic
@@ -314,6 +323,7 @@ Co-simulated logic
    - d_cosim holds its outputs at 0 in an operating point, and Icarus runs once a process, after which d_cosim silently drives 0. The co-simulated run therefore takes no gain operating point, and at tt the transistor run goes first and the co-simulated one second, each in its own session.
    - At a d_cosim delay of 100 ps the shim reported a time reversal just after reset, because an analog step that passes an output of Icarus back is cut to a third of that delay. At 1 ns the runs are clean.
    - The adc_bridges have no band between their thresholds (both at half the supply), because a slow edge in such a band hands Icarus an x, which the kit's flip-flop primitives can keep.
+   - The first CI run of the co-simulated benches (a clean clone of commit 40e7f8f in a folder whose name held capitals) failed at every co-simulated corner and sample. ngspice lowercases the model line, so d_cosim asked Icarus for an image under the lowercased path, which did not exist. Icarus reported "Unable to open input file" on the process's own output, which the session never sees, and d_cosim then reported 0 inputs and outputs. At ss_cold and ss_hot the transient stopped, and at ff_hot the process waited for ever. The netlist now names the image relative to the project root, where every bench starts, the converter refuses a path with a capital letter, and the track bench fails at once when the image is missing. The same co-simulated samples then ran in that clone.
 
    The track bench at tt of commit ed3d6a2, which still stopped once the code had held its band, read the same code on both logic views on all 38 clocks after the step, in 119 s and 73,424 iterations for the co-simulated step against 558 s and 58,102 iterations on transistors. An iteration cost 1.6 ms against 9.6 ms, and the co-simulated step took 26 % more of them. At ss_hot the co-simulated run of commit e3816dc read settle_clocks 34, error_lsb 0.75, bad_steps 0 and code_diff_lsb 0 on all 45 clocks, in 155 s and 80,010 iterations for the step.
 

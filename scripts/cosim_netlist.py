@@ -223,8 +223,8 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path, help="SPICE subcircuit with the port cells and the d_cosim instance")
     parser.add_argument("--verilog", type=Path, required=True, help="Verilog of the logic that Icarus runs")
-    parser.add_argument("--image", type=Path, help="compiled Verilog that d_cosim loads, by default beside the "
-                                                   "Verilog with the suffix .vvp")
+    parser.add_argument("--image", type=Path, help="compiled Verilog that d_cosim loads, relative to where the benches "
+                                                   "start, by default beside the Verilog with the suffix .vvp")
     parser.add_argument("--top")
     parser.add_argument("--ports", nargs="+", help="port order of the .subckt line, VDD and VSS come first")
     parser.add_argument("--drivers", nargs="+", default=[], help="output ports whose driving cells stay transistors")
@@ -232,7 +232,12 @@ def main(argv=None):
     parser.add_argument("--kit-spice", type=Path, default=KIT_SPICE)
     parser.add_argument("--kit-verilog", type=Path, default=KIT_VERILOG)
     args = parser.parse_args(argv)
-    image = (args.image or args.verilog.with_suffix(".vvp")).resolve()
+    # ngspice lowercases the model line, so the image's path is kept as given, relative to the folder that the
+    # benches start in, and must hold no capital letter.
+    image = args.image or args.verilog.with_suffix(".vvp")
+    if image.as_posix() != image.as_posix().lower():
+        print(f"cosim_netlist: ngspice would lowercase the image path {image}", file=sys.stderr)
+        return 1
     try:
         kit_pins, kit_outputs = read_kit_pins(args.kit_spice), read_kit_outputs(args.kit_verilog)
         part = split(args.netlist.read_text(), kit_outputs, args.ports, args.drivers, args.loads, args.top)

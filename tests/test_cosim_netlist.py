@@ -156,7 +156,20 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[0] == "on transistors: 3 cells (input1 buf_1, _3_ mux2_1, _5_ clkinv_1)"
     spice = (tmp_path / "out.spice").read_text()
-    assert f'sim_args=["{(tmp_path / "out.vvp").resolve().as_posix()}"]' in spice
+    assert f'sim_args=["{(tmp_path / "out.vvp").as_posix()}"]' in spice
+
+
+def test_image_path_is_kept_as_given(tmp_path):
+    result = run(tmp_path, TINY, "--image", "build/cosim/logic.vvp")
+    assert result.returncode == 0, result.stderr
+    assert 'sim_args=["build/cosim/logic.vvp"]' in (tmp_path / "out.spice").read_text()
+
+
+def test_image_path_with_a_capital_fails(tmp_path):
+    # ngspice lowercases the model line, so d_cosim would look for build/ci.xyz and wait for ever.
+    result = run(tmp_path, TINY, "--image", "build/CI.Xyz/logic.vvp")
+    assert result.returncode != 0 and "lowercase" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
 
 
 @pytest.mark.parametrize("netlist", ["missing.v", str(ROOT / "tests/test_cosim_netlist.py")])
