@@ -455,7 +455,57 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-These are counts from the CI run that the README's results name (commit d3e189c), in which eight runs at a time shared eight cores. Every bench that holds cmp_core simulated its extraction, the logic ran as the routed netlist (115 cells, 1360 transistors), and the model bench ran for the first time in CI. The track, trim and model benches print their own CPU time and iterations, and ngspice prints the power run's analysis time. They are records, not limits of any test.
+These are counts from the CI run that the README's results name, a clean clone of commit 02d0149 with an empty HOME on 8 cores, in which up to eight runs at a time shared the machine. The track, trim and power benches print their own CPU time, and the track bench prints it for the search, the model's block figures, the ramp, the reset and idle clocks, and the step. They are records, not limits of any test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Budget
+     - Measured
+   * - track at tt, logic on transistors and co-simulated, model included
+     - 600 core-seconds
+     - 902 s in its printed parts: 13 s for the search, 22 s for the offsets, decision time and DAC operating points, 22 s for the 2 us ramp, 88 s for the reset and idle clocks, 603 s and 57,897 iterations for the step on transistors, and 155 s and 84,488 iterations for the co-simulated ramp and step (missed)
+   * - track at ss_cold, ss_hot and ff_hot, co-simulated, model included
+     - 600 core-seconds
+     - 188 to 190 s, of which 145 to 150 s and 80,010 to 83,159 iterations for the ramp and the step
+   * - track, each of the two mismatch samples from test mode, co-simulated
+     - 600 core-seconds
+     - 68 and 72 s, of which 60 and 63 s for the ramp and 12 clocks after TEST falls
+   * - trim, one sample
+     - 40 s, one ngspice session
+     - 20.0 to 46.2 s and 33,786 to 45,554 iterations, 1850 s for the 60 samples. 57 samples took 40 s or less, and the three that took 40.5, 42.9 and 46.2 s ran 32 to 37 decisions in 6 or 7 transients, where a flip outside its window widened it (missed)
+   * - power
+     - 150 s
+     - 102 s of analysis
+   * - flow
+     -
+     - once, in ``make build``, and the flow bench reads its reports
+   * - CI, whole
+     - 30 minutes and 2.5 core-hours on 8 cores
+     - 1210 s and 4382 s of CPU, 1.22 core-hours
+
+The track run at tt sets CI's wall time, because it runs alone for its last ten minutes. The same code stood on every clock of every corner as before, and the co-simulated step at tt read the same CODE and count as the transistors' on all 48 readings (track_cosim_agreement).
+
+Where the cuts came from, against the CI run of commit d3e189c below (14,930 s of CPU):
+
+- The model bench left CI, and the track bench runs the model on its own step. Its block figures come from the search deck, 22 to 32 s in place of 150 to 190 s, and the four model runs cost about 4600 s before.
+- The flow runs once, in ``make build``, where it ran twice before (374 s each).
+- Away from tt the logic is co-simulated, which cuts a step from 772 to 976 s to 145 to 150 s although every run now reads 45 clocks after the step.
+- The mismatch samples start from test mode, 68 and 72 s against about 900 s each.
+- The supply ramps in 2 us in place of 10 us. It costs 2,364 iterations at tt, and the reset and idle clocks 8,325.
+
+The track run at tt misses its 600 core-seconds by half again. We recorded three attempts at it:
+
+1. The cuts of the review of the first circuit (the entry on the track bench's run time above): the search on the analog blocks alone, the gain from an operating point, the damped decoupling block and a step that stopped after its hold. They brought the run from 947 s to 686 to 811 s, alone on the machine.
+2. The model's block figures moved into the search deck, a 2 us ramp and the pauses at the ramp and the step. The step itself grew, because R18 of the review asks for 45 clocks after it in every run, and reads 57,897 iterations at 9 to 10 ms each, 603 s in CI.
+3. The co-simulated logic, which is about six times cheaper an iteration. It cannot stand in at tt, where the logic stays on transistors and the co-simulated run is checked against them, so at tt it adds 155 s.
+
+Of the 902 s, 712 s go to the ramp, the idle clocks and the 45 clocks of the step with the logic's 1360 transistors, which is the physics that the rows at tt need, and the comparison takes the rest. So the budget is out of reach with the logic on transistors at tt, and ``signoff/pending`` holds the miss.
+
+The trim samples missed their 40 s only on three samples whose flips fell outside a window and cost a transient more. The earlier attempts on the trim bench (its entries above: decisions inside one transient, KLU, the shorted dummies left out, the folded trim cells, the resolutions and windows fitted to each row) brought a sample from 270 s on the first extraction to 20 to 46 s here, under the load of eight runs.
+
+The table below is from the CI run of commit d3e189c, before the model moved into the track bench. In that run eight runs at a time shared eight cores. Every bench that holds cmp_core simulated its extraction, the logic ran as the routed netlist (115 cells, 1360 transistors), and the model bench ran for the first time in CI. The track, trim and model benches print their own CPU time and iterations, and ngspice prints the power run's analysis time. They are records, not limits of any test.
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +534,7 @@ These are counts from the CI run that the README's results name (commit d3e189c)
 
 The six track runs take about 5300 s of it, the four model runs about 4600 s and the 60 trim samples 3009 s. A second CI run on commit 0d8dbce read the same value in every row and the same iterations in every track and model run, and took 2934 s and 17256 s of CPU (4.79 core-hours), with track runs of 931 to 1077 s, model runs of 992 to 1133 s and trim samples of 52.3 to 106.4 s (4629 s for the 60), so the CPU time of equal work moved by a sixth with the load of the host. The trim samples cost 4478 s in the CI run of commit a5961e2 and the resolutions fitted to each row (the bench's entry) took a third off. The routed logic holds 219 more transistors than the plain synthesis, and a step took 52,167 to 53,634 iterations before against 52,746 to 58,905 now, so a track run costs about a fifth more than in the earlier runs below. On a 2-core machine this CI would need over 2 hours of CPU against its limit of 120 minutes, less the part of that which the load of eight runs adds here.
 
-The model bench repeats the track bench's step at each corner, because it must run the transistors on the same step and read nothing from another bench's folder. The track bench is bound by the logic's transistors at each tracking clock and by the comparator's edges (its entry), and no cut of the clocks of a run was found that keeps the physics that the rows need: the ramp, the reset, the whole step and five clocks of hold. The budgets are therefore missed, and ``signoff/pending`` holds the miss.
+The model bench then repeated the track bench's step at each corner, because it had to run the transistors on the same step and read nothing from another bench's folder. The track bench is bound by the logic's transistors at each tracking clock and by the comparator's edges (its entry), and no cut of the clocks of a run was found that keeps the physics that the rows need: the ramp, the reset, the whole step and five clocks of hold. The budgets are therefore missed, and ``signoff/pending`` holds the miss.
 
 Earlier records
    Three CI runs with the drawn core, the Yosys netlist of the logic and no model bench came before. Commit 269233b took 2370 s and 12646 s of CPU (3.51 core-hours), with trim samples of 65 to 146 s and track runs of 761 to 903 s. Commit 41dcded, which changed only documents, took 2076 s and 10856 s (3.02 core-hours), and commit a5961e2 took 1871 s and 10004 s (2.78 core-hours), with trim samples of 50 to 118 s and track runs of 647 to 777 s. The three read the same figure in every row, so these counts move by about a fifth from run to run with the load of the host. An iteration costs more when eight runs share the machine: ten clocks of the trim deck took 11.0 s alone, 11.5 s with four copies at once and 14.8 s with eight (scratch batch runs).

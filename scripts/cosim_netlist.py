@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from netlist_to_spice import (KIT_SPICE, KIT_VERILOG, NetlistError, Nets, instance_line, net_key,
-                              parse_netlist, port_bits, read_kit_outputs, read_kit_pins)
+from netlist_to_spice import (KIT_SPICE, KIT_VERILOG, NetlistError, instance_line, joined, net_key, port_bits,
+                              read_kit_outputs, read_kit_pins)
 
 # The Icarus shim packs each vector port into one 32-bit word.
 MAX_BITS = 32
@@ -56,17 +56,7 @@ def base_port(verilog):
 # SPLIT
 
 def split(text, kit_outputs, order, drivers, loads, top=None):
-    module = parse_netlist(text, top)
-    if order is None:
-        order = module["ports"]
-    if sorted(order) != sorted(module["ports"]):
-        raise NetlistError(f"port list {order} does not match the module's {module['ports']}")
-    bits = port_bits(module, order)
-    nets = Nets(bits)
-    for left, right in module["assigns"]:
-        if left[0] == "const":
-            raise NetlistError("assign to a constant")
-        nets.join(net_key(left), net_key(right))
+    module, bits, nets = joined(text, top, order)
     direction = {verilog: module["directions"][base_port(verilog)] for verilog, _ in bits}
     port_roots = {nets.find(verilog): verilog for verilog, _ in bits}
 

@@ -12,7 +12,7 @@ SOURCES = {
     "noise": "extracted core",
     "power": "extracted core, other blocks schematic",
     "dacmm": "schematic",
-    "model": "model against transistors",
+    "track.code_diff_lsb": "model against transistors",
     "rtl": "RTL and gates",
     "flow": "routed logic",
 }
@@ -76,7 +76,7 @@ def characteristics(spec_rows, measured):
             typical = next((value for where, value in entries if where == "tt"), None)
         statistic = f" ({row['statistic']} of {row['samples']})" if "statistic" in row else ""
         lines.append([row["about"] + statistic, number(least), number(typical), number(greatest), row.get("unit", ""),
-                      limit(row), SOURCES.get(bench, bench) if entries else "not measured"])
+                      limit(row), SOURCES.get(row["figure"], SOURCES.get(bench, bench)) if entries else "not measured"])
     return lines
 
 

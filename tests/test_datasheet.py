@@ -87,3 +87,11 @@ def test_values_refuse_missing_columns_and_files(tmp_path):
         values(write(tmp_path, "row,value\nsettle,34\n"))
     with pytest.raises(TableError):
         values(tmp_path / "absent.csv")
+
+
+def test_model_agreement_is_named_for_the_model(tmp_path):
+    rows = [*ROWS, {"name": "model_agreement", "figure": "track.code_diff_lsb", "max": 1, "unit": "LSB", "about": "model"}]
+    path = write(tmp_path, "row,where,value,unit,netlist\nsettle,tt,34,clocks,schematic\nmodel_agreement,tt,0,LSB,schematic\n")
+    lines = characteristics(rows, values(path))
+    assert lines[0][6] == "extracted core, other blocks schematic"
+    assert lines[3][6] == "model against transistors"

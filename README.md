@@ -47,7 +47,7 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 
 ## Results
 
-These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit d3e189c on 2026-12-21, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
+These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit 02d0149 on 2026-12-21, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
 
 The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match, 35092 um2 and 2158 fF of wiring, and this row on its C-only extraction.
 
@@ -55,7 +55,7 @@ The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC err
 |---|---|---|---|---|
 | decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 26.33 ns | ss_hot drop=0.0 | met on the extracted layout |
 
-The whole design (`signoff/ragtrack.toml`) met all 31 rows, and each of its three planted faults was caught. Its trim, decide, noise, track, power and model benches simulate cmp_core as extracted from its layout (C only) and the other analog blocks as schematics. The logic runs as the routed netlist of the OpenROAD flow, on standard cells extracted from their layouts. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The decision time is counted to DEC's last crossing (design notes, DEC crosses three times at 1 mV overdrive).
+The whole design (`signoff/ragtrack.toml`) met all 32 rows, and each of its three planted faults was caught. Its trim, decide, noise, track and power benches simulate cmp_core as extracted from its layout (C only) and the other analog blocks as schematics. The logic runs as the routed netlist of the OpenROAD flow, on standard cells extracted from their layouts, in the power bench and in the track bench at tt. At ss_cold, ss_hot and ff_hot and on the mismatch samples the track bench co-simulates the logic in Icarus, with the cells on the DAC gates and on DEC as extracted transistors, and at tt it runs the step on both and compares them. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The decision time is counted to DEC's last crossing (design notes, DEC crosses three times at 1 mV overdrive).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The whole design (`signoff/ragtrack.toml`) met all 31 rows, and each of its thre
 | stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic (stretch) |
 | stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
 | power while tracking, sense current excluded, on transistors | at most 150 | 114.54 uW | tt | met, cmp_core extracted |
-| model code against the transistors' code on the same load step, once settled | at most 1 | 0 LSB | tt | met, model against transistors, cmp_core extracted |
+| model code against the transistors' code on the same load step, every clock from the step to the end of the run | at most 1 | 0 LSB | every corner | met, model against transistors, cmp_core extracted |
 | failed checks of the self-checking logic bench | at most 0 | 0 checks | tt | met, RTL and routed netlist |
 | outputs still unknown after reset in Icarus | at most 0 | 0 outputs | tt | met, RTL and routed netlist |
 | routing and DRC violations of the logic after the stock OpenROAD flow | at most 0 | 0 violations | tt | met, routed logic |
@@ -91,13 +91,14 @@ The whole design (`signoff/ragtrack.toml`) met all 31 rows, and each of its thre
 | 16 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
 | handover step error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
 | DAC gain from IREF at code 152 without mismatch, schematic | at least -0.5, at most 0.5 | 0.040587 % | ff_hot | met, schematic |
-| code error once settled, trimmed at 27 C and 1.8 V and run hot, mismatch samples | at most 1 | 0.75 LSB | ss_hot sample 1 | met, cmp_core extracted |
-| clocks on which the code moves by other than 0 or one LSB of its range, from the idle clocks to the end of the step | at most 0 | 0 clocks | tt | met, cmp_core extracted |
+| code error once settled, trimmed at 27 C and 1.8 V and run hot, mismatch samples entering tracking from test mode at code 136 | at most 1 | 0.75 LSB | ss_hot sample 1 | met, cmp_core extracted, logic co-simulated |
+| clocks on which the count from C and F moves by other than 0 or one LSB of its range or holds fine bits from 16 up, or CODE is not the lower of the last two counts, from the idle clocks to the end of the run | at most 0 | 0 clocks | tt | met, cmp_core extracted |
+| readings on which the co-simulated logic's CODE or count differs from the transistor logic's, on the same step | at most 0 | 0 clocks | tt | met, cmp_core extracted |
 | highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met, cmp_core extracted |
 
-Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0623 and 0.0643 LSB against 0.0555), and they gate nothing. The model's linearity record (`make linearity` at commit 2b9dd7a, outside CI) and the datasheet give the code error over the whole range.
+Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0623 and 0.0643 LSB against 0.0555), and they gate nothing. The model's linearity record (`make linearity` at commit 2b9dd7a, outside CI) and the datasheet give the code error over the whole range. The trimmed offset moved by at most 0.0169 mV between the input common modes of tracking on the 20 mismatch samples at tt (`make common_mode`, design notes), so the offset rows keep the 150 mA point.
 
-`.ci/run` took 2478 s on 8 cores and 14930 s of CPU (4.15 core-hours), against 30 minutes and 2.5 core-hours that the plan allows. A second run on a clean clone of commit 0d8dbce, which shares the search session of the track and model benches and checks the direction of each decision in the decide bench, read the same value in every row and the same Newton iterations in every track and model run, and took 2934 s and 17256 s of CPU (4.79 core-hours) on a busier host. Its clone had no shared/ beside it, so the lock was not compared there, and the locked files were compared by hand (equal). The run budgets in the design notes say where the time goes, and `signoff/pending` holds the miss.
+`.ci/run` took 1210 s on 8 cores and 4382 s of CPU (1.22 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took 902 core-seconds against 600 and three trim samples 40.5 to 46.2 s against 40, which `signoff/pending` holds with the design notes' three attempts at each (run budgets). RUN2CORES
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
