@@ -150,12 +150,8 @@ class Chip:
     def level(self, name, at):
         return [logic_level(volts, self.vdd) for volts in sample(self.session.vector("time"), self.session.vector(name), at)]
 
-    def word(self, name, width, at):
-        bits = [self.level(f"{name}{bit}", at) for bit in range(width)]
-        return [word([bits[bit][index] for bit in range(width)]) for index in range(len(at))]
-
     def codes(self, at):
-        return self.word("code", 8, at)
+        return [word(bits) for bits in self.bits("code", 8, at)]
 
     def counts(self, at):
         """The count on the DAC's switch gates, which CODE hides in the bobble."""

@@ -418,6 +418,8 @@ Linearity record
 
    The loop bobbles between the two codes that bracket the sense current less the offset over 1 kohm, and CODE is the lower of them. The error therefore runs from -1 LSB less the offset to 0 less the offset. In the fine range 1 LSB is 1 mV at the comparator, so the trimmed offset of 0.155 to 0.235 mV moves the band down by 0.16 to 0.24 LSB, and in the coarse range by an eighth of that. The band's top reads -0.008 LSB only at the start of the ramp, where CODE stays 0 while the sense current is below the offset. A further 0.01 LSB is the ramp's own step between clocks. Full scale (248 mA) reads 240, 1 LSB low. A band of plus or minus 1 LSB is therefore missed at every corner, by 0.17 to 0.25 LSB in the fine range and by 0.03 to 0.035 LSB in the coarse range. With the offsets that the specification allows after trim (0.3 mV at 27 C, 2 mV over temperature) the fine range would reach -1.3 and -3 LSB.
 
+   The linearity bench now takes its block figures from the track bench's search deck. ``signoff sim signoff/ragtrack.toml linearity --corner tt --samples 0`` at commit cdb3d3c read -1.188 to -0.008 LSB in the fine range and -1.032 to -0.022 LSB in the coarse range, as the record above. The other corners were not run again.
+
    We state the band as it is and do not centre it. Centring needs half an LSB of offset current in each range's DAC (0.5 uA in the fine DAC and 4 uA in the coarse DAC), which is a circuit change that is not made now.
 
 Crossed corners

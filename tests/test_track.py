@@ -58,6 +58,13 @@ def test_counts_come_from_the_switch_gates():
     assert chip.counts(moments) == counts
 
 
+def test_codes_come_from_the_pins_least_significant_first():
+    codes = [0, 1, 15, 144, 200]
+    moments = [1e-6 * (index + 1) for index in range(len(codes))]
+    levels = {f"code{bit}": [code >> bit & 1 for code in codes] for bit in range(8)}
+    assert Chip(Vectors(moments, levels), 1.8).codes(moments) == codes
+
+
 def test_a_gate_between_the_rails_fails():
     moments = [1e-6, 2e-6]
     levels = gates([144, 152])
