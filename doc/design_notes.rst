@@ -487,6 +487,8 @@ These are counts from the CI run that the README's results name, a clean clone o
      - 30 minutes and 2.5 core-hours on 8 cores
      - 1210 s and 4382 s of CPU, 1.22 core-hours
 
+The same commit pinned to two cores (``taskset -c 0,1 .ci/run`` on a clean clone with an empty HOME) took 2608 s (43.5 minutes) and 4953 s of CPU (1.38 core-hours), with both configurations in SIGNOFF PASS. There the track run at tt took 1079 s in its printed parts and the trim samples 25.0 to 44.3 s, five of them over 40 s. Other work ran on the machine during part of that run.
+
 The track run at tt sets CI's wall time, because it runs alone for its last ten minutes. The same code stood on every clock of every corner as before, and the co-simulated step at tt read the same CODE and count as the transistors' on all 48 readings (track_cosim_agreement).
 
 Where the cuts came from, against the CI run of commit d3e189c below (14,930 s of CPU):

@@ -98,7 +98,7 @@ The whole design (`signoff/ragtrack.toml`) met all 32 rows, and each of its thre
 
 Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0623 and 0.0643 LSB against 0.0555), and they gate nothing. The model's linearity record (`make linearity` at commit 2b9dd7a, outside CI) and the datasheet give the code error over the whole range. The trimmed offset moved by at most 0.0169 mV between the input common modes of tracking on the 20 mismatch samples at tt (`make common_mode`, design notes), so the offset rows keep the 150 mA point.
 
-`.ci/run` took 1210 s on 8 cores and 4382 s of CPU (1.22 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took 902 core-seconds against 600 and three trim samples 40.5 to 46.2 s against 40, which `signoff/pending` holds with the design notes' three attempts at each (run budgets). RUN2CORES
+`.ci/run` took 1210 s on 8 cores and 4382 s of CPU (1.22 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took 902 core-seconds against 600 and three trim samples 40.5 to 46.2 s against 40, which `signoff/pending` holds with the design notes' three attempts at each (run budgets). Pinned to two cores (`taskset -c 0,1 .ci/run`, a clean clone of the same commit with an empty HOME and the locked limits beside it), it took 2608 s (43.5 minutes) and 4953 s of CPU (1.38 core-hours), with both configurations in SIGNOFF PASS and the same figure in every row.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
