@@ -120,11 +120,11 @@ The track bench runs the logic as the routed netlist on extracted transistors at
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner and sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-- ngspice 45 with libngspice, which the trim and track benches drive from Python.
+- ngspice 45 with libngspice, which the trim and track benches drive from Python, and its Icarus shim (ivlng) for d_cosim.
 - Yosys with read_slang, and Icarus Verilog.
 - OpenROAD and OpenROAD-flow-scripts with the sky130hd platform in `FLOW_HOME`.
 - Magic, netgen and KLayout, which signoff runs for the drawn core, and KLayout's Python module in `PYTHON_EXE` for the layout picture.
-- The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk.
+- The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk, and matplotlib for `make datasheet`.
 
 ## Layout of the repository
 
