@@ -28,7 +28,7 @@ build/ragtrack_ctrl.v: rtl/ragtrack_ctrl.sv scripts/synth.tcl flow/config.mk flo
 	cp $(FLOW_RESULTS)/6_final.v $@
 
 build/ragtrack_ctrl.spice: build/ragtrack_ctrl.v scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py build/ragtrack_ctrl.v $@ --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT \
+	$(PYTHON) scripts/netlist_to_spice.py build/ragtrack_ctrl.v $@ --ports CLK RST_N DEC TEST FCODE C F COARSE_HALF FINE_HALF CODE RANGE OVR DOUT \
 	  --layout $(FLOW_RESULTS)/6_final.def
 
 # The benches include these extracted cells in place of the kit's plain SPICE, which has no junction areas.
@@ -45,8 +45,8 @@ build/stdcells.spice: build/ragtrack_ctrl.spice
 build/cosim/ragtrack_ctrl.spice build/cosim/ragtrack_ctrl_digital.v &: build/ragtrack_ctrl.v scripts/cosim_netlist.py scripts/netlist_to_spice.py
 	$(PYTHON) scripts/cosim_netlist.py build/ragtrack_ctrl.v build/cosim/ragtrack_ctrl.spice \
 	  --verilog build/cosim/ragtrack_ctrl_digital.v --image build/cosim/ragtrack_ctrl_digital.vvp \
-	  --ports CLK RST_N DEC TEST FCODE C F CODE RANGE OVR DOUT \
-	  --drivers C F --loads DEC
+	  --ports CLK RST_N DEC TEST FCODE C F COARSE_HALF FINE_HALF CODE RANGE OVR DOUT \
+	  --drivers C F COARSE_HALF FINE_HALF --loads DEC
 
 build/cosim/ragtrack_ctrl_digital.vvp: build/cosim/ragtrack_ctrl_digital.v
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s ragtrack_ctrl_digital -o $@ $< \

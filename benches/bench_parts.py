@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+HALF_PINS = ("coarse_half", "fine_half")
+
 
 def environment():
     """The run folder, model header, cell netlist and corner that signoff hands to a command bench."""
@@ -22,6 +24,11 @@ def reference_source(rail="rail", node="IREF", current="16u"):
 def pins(name, width, resistance="1k"):
     """A 0 V source and a series resistor for each bit of a logic input, altered by value later."""
     return [f"V{name}{bit} {name}_source{bit} 0 0\nR{name}{bit} {name}_source{bit} {name.upper()}{bit} {resistance}" for bit in range(width)]
+
+
+def half_pins(resistance="1k"):
+    """The select pins of the two half-LSB units, as pins() writes the DAC bits."""
+    return [f"V{name} {name}_source 0 0\nR{name} {name}_source {name.upper()} {resistance}" for name in HALF_PINS]
 
 
 def without_shorted_devices(text, models=("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")):

@@ -3,21 +3,25 @@ import re
 import subprocess
 from pathlib import Path
 
+from bench_parts import HALF_PINS
 from ngspice_session import crossings
-from settling import HANDOVER, SettlingError
+from settling import HANDOVER, SettlingError, lsb
 from trim import EDGE, FIRST_EDGE, PERIOD, TRIM_STEP, Offset
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/tb_ragtrack.sv", ROOT / "model/ragtrack.sv", ROOT / "rtl/ragtrack_ctrl.sv"]
 NAMES = ("vdd", "source_ohms", "coarse0", "coarse1", "coarse2", "coarse3", "coarse4", "fine0", "fine1", "fine2",
-         "offset", "test_offset", "decision_ns")
+         "coarse_half", "fine_half", "offset", "test_offset", "decision_ns")
 BIT_CODES = {**{f"coarse{bit}": 8 << bit for bit in range(5)}, **{f"fine{bit}": 1 << bit for bit in range(3)}}
+HANDOVER_CODE = 16           # the half-LSB unit of the coarse range is on from here up, the fine range's below
 CHECK_CODES = (144, 152)     # the bobble of the 150 mA point
 SOURCE_OHMS = 0.2            # supply feed of the track bench
 OVERDRIVE = 1e-3             # as the decision-time row
 OFFSET_WINDOW = 0.64e-3
 NEXT_WINDOW = 0.16e-3
 RESOLUTION = 10e-6
+FULL_SCALE = 0.248           # A, code 248
+RAMP_GRID = 100.0            # ns between load updates, which the comparator only samples at its rising edges
 READING = re.compile(r"^reading (\d+) ([0-9.]+) (\d+|x) ([01x]) ([01x]) ([01x]) (\S+)$")
 
 
@@ -28,18 +32,20 @@ class ModelError(RuntimeError):
 # PARAMETERS FROM BLOCK RESULTS
 
 def bit_currents(currents):
-    """Coarse and fine bit currents in A, each from the DAC current at the code of that bit alone less the current at code 0.
+    """Coarse and fine bit currents and the two half-LSB units in A, each from the DAC current with that bit or unit
+    alone on, less the current with none on (code 0, both half-LSB units off).
 
-    The current at code 0 is the leakage of the switched-off cells, which every single-bit code holds too. The
+    The current with none on is the leakage of the switched-off cells, which every single-bit code holds too. The
     model has no term for it, and summing it with every bit would count it once for each bit that is on.
     """
-    for code in (0, *BIT_CODES.values()):
+    for code in (0, *BIT_CODES.values(), *HALF_PINS):
         if code not in currents:
-            raise ModelError(f"no DAC current at code {code}")
+            raise ModelError(f"no DAC current for {code}")
         current = currents[code]
         if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
-            raise ModelError(f"the DAC current at code {code} is {current!r}, not a number")
-    found = {name: float(currents[code] - currents[0]) for name, code in BIT_CODES.items()}
+            raise ModelError(f"the DAC current for {code} is {current!r}, not a number")
+    keys = {**BIT_CODES, **{pin: pin for pin in HALF_PINS}}
+    found = {name: float(currents[key] - currents[0]) for name, key in keys.items()}
     for name, current in found.items():
         if current <= 0:
             raise ModelError(f"{name} sinks {current * 1e6:.4g} uA above code 0, not a positive current")
@@ -152,6 +158,53 @@ def codes_at(found, moments):
     return codes
 
 
+# LINEARITY
+
+def ramp(start, clocks):
+    """(seconds, amperes) of the load: idle until start, up to full scale in the given number of clocks and back to
+    0 in as many."""
+    top = start + clocks * PERIOD
+    return [(0.0, 0.0), (start, 0.0), (top, FULL_SCALE), (top + clocks * PERIOD, 0.0)]
+
+
+def code_errors(found, start):
+    """(load in A, code, error in LSB of the code's range, direction) of each reading whose decision came after start.
+
+    found maps reading times in ns to (code, load at the decision behind that code in A), as the model testbench
+    prints them. The ideal code is the sense current in uA, the load over 1000.
+    """
+    rows, last = [], None
+    for moment in sorted(found):
+        code, load = found[moment]
+        if moment * 1e-9 < start + 2 * PERIOD:
+            continue
+        if code is None:
+            raise ModelError(f"the model's code is unknown at {moment / 1e3:.3f} us")
+        sense = load * 1e3
+        direction = "up" if last is None or load >= last else "down"
+        rows.append((load, code, (code - sense) / lsb(code), direction))
+        last = load
+    if not rows:
+        raise ModelError("no reading lies on the ramp")
+    return rows
+
+
+def bands(rows):
+    """{range: (lowest, highest error in LSB)} for the fine range, the coarse range and both."""
+    found = {}
+    for name, keep in (("fine", lambda code: code < HANDOVER), ("coarse", lambda code: code >= HANDOVER), ("all", lambda code: True)):
+        errors = [error for _, code, error, _ in rows if keep(code)]
+        if not errors:
+            raise ModelError(f"no reading in the {name} range")
+        found[name] = (min(errors), max(errors))
+    return found
+
+
+def worst_error(found):
+    """The largest code error of bands' result, in LSB, whichever its sign."""
+    return max(abs(value) for value in found["all"])
+
+
 # CODE COMPARISON
 
 def lsb_position(code):
@@ -210,8 +263,14 @@ def comparator(bench, code, vdd, temp):
     return offset, flip, delay
 
 
+def half_levels(code):
+    """The half-LSB unit selects that the logic gives a count, {pin: on}."""
+    return {"coarse_half": code >= HANDOVER_CODE, "fine_half": code < HANDOVER_CODE}
+
+
 def dac_currents(bench, vdd, temp):
-    """DAC current at code 0, at each bit's code and at the bobble codes, from operating points of the search deck.
+    """DAC current at code 0 and at each bit's code with both half-LSB units off, with each half-LSB unit alone, and
+    at the bobble codes with the unit that the logic selects, from operating points of the search deck.
 
     The switch gates are driven from the deck's pins, and the sense source stands at the supply, so the 1 kohm
     replica sets VS as it does in the whole circuit.
@@ -221,26 +280,32 @@ def dac_currents(bench, vdd, temp):
     levels = {"vsense": vdd, "vtest": 0.0, **{f"vtrim{bit}": 0.0 for bit in range(6)}}
     served, listened = session.source, session.listener
     session.source, session.listener = (lambda name, _: levels[name]), None
+    settings = [(code, code, {}) for code in [0, *BIT_CODES.values()]]
+    settings += [(pin, 0, {pin: True}) for pin in HALF_PINS]
+    settings += [(code, code, half_levels(code)) for code in CHECK_CODES]
     currents = {}
     try:
-        for code in [0, *BIT_CODES.values(), *CHECK_CODES]:
+        for key, code, halves in settings:
             for bit in range(5):
                 session.command(f"alter vc{bit} dc = {vdd if code >> (3 + bit) & 1 else 0}")
             for bit in range(3):
                 session.command(f"alter vf{bit} dc = {vdd if code >> bit & 1 else 0}")
+            for pin in HALF_PINS:
+                session.command(f"alter v{pin} dc = {vdd if halves.get(pin) else 0}")
             session.command("op")
-            currents[code] = (vdd - session.vector("vs")[0]) / 1e3
+            currents[key] = (vdd - session.vector("vs")[0]) / 1e3
     finally:
         session.source, session.listener = served, listened
-        for name in [*(f"vc{bit}" for bit in range(5)), *(f"vf{bit}" for bit in range(3))]:
+        for name in [*(f"vc{bit}" for bit in range(5)), *(f"vf{bit}" for bit in range(3)), *(f"v{pin}" for pin in HALF_PINS)]:
             session.command(f"alter {name} dc = 0")
     return currents
 
 
 def model_current(values, code):
-    """The model's DAC current at a code, in A."""
+    """The model's DAC current at a count, with the half-LSB unit that the logic selects, in A."""
     coarse = sum(values[f"coarse{bit}"] for bit in range(5) if code >> (3 + bit) & 1)
-    return coarse + sum(values[f"fine{bit}"] for bit in range(3) if code >> bit & 1)
+    fine = sum(values[f"fine{bit}"] for bit in range(3) if code >> bit & 1)
+    return coarse + fine + sum(values[pin] for pin, on in half_levels(code).items() if on)
 
 
 def parameters(folder, vdd, currents, found):

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/power.sp"
 INCLUDES = ("cells/ragtrack.spice", "build/ragtrack_ctrl.spice", "build/stdcells.spice")
 FIGURES = ("total_uw", "dout_first", "dout_second", "sink_first", "sink_second")
-BOBBLE = (16.0, 24.0)        # uA, the two counts about the 20 mA point
+BOBBLE = (20.0, 28.0)        # uA, the DAC current at counts 16 and 24, which bobble about the 24 mA point
 SINK_TOLERANCE = 1.0         # uA
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ERROR = re.compile(r"(?im)^(?:error|fatal)\b|timestep too small|no such vector|unknown subckt")
@@ -49,9 +49,9 @@ def figures(output):
 
 
 def tracking(values, vdd):
-    """Fails unless the window holds both counts of the bobble, with DOUT asking for more at 16 and less at 24 uA.
+    """Fails unless the window holds both counts of the bobble, with DOUT asking for more at 20 and less at 28 uA.
 
-    A count of 16 uA leaves VS 4 mV above VL, so DEC asks for more.
+    Count 16 sinks 20 uA and leaves VS 4 mV above VL, so DEC asks for more.
     """
     sinks = (values["sink_first"], values["sink_second"])
     douts = (values["dout_first"], values["dout_second"])

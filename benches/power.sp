@@ -13,10 +13,10 @@ Lsupply supply_mid rail 2n
 Vchip rail chip_vdd 0
 Vreference rail reference_top 0
 
-* LOAD SWITCH AND REPLICA AT 20 MA
+* LOAD SWITCH AND REPLICA AT 24 MA
 Rswitch rail VL 1
 Rreplica rail VS 1k
-Iload VL 0 20m
+Iload VL 0 24m
 
 * REFERENCE CURRENT
 Ireference reference_top IREF 16u
@@ -24,8 +24,8 @@ Xreference_clamp reference_top reference_top IREF reference_top sky130_fd_pr__pf
 Creference IREF 0 1p
 
 * CLOCK, RESET AND MODE PINS
-* The third falling edge, the first after the reset synchroniser lets go, steps the count from FCODE (16 uA)
-* while TEST is high for half a clock, so tracking starts at 24 uA, next to the 20 uA point. TEST is low
+* The third falling edge, the first after the reset synchroniser lets go, steps the count from FCODE (16)
+* while TEST is high for half a clock, so tracking starts at 24, next to the 24 mA point. TEST is low
 * at every rising edge, so no decision is taken with the inputs shorted.
 Vclock clock_source 0 pulse(0 {vdd} 0.1u 2n 2n 498n 1u)
 Rclock clock_source CLK 50
@@ -59,8 +59,8 @@ Xchip chip_vdd 0 IREF CLK RST_N VS VL TEST FCODE_LOW FCODE_LOW FCODE_LOW FCODE_L
 
 * MEASUREMENT
 * The fourth falling edge holds the count at 24, so from the fourth rising edge on every decision and step is
-* one of the bobble between 16 and 24 uA. The window is one period of that bobble, two whole clocks from the
-* middle of a low half.
+* one of the bobble between counts 16 and 24, which sink 20 and 28 uA. The window is one period of that
+* bobble, two whole clocks from the middle of a low half.
 * DOUT and the DAC current (the drop over the 1 kohm replica, in uA) are read at 0.9 of the clocks that the
 * window covers.
 * The time step is capped at 50 ns, and not at the 5 ns that the print step would set, because between clock

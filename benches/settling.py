@@ -46,7 +46,7 @@ def legal_step(before, after):
 
 def bad_steps(counts, codes):
     """The clocks on which the count moves by anything but 0 or one LSB of its range, holds fine bits from 16 up,
-    or CODE is not the lower of the last two counts.
+    or CODE is not the upper of the last two counts.
 
     counts are rebuilt from the DAC's switch gates (8 C + F) and codes read from CODE on the same clocks.
     """
@@ -59,7 +59,7 @@ def bad_steps(counts, codes):
     for index in range(1, len(counts)):
         before, after = counts[index - 1], counts[index]
         fine_part = after >= HANDOVER and after % COARSE_LSB
-        bad += not legal_step(before, after) or bool(fine_part) or codes[index] != min(before, after)
+        bad += not legal_step(before, after) or bool(fine_part) or codes[index] != max(before, after)
     return bad
 
 

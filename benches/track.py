@@ -4,8 +4,9 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from bench_parts import environment, netlist_copy, pins, reference_source
-from model_parts import ModelError, code_difference, codes_at, comparator, dac_currents, parameters, run_model, write_profile
+from bench_parts import environment, half_pins, netlist_copy, pins, reference_source
+from model_parts import (RAMP_GRID, ModelError, bands, code_difference, code_errors, codes_at, comparator, dac_currents,
+                         parameters, ramp, run_model, worst_error, write_profile)
 from ngspice_session import Session, SimulationError, sample
 from settling import SettlingError, bad_steps, count, logic_level, settle, word
 from trim import Bench, DEC_LOAD, Search, TRIM_PINS
@@ -43,6 +44,10 @@ START_CODE = 136
 TEST_END = STEP + 1.0e-6     # TEST falls in the high half of a clock, after the step
 SAMPLE_CLOCKS = 12           # clocks after TEST falls
 
+# MODEL RAMP
+# The model's code error over a ramp to full scale and back, 0.04 uA of sense current a clock.
+LINEARITY_CLOCKS = 6200      # each way
+
 # SEARCH DECK
 # The search runs on the analog blocks alone, in the order of cells/ragtrack.spice with both DAC arrays whole,
 # because ngspice draws mismatch device by device in netlist order. Each device then has the draw it has in the
@@ -52,9 +57,10 @@ SEARCH_BLOCKS = [
     "* BLOCKS IN THE ORDER OF THE TOP LEVEL",
     *pins("c", 5),
     *pins("f", 3),
+    *half_pins(),
     "Xbias rail 0 IREF VCN IFINE ITAIL ITRIM bias",
-    "Xcoarse rail 0 IREF VCN VS C0 C1 C2 C3 C4 dac_coarse",
-    "Xfine rail 0 IFINE VCN VS F0 F1 F2 dac_fine",
+    "Xcoarse rail 0 IREF VCN VS C0 C1 C2 C3 C4 COARSE_HALF dac_coarse",
+    "Xfine rail 0 IFINE VCN VS F0 F1 F2 FINE_HALF dac_fine",
     "Xmux rail 0 VS VL TEST IREF INP INN inmux",
     f"Xcmp rail 0 INP INN CLK TEST {TRIM_PINS} ITAIL ITRIM DEC cmp_core",
     DEC_LOAD,
@@ -259,6 +265,15 @@ def tracked(settings, folder, netlist, code, logic, test_end=None):
     return edges, idle, after, found["codes"], found["counts"], first
 
 
+def model_linearity(folder, model_file, clocks=LINEARITY_CLOCKS):
+    """The model's readings on a ramp through both ranges and back from the step time, as code_errors gives them."""
+    profile = ramp(STEP, clocks)
+    path = Path(folder) / f"ramp_{clocks}.txt"
+    write_profile(path, profile)
+    count = round((profile[-1][0] - RAMP - FIRST_EDGE) / PERIOD)
+    return code_errors(run_model(folder, model_file, path, count, RAMP + FIRST_EDGE, RESET, RAMP_GRID), STEP)
+
+
 def disagreements(first, second):
     """Readings on which two runs differ in CODE or in the count, from (codes, counts) of each."""
     if len(first[0]) != len(second[0]) or len(first[1]) != len(second[1]) or len(first[0]) != len(first[1]):
@@ -303,8 +318,9 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     write_profile(folder / "step.txt", [(0.0, 0.0), (STEP, 0.0), (STEP + STEP_RISE, LOAD)])
     model = codes_at(run_model(folder, model_file, folder / "step.txt", edges, RAMP + FIRST_EDGE, RESET), after)
+    ramp_bands = bands(model_linearity(folder, model_file))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu of the model: {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f} s in Icarus")
+    print(f"cpu of the model on the step and the ramp: {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f} s in Icarus")
 
     transistor_codes = codes[first:]
     for index, (value, held, ours) in enumerate(zip(transistor_codes, counts[first:], model), 1):
@@ -315,6 +331,9 @@ def main():
     print(f"settle_clocks = {clocks}")
     print(f"error_lsb = {error:.4f}")
     print(f"code_diff_lsb = {code_difference(model, transistor_codes):.4f}")
+    for name in ("fine", "coarse"):
+        print(f"model ramp, {name} range: error from {ramp_bands[name][0]:+.4f} to {ramp_bands[name][1]:+.4f} LSB")
+    print(f"ramp_error_lsb = {worst_error(ramp_bands):.4f}")
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ HOT_RATIO = -1.75            # drift from 27 C to 125 C over the drift from 27 C
 # SUPPLY AND BLOCKS OF THE TRIM BENCH
 TRIM_PINS = " ".join(f"TRIM{bit}" for bit in range(6))
 SUPPLY = ["Rsupply source rail 0.2"]
-DEC_LOAD = "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__buf_1"  # port buffer of the routed logic
+DEC_LOAD = "Xcounter DEC 0 0 rail rail DEC_B sky130_fd_sc_hd__buf_2"  # port buffer of the routed logic
 BLOCKS = [
     "* DAC REFERENCES",
     "* The reference cells alone stand for the DACs, whose switched-off arrays would triple the run time.",

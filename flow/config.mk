@@ -17,7 +17,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # SYNTHESIS AND PORT BUFFERS
 # Every transistor of the logic costs time in the track bench. flow/run.sh hands the flow the netlist of
 # scripts/synth.tcl (SYNTH_NETLIST_FILES), which maps the logic to fewer transistors than any of the flow's
-# own synthesis scripts. Only the inputs get port buffers, so DEC sees one buf_1. The outputs meet the loads
+# own synthesis scripts. Only the inputs get port buffers, so DEC sees one cell. The outputs meet the loads
 # that the constraints give, and repair_design sizes the drivers of the DAC gates.
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
 

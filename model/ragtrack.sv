@@ -25,6 +25,8 @@ module ragtrack (
   // Each bit of C and F switches its own sum of unit currents, as drawn.
   real coarse_bit [0:4];               // A, 1, 2, 4, 8 and 16 units of 8 uA
   real fine_bit   [0:2];               // A, 1, 2 and 4 units of 1 uA
+  real coarse_half    = 4.0e-6;        // A, on from count 16 up
+  real fine_half      = 0.5e-6;        // A, on below count 16
 
   // COMPARATOR
   real offset         = 0.0;           // V, VS - VL at which DEC flips in normal mode
@@ -33,12 +35,14 @@ module ragtrack (
 
   logic [4:0] C;
   logic [2:0] F;
+  logic       COARSE_HALF, FINE_HALF;
   logic       DEC = 1'b0;
   real        dac_current, rail_volts;
 
   ragtrack_ctrl ctrl (
     .CLK(CLK), .RST_N(RST_N), .DEC(DEC), .TEST(TEST), .FCODE(FCODE),
-    .C(C), .F(F), .CODE(CODE), .RANGE(RANGE), .OVR(OVR), .DOUT(DOUT)
+    .C(C), .F(F), .COARSE_HALF(COARSE_HALF), .FINE_HALF(FINE_HALF),
+    .CODE(CODE), .RANGE(RANGE), .OVR(OVR), .DOUT(DOUT)
   );
 
   // PARAMETERS
@@ -67,6 +71,8 @@ module ragtrack (
         else if (name == "fine0")        fine_bit[0] = value;
         else if (name == "fine1")        fine_bit[1] = value;
         else if (name == "fine2")        fine_bit[2] = value;
+        else if (name == "coarse_half")  coarse_half = value;
+        else if (name == "fine_half")    fine_half = value;
         else if (name == "offset")       offset = value;
         else if (name == "test_offset")  test_offset = value;
         else if (name == "decision_ns")  decision_ns = value;
@@ -81,6 +87,8 @@ module ragtrack (
     dac_current = 0.0;
     for (int bit_index = 0; bit_index < 5; bit_index++) if (C[bit_index]) dac_current += coarse_bit[bit_index];
     for (int bit_index = 0; bit_index < 3; bit_index++) if (F[bit_index]) dac_current += fine_bit[bit_index];
+    if (COARSE_HALF) dac_current += coarse_half;
+    if (FINE_HALF)   dac_current += fine_half;
   end
 
   // RAIL, LOAD NODE AND SENSE NODE

@@ -7,6 +7,8 @@ module ragtrack_ctrl (
   input  logic [7:0] FCODE,
   output logic [4:0] C,
   output logic [2:0] F,
+  output logic       COARSE_HALF,
+  output logic       FINE_HALF,
   output logic [7:0] CODE,
   output logic       RANGE,
   output logic       OVR,
@@ -57,6 +59,9 @@ module ragtrack_ctrl (
   end
 
   // COUNT AND OUTPUT REGISTER
+  // The DACs sink half an LSB of the range above the count, so the upper of
+  // the two counts that the loop bobbles between is the nearer to the sense
+  // current, and CODE holds it.
   // TEST is sampled once for the hold, so a TEST edge near the falling clock
   // edge cannot step some bits and not others on leaving test.
   always_ff @(negedge CLK or negedge reset_sync)
@@ -67,14 +72,16 @@ module ragtrack_ctrl (
     end else begin
       test_sync <= TEST;
       count     <= {coarse_next, fine_next};
-      CODE      <= up ? {coarse, fine} : {coarse_next, fine_next};
+      CODE      <= up ? {coarse_next, fine_next} : {coarse, fine};
     end
 
   // OUTPUTS
-  assign C      = dac[7:3];
-  assign F      = dac[2:0];
-  assign RANGE  = CODE[7:4] != 4'd0;
-  assign OVR    = count == 8'hF8 && up && !TEST;
-  assign DOUT   = DEC;
+  assign C           = dac[7:3];
+  assign F           = dac[2:0];
+  assign COARSE_HALF = dac[7:4] != 4'd0;
+  assign FINE_HALF   = dac[7:4] == 4'd0;
+  assign RANGE       = CODE[7:4] != 4'd0;
+  assign OVR         = count == 8'hF8 && up && !TEST;
+  assign DOUT        = DEC;
 
 endmodule

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TINY = ROOT / "tests/cases/tiny_cosim.v"
 ORDER = ["CLK", "RST_N", "DEC", "SEL", "A", "G", "Q", "DOUT"]
 ROUTED = ROOT / "build/ragtrack_ctrl.v"
-ROUTED_ORDER = ["CLK", "RST_N", "DEC", "TEST", "FCODE", "C", "F", "CODE", "RANGE", "OVR", "DOUT"]
+ROUTED_ORDER = ["CLK", "RST_N", "DEC", "TEST", "FCODE", "C", "F", "COARSE_HALF", "FINE_HALF", "CODE", "RANGE", "OVR", "DOUT"]
 
 
 @pytest.fixture(scope="module")
@@ -52,12 +52,12 @@ def test_loads_of_a_bus_input(kit):
 def test_routed_port_cells(kit):
     if not ROUTED.is_file():
         pytest.skip("no routed netlist, run make build")
-    part = cosim.split(ROUTED.read_text(), kit[1], ROUTED_ORDER, ["C", "F"], ["DEC"])
-    gates = {f"C{bit}" for bit in range(5)} | {f"F{bit}" for bit in range(3)}
+    part = cosim.split(ROUTED.read_text(), kit[1], ROUTED_ORDER, ["C", "F", "COARSE_HALF", "FINE_HALF"], ["DEC"])
+    gates = {f"C{bit}" for bit in range(5)} | {f"F{bit}" for bit in range(3)} | {"COARSE_HALF", "FINE_HALF"}
     outputs = {part.nets.spice(converter.net_key(pins[pin])) for cell, _, pins in part.kept_cells()
                for pin in pins if pin in kit[1][cell]}
     assert outputs == gates | {"DOUT"}
-    assert len(part.kept) == 9
+    assert len(part.kept) == 11
 
 
 # PORTS

@@ -3,16 +3,16 @@ import math
 import pytest
 
 import track
-from linearity import bands, code_errors, ramp
 from linearity_plot import PlotError, table
-from model_parts import (BIT_CODES, NAMES, ModelError, bit_currents, code_difference, codes_at, decision_time,
-                         lsb_position, model_current, model_parameters, readings, run_model,
-                         flip_in_test_mode, write_parameters, write_profile)
+from model_parts import (BIT_CODES, NAMES, ModelError, bands, bit_currents, code_difference, code_errors, codes_at,
+                         decision_time, flip_in_test_mode, lsb_position, model_current, model_parameters, ramp,
+                         readings, run_model, worst_error, write_parameters, write_profile)
 from settling import SettlingError
 from trim import EDGE, FIRST_EDGE, PERIOD
 
 IDEAL = {"vdd": 1.8, "source_ohms": 0.2, **{f"coarse{bit}": 8e-6 * 2 ** bit for bit in range(5)},
-         **{f"fine{bit}": 1e-6 * 2 ** bit for bit in range(3)}, "offset": 0.0, "test_offset": 0.0, "decision_ns": 16.0}
+         **{f"fine{bit}": 1e-6 * 2 ** bit for bit in range(3)}, "coarse_half": 4e-6, "fine_half": 0.5e-6, "offset": 0.0,
+         "test_offset": 0.0, "decision_ns": 16.0}
 CLIMB = [*range(16), *range(16, 145, 8)]
 STEP = [(0.0, 0.0), (track.STEP, 0.0), (track.STEP + track.STEP_RISE, track.LOAD)]
 
@@ -83,26 +83,39 @@ def test_runs_of_other_lengths_fail(model, transistors):
 # BLOCK RESULTS
 
 def currents(leakage=0.0):
-    return {0: leakage, **{code: code * 1e-6 * (1 + 0.001 * code) + leakage for code in BIT_CODES.values()}}
+    found = {0: leakage, **{code: code * 1e-6 * (1 + 0.001 * code) + leakage for code in BIT_CODES.values()}}
+    return {**found, "coarse_half": 4.02e-6 + leakage, "fine_half": 0.49e-6 + leakage}
 
 
 def test_each_bit_takes_its_own_code():
     found = bit_currents(currents())
     assert found["fine0"] == pytest.approx(1.001e-6) and found["fine2"] == pytest.approx(4.016e-6)
     assert found["coarse0"] == pytest.approx(8.064e-6) and found["coarse4"] == pytest.approx(144.384e-6)
-    assert model_current(found, 152) == pytest.approx(found["coarse4"] + found["coarse1"] + found["coarse0"])
-    assert model_current(found, 13) == pytest.approx(found["coarse0"] + found["fine2"] + found["fine0"])
+    assert found["coarse_half"] == pytest.approx(4.02e-6) and found["fine_half"] == pytest.approx(0.49e-6)
+    assert model_current(found, 152) == pytest.approx(found["coarse4"] + found["coarse1"] + found["coarse0"] + 4.02e-6)
+    assert model_current(found, 13) == pytest.approx(found["coarse0"] + found["fine2"] + found["fine0"] + 0.49e-6)
+    assert model_current(found, 16) == pytest.approx(found["coarse1"] + 4.02e-6)
+    assert model_current(found, 15) == pytest.approx(found["coarse0"] + found["fine2"] + found["fine1"] + found["fine0"] + 0.49e-6)
 
 
 def test_leakage_at_code_0_is_taken_off_every_bit():
     found = bit_currents(currents(0.02e-6))
     assert found["fine0"] == pytest.approx(1.001e-6) and found["coarse4"] == pytest.approx(144.384e-6)
+    assert found["fine_half"] == pytest.approx(0.49e-6)
     assert bit_currents(currents(-0.02e-6))["fine0"] == pytest.approx(1.001e-6)
 
 
 def test_missing_code_fails():
     partial = currents()
     del partial[32]
+    with pytest.raises(ModelError):
+        bit_currents(partial)
+
+
+@pytest.mark.parametrize("pin", ["coarse_half", "fine_half"])
+def test_missing_half_unit_fails(pin):
+    partial = currents()
+    del partial[pin]
     with pytest.raises(ModelError):
         bit_currents(partial)
 
@@ -114,7 +127,8 @@ def test_missing_code_0_fails():
         bit_currents(partial)
 
 
-@pytest.mark.parametrize("code, bad", [(8, -8e-6), (8, 0.0), (8, math.nan), (8, "8e-6"), (0, 2e-6), (0, math.inf)])
+@pytest.mark.parametrize("code, bad", [(8, -8e-6), (8, 0.0), (8, math.nan), (8, "8e-6"), (0, 2e-6), (0, math.inf),
+                                       ("fine_half", -0.5e-6), ("coarse_half", None)])
 def test_garbled_current_fails(code, bad):
     with pytest.raises(ModelError):
         bit_currents({**currents(), code: bad})
@@ -190,28 +204,32 @@ def test_ideal_step_climbs_each_range_and_bobbles(tmp_path):
     assert set(idle) == {0}
     start = codes.index(1) - 1
     assert codes[start:start + len(CLIMB)] == CLIMB
-    assert set(codes[start + len(CLIMB):]) == {144}
+    assert set(codes[start + len(CLIMB):]) == {152}
     log = (tmp_path / "model.log").read_text().split("\n")
     douts = [int(line.split()[6]) for line in log if line.startswith("reading")][-10:]
     assert douts in ([0, 1] * 5, [1, 0] * 5)
 
 
-@pytest.mark.parametrize("load, code", [(0.0035, 3), (0.0155, 15), (0.020, 16), (0.0875, 80), (0.1275, 120)])
-def test_code_is_the_lower_of_the_bobble(tmp_path, load, code):
+# Count n sinks half an LSB of its range above n, so CODE, the upper of the bobble, is the count nearest the load.
+@pytest.mark.parametrize("load, code", [(0.0032, 3), (0.0153, 15), (0.0159, 16), (0.018, 16), (0.022, 24),
+                                        (0.0875, 88), (0.1275, 128), (0.1905, 192)])
+def test_code_is_the_upper_of_the_bobble(tmp_path, load, code):
     _, codes, _, _ = model_codes(tmp_path, profile=[(0.0, 0.0), (track.STEP, 0.0), (track.STEP + track.STEP_RISE, load)])
     assert set(codes[-6:]) == {code}
 
 
 def test_offset_moves_the_balance(tmp_path):
-    # 50 mV at the comparator is 50 uA of sense current, so the bobble moves from 144/152 to 96/104.
-    _, codes, _, _ = model_codes(tmp_path, {**IDEAL, "offset": 0.05})
-    assert codes[-1] == 96
+    # 46 mV at the comparator is 46 uA of sense current, so the DACs balance 104 uA, between count 96 (100 uA)
+    # and count 104 (108 uA).
+    _, codes, _, _ = model_codes(tmp_path, {**IDEAL, "offset": 0.046})
+    assert codes[-1] == 104
 
 
 def test_weak_top_bit_moves_the_balance(tmp_path):
-    # With the top bit at half its weight, 152 gives 88 uA and 248 gives 184 uA, so the code runs to full scale.
+    # With the top bit at half its weight, count 152 sinks 92 uA, and the loop bobbles between 208 (148 uA) and
+    # 216 (156 uA).
     _, codes, _, _ = model_codes(tmp_path, {**IDEAL, "coarse4": 64e-6})
-    assert codes[-1] == 208
+    assert codes[-1] == 216
 
 
 def test_load_at_the_decision(tmp_path):
@@ -288,8 +306,69 @@ def test_bands_pick_the_extremes_in_either_order(order):
     assert found["fine"] == (-1.2, -0.3) and found["coarse"] == (-0.9, 0.1) and found["all"] == (-1.2, 0.1)
 
 
+def ramp_readings(code_of):
+    """Readings of a ramp from 0 to 248 uA in steps of 0.05 uA, with CODE from code_of(sense current in uA)."""
+    found = {}
+    for index in range(4961):
+        sense = index * 0.05
+        found[20000.0 + 1000.0 * index] = (code_of(sense), sense * 1e-3)
+    return found
+
+
+def centred(sense):
+    return round(sense) if sense < 15.5 else 16 + 8 * round((sense - 16) / 8)
+
+
+def half_lsb_low(sense):
+    return math.floor(sense) if sense < 16 else 16 + 8 * math.floor((sense - 16) / 8)
+
+
+def test_centred_band_reads_half_an_lsb_in_both_ranges():
+    found = bands(code_errors(ramp_readings(centred), 15e-6))
+    assert found["fine"] == pytest.approx((-0.5, 0.5)) and found["coarse"] == pytest.approx((-0.5, 0.5))
+    assert worst_error(found) == pytest.approx(0.5)
+
+
+def test_band_half_an_lsb_low_reads_one_lsb():
+    found = bands(code_errors(ramp_readings(half_lsb_low), 15e-6))
+    assert found["fine"] == pytest.approx((-0.95, 0.0)) and found["coarse"] == pytest.approx((-0.99375, 0.0))
+    assert worst_error(found) == pytest.approx(0.99375)
+
+
+def test_handover_reads_in_the_range_of_the_code():
+    rows = code_errors({20000.0: (16, 0.0156), 21000.0: (15, 0.0152), 22000.0: (16, 0.0199)}, 15e-6)
+    assert [row[2] for row in rows] == pytest.approx([0.05, -0.2, -0.4875])
+
+
+def test_worst_error_takes_either_sign():
+    assert worst_error({"all": (-0.7, 0.3)}) == 0.7 and worst_error({"all": (-0.2, 0.6)}) == 0.6
+
+
+def model_ramp(tmp_path, **changes):
+    # 0.1 uA a clock, so a reading can sit up to 0.1 LSB past the band in the fine range.
+    write_parameters(tmp_path / "parameters.txt", {**IDEAL, **changes})
+    return bands(track.model_linearity(tmp_path, tmp_path / "parameters.txt", 2480))
+
+
+def test_model_ramp_is_centred(tmp_path):
+    found = model_ramp(tmp_path)
+    assert -0.6 < found["all"][0] < -0.45 and 0.45 < found["all"][1] < 0.6
+
+
+def test_offset_moves_the_model_ramp_down(tmp_path):
+    # 0.2 mV is 0.2 LSB in the fine range and 0.025 LSB in the coarse range.
+    found = model_ramp(tmp_path, offset=0.2e-3)
+    assert -0.8 < found["fine"][0] < -0.65 and 0.25 < found["fine"][1] < 0.4
+    assert -0.6 < found["coarse"][0] < -0.5
+
+
+def test_model_ramp_without_half_units_reads_one_lsb(tmp_path):
+    found = model_ramp(tmp_path, coarse_half=0.0, fine_half=0.0)
+    assert found["all"][0] > -0.15 and 0.95 < worst_error(found) < 1.1
+
+
 def test_ramp_reaches_full_scale_and_returns():
-    points = ramp()
+    points = ramp(track.STEP, 100)
     assert points[1] == (track.STEP, 0.0) and points[2][1] == 0.248 and points[-1][1] == 0.0
     assert points[2][0] - points[1][0] == pytest.approx(points[3][0] - points[2][0])
 

@@ -7,8 +7,8 @@ chip_current        =  -6.01200e-05 from=  3.85000e-06 to=  5.85000e-06
 total_uw            =  1.106800e+02
 dout_first          =  2.10000e-03
 dout_second         =  1.79900e+00
-sink_first          =  2.40300e+01
-sink_second         =  1.60200e+01
+sink_first          =  2.80300e+01
+sink_second         =  2.00200e+01
 """
 
 
@@ -17,7 +17,7 @@ def test_reads_each_figure():
     assert set(values) == set(FIGURES)
     assert values["total_uw"] == pytest.approx(110.68)
     assert values["dout_first"] == pytest.approx(2.1e-3)
-    assert values["sink_second"] == pytest.approx(16.02)
+    assert values["sink_second"] == pytest.approx(20.02)
 
 
 # TRACKING IN THE WINDOW
@@ -34,10 +34,11 @@ def test_bobble_in_either_order_tracks():
     {"dout_first": 1.8},                           # DEC stuck high
     {"dout_second": 0.0},                          # DEC stuck low
     {"dout_first": 1.8, "dout_second": 0.0},       # DEC of the wrong sign
-    {"sink_first": 16.02},                         # count stuck at 16
-    {"sink_second": 24.03},                        # count stuck at 24
-    {"sink_first": 32.0},                          # bobble one LSB too high
-    {"sink_first": 12.0, "sink_second": 8.0},      # count moving by half an LSB
+    {"sink_first": 20.02},                         # count stuck at 16
+    {"sink_second": 28.03},                        # count stuck at 24
+    {"sink_first": 36.0},                          # bobble one LSB too high
+    {"sink_first": 24.0, "sink_second": 16.0},     # counts 16 and 24 without the half-LSB units
+    {"sink_first": 16.0, "sink_second": 12.0},     # count moving by half an LSB
     {"dout_first": 0.9},                           # DOUT between the rails
 ])
 def test_power_without_tracking_fails(change):

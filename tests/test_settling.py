@@ -67,13 +67,13 @@ def test_logic_levels():
 
 # STEP CHECK ON THE COUNT
 
-def lower(counts):
-    """CODE as the register makes it, the lower of the last two counts, with the first count standing alone."""
-    return [counts[0], *(min(before, after) for before, after in zip(counts, counts[1:]))]
+def upper(counts):
+    """CODE as the register makes it, the upper of the last two counts, with the first count standing alone."""
+    return [counts[0], *(max(before, after) for before, after in zip(counts, counts[1:]))]
 
 
 def steps(counts):
-    return bad_steps(counts, lower(counts))
+    return bad_steps(counts, upper(counts))
 
 
 def test_ramp_has_no_bad_steps():
@@ -106,26 +106,26 @@ def test_skips_are_counted(counts, bad):
 
 
 def test_a_wrong_count_hidden_in_the_bobble_is_counted():
-    # The count should go from 152 to 144 but goes to 160. CODE reads 144, 144, 152, 144 and moves by one LSB
+    # The count should go from 152 to 144 but goes to 160. CODE reads 144, 152, 160, 160 and moves by one LSB
     # at most, while the count jumps back from 160 to 144.
     counts = [144, 152, 160, 144]
-    codes = lower(counts)
-    assert codes == [144, 144, 152, 144]
+    codes = upper(counts)
+    assert codes == [144, 152, 160, 160]
     assert all(legal_step(before, after) for before, after in zip(codes, codes[1:]))
     assert bad_steps(counts, codes) == 1
 
 
 def test_fine_bits_above_the_handover_are_counted():
-    assert bad_steps([144, 152, 152], [144, 144, 152]) == 0
-    assert bad_steps([144, 152, 153], [144, 144, 152]) == 1
+    assert bad_steps([144, 152, 152], [144, 152, 152]) == 0
+    assert bad_steps([144, 152, 153], [144, 152, 153]) == 1
 
 
 @pytest.mark.parametrize("codes", [
-    [144, 152, 144, 152],                # CODE the higher of the bobble
-    [144, 144, 144, 136],                # CODE one clock late
-    [144, 144, 144, 152],
+    [144, 144, 144, 144],                # CODE the lower of the bobble
+    [144, 144, 152, 152],                # CODE one clock late
+    [144, 152, 152, 160],
 ])
-def test_code_that_is_not_the_lower_count_is_counted(codes):
+def test_code_that_is_not_the_upper_count_is_counted(codes):
     assert bad_steps([144, 152, 144, 152], codes) >= 1
 
 

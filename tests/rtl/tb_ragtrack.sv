@@ -49,6 +49,11 @@ module tb_ragtrack;
     return count <= 16 ? 1 : 8;
   endfunction
 
+  // Each DAC sinks half an LSB of its range above the count.
+  function automatic real sink(input logic [7:0] count);
+    return count + (count < 16 ? 0.5 : 4.0);
+  endfunction
+
   function automatic logic [7:0] tracking_code(input logic [7:0] code);
     if (code >= 8'hF8) return 8'hF8;
     if (code >= 8'h10) return {code[7:3], 3'b000};
@@ -87,7 +92,7 @@ module tb_ragtrack;
     if (RST_N && release_falls < 3) release_falls += 1;
     if (TEST) begin
       test_count = test_at_fall ? tracking_code(FCODE) : next_count(tracking_code(FCODE), DOUT);
-      test_code  = test_count < tracking_code(FCODE) ? test_count : tracking_code(FCODE);
+      test_code  = test_count > tracking_code(FCODE) ? test_count : tracking_code(FCODE);
     end else if (test_at_fall) begin
       test_code = test_count;
     end
@@ -171,10 +176,10 @@ module tb_ragtrack;
             fail($sformatf("count moved from %0d to %0d, more than one LSB", last_count, count));
           else if (delta != want)
             fail($sformatf("count moved from %0d to %0d on decision %b", last_count, count, last_decision));
-          if ((last_load - last_count > up_step(last_count) && delta < 0) ||
-              (last_count - last_load > down_step(last_count) && delta > 0))
+          if ((last_load - sink(last_count) > up_step(last_count) && delta < 0) ||
+              (sink(last_count) - last_load > down_step(last_count) && delta > 0))
             fail($sformatf("count moved from %0d to %0d, away from %0.2f mA", last_count, count, last_load));
-          if (CODE !== (count < last_count ? count : last_count))
+          if (CODE !== (count > last_count ? count : last_count))
             fail($sformatf("CODE %0d after the count moved from %0d to %0d", CODE, last_count, count));
           if (last_count == 8'd15 && count == 8'd16) handovers_up += 1;
           if (last_count == 8'd16 && count == 8'd15) handovers_down += 1;
@@ -183,7 +188,7 @@ module tb_ragtrack;
         // CODE, DECISION AND FLAGS
         if (count > 8'hF8 || (count >= 8'h10 && count[2:0] != 3'b000))
           fail($sformatf("count %0d is not a tracking code", count));
-        margin = load_ma - count;
+        margin = load_ma - sink(count);
         if ((margin > TIE && !DOUT) || (margin < -TIE && DOUT))
           fail($sformatf("DOUT %b with the count at %0d and %0.2f mA", DOUT, count, load_ma));
         if (OVR !== (count == 8'hF8 && DOUT))
@@ -309,12 +314,12 @@ module tb_ragtrack;
         fail($sformatf("count %0d CODE %0d OVR %b beyond full scale", {dut.C, dut.F}, CODE, OVR));
     end
 
-    // Just below 0xF8 the count bobbles and CODE holds the lower code
+    // Just below 0xF8 the count bobbles and CODE holds the upper code
     set_load(247.9, 1'b1);
     clocks(12);
     for (step = 0; step < 8; step += 1) begin
       clocks(1);
-      if (CODE != 8'hF0 || ({dut.C, dut.F} != 8'hF0 && {dut.C, dut.F} != 8'hF8))
+      if (CODE != 8'hF8 || ({dut.C, dut.F} != 8'hF0 && {dut.C, dut.F} != 8'hF8))
         fail($sformatf("count %0d CODE %0d at 247.9 mA", {dut.C, dut.F}, CODE));
     end
     set_load(250.0, 1'b1);

@@ -7,6 +7,7 @@ module tb_ragtrack_ctrl;
   logic [7:0] FCODE = 8'h00;
   logic [4:0] C;
   logic [2:0] F;
+  logic       COARSE_HALF, FINE_HALF;
   logic [7:0] CODE;
   logic       RANGE, OVR, DOUT;
 
@@ -30,9 +31,9 @@ module tb_ragtrack_ctrl;
   endtask
 
   task automatic check_known;
-    if ((^{C, F, CODE, RANGE, OVR, DOUT}) === 1'bx) begin
-      $display("UNKNOWN %s C=%b F=%b CODE=%b RANGE=%b OVR=%b DOUT=%b at %0t",
-               case_name, C, F, CODE, RANGE, OVR, DOUT, $time);
+    if ((^{C, F, COARSE_HALF, FINE_HALF, CODE, RANGE, OVR, DOUT}) === 1'bx) begin
+      $display("UNKNOWN %s C=%b F=%b COARSE_HALF=%b FINE_HALF=%b CODE=%b RANGE=%b OVR=%b DOUT=%b at %0t",
+               case_name, C, F, COARSE_HALF, FINE_HALF, CODE, RANGE, OVR, DOUT, $time);
       unknowns      += 1;
       case_failures += 1;
     end
@@ -40,6 +41,8 @@ module tb_ragtrack_ctrl;
 
   task automatic expect_state(input logic [7:0] dac, input logic [7:0] code, input logic ovr);
     check("DAC", {C, F}, dac);
+    check("COARSE_HALF", COARSE_HALF, dac >= 8'd16);
+    check("FINE_HALF", FINE_HALF, dac < 8'd16);
     check("CODE", CODE, code);
     check("RANGE", RANGE, code >= 8'd16);
     check("OVR", OVR, ovr);
@@ -100,11 +103,11 @@ module tb_ragtrack_ctrl;
       check("count", {C, F}, 8'd16 + 8'd8 * step);
       check("fine", F, 3'd0);
     end
-    expect_state(8'hF8, 8'hF0, 1'b1);
+    expect_state(8'hF8, 8'hF8, 1'b1);
     clocks(5, 1'b1);
     expect_state(8'hF8, 8'hF8, 1'b1);
     clocks(1, 1'b0);
-    expect_state(8'hF0, 8'hF0, 1'b0);
+    expect_state(8'hF0, 8'hF8, 1'b0);
     end_case;
 
     // HANDOVER UP AND DOWN
@@ -112,20 +115,20 @@ module tb_ragtrack_ctrl;
     reset;
     clocks(2, 1'b0);
     clocks(15, 1'b1);
-    expect_state(8'h0F, 8'h0E, 1'b0);
+    expect_state(8'h0F, 8'h0F, 1'b0);
     for (step = 0; step < 3; step += 1) begin
       clocks(1, 1'b1);
-      expect_state(8'h10, 8'h0F, 1'b0);
+      expect_state(8'h10, 8'h10, 1'b0);
       clocks(1, 1'b0);
-      expect_state(8'h0F, 8'h0F, 1'b0);
+      expect_state(8'h0F, 8'h10, 1'b0);
     end
     clocks(1, 1'b1);
     clocks(1, 1'b1);
-    expect_state(8'h18, 8'h10, 1'b0);
+    expect_state(8'h18, 8'h18, 1'b0);
     clocks(1, 1'b0);
-    expect_state(8'h10, 8'h10, 1'b0);
+    expect_state(8'h10, 8'h18, 1'b0);
     clocks(1, 1'b0);
-    expect_state(8'h0F, 8'h0F, 1'b0);
+    expect_state(8'h0F, 8'h10, 1'b0);
     end_case;
 
     // TEST MODE WITH A NON-TRACKING CODE
@@ -147,7 +150,7 @@ module tb_ragtrack_ctrl;
     clocks(1, 1'b1);
     expect_state(8'h10, 8'h10, 1'b0);
     clocks(1, 1'b0);
-    expect_state(8'h0F, 8'h0F, 1'b0);
+    expect_state(8'h0F, 8'h10, 1'b0);
     end_case;
 
     // TEST MODE ABOVE FULL SCALE
@@ -168,7 +171,7 @@ module tb_ragtrack_ctrl;
     clocks(2, 1'b1);
     expect_state(8'hF8, 8'hF8, 1'b1);
     clocks(1, 1'b0);
-    expect_state(8'hF0, 8'hF0, 1'b0);
+    expect_state(8'hF0, 8'hF8, 1'b0);
     end_case;
 
     $display("failures %0d", failures);

@@ -28,7 +28,7 @@ module tb_reset;
     endcase
   endfunction
 
-  logic [5:0] unknown [PHASES];           // CODE, RANGE, OVR, DOUT, C, F
+  logic [7:0] unknown [PHASES];           // CODE, RANGE, OVR, DOUT, C, F, COARSE_HALF, FINE_HALF
 
   // ONE INSTANCE A RELEASE PHASE
   // Every register of an instance starts unknown. RST_N is unknown too until it falls.
@@ -37,6 +37,7 @@ module tb_reset;
     logic       decision = 1'b0;
     logic [4:0] C;
     logic [2:0] F;
+    logic       COARSE_HALF, FINE_HALF;
     logic [7:0] CODE;
     logic       RANGE, OVR, DOUT;
     integer     seed = 17 + index;
@@ -44,7 +45,8 @@ module tb_reset;
 
     ragtrack_ctrl dut (
       .CLK(CLK), .RST_N(reset_n), .DEC(decision), .TEST(1'b0), .FCODE(8'h5A),
-      .C(C), .F(F), .CODE(CODE), .RANGE(RANGE), .OVR(OVR), .DOUT(DOUT)
+      .C(C), .F(F), .COARSE_HALF(COARSE_HALF), .FINE_HALF(FINE_HALF),
+      .CODE(CODE), .RANGE(RANGE), .OVR(OVR), .DOUT(DOUT)
     );
 
     // Decisions after each rising edge, three in four of them up so that the count climbs past the handover.
@@ -54,21 +56,22 @@ module tb_reset;
     end
 
     initial begin
-      unknown[index] = 6'b0;
+      unknown[index] = 8'b0;
       name = $sformatf("release_%0dns", release_ns(index));
       #(ASSERT_NS) reset_n = 1'b0;
       #(RELEASE_EDGE + release_ns(index) - ASSERT_NS) reset_n = 1'b1;
     end
 
     initial begin : check
-      logic [5:0] now;
+      logic [7:0] now;
       #(ASSERT_NS + SETTLE_NS);
       while ($time < END_NS) begin
         now = {(^CODE) === 1'bx, RANGE === 1'bx || RANGE === 1'bz, OVR === 1'bx || OVR === 1'bz,
-               DOUT === 1'bx || DOUT === 1'bz, (^C) === 1'bx, (^F) === 1'bx};
+               DOUT === 1'bx || DOUT === 1'bz, (^C) === 1'bx, (^F) === 1'bx,
+               COARSE_HALF === 1'bx || COARSE_HALF === 1'bz, FINE_HALF === 1'bx || FINE_HALF === 1'bz};
         if (now & ~unknown[index])
-          $display("UNKNOWN %s at %0d ns CODE=%b RANGE=%b OVR=%b DOUT=%b C=%b F=%b",
-                   name, $time, CODE, RANGE, OVR, DOUT, C, F);
+          $display("UNKNOWN %s at %0d ns CODE=%b RANGE=%b OVR=%b DOUT=%b C=%b F=%b COARSE_HALF=%b FINE_HALF=%b",
+                   name, $time, CODE, RANGE, OVR, DOUT, C, F, COARSE_HALF, FINE_HALF);
         unknown[index] = unknown[index] | now;
         #(STRIDE_NS);
       end
@@ -81,7 +84,7 @@ module tb_reset;
     #(END_NS + STRIDE_NS);
     total = 0;
     for (int index = 0; index < PHASES; index++) begin
-      $display("CASE release_%0dns %s", release_ns(index), unknown[index] == 6'b0 ? "pass" : "fail");
+      $display("CASE release_%0dns %s", release_ns(index), unknown[index] == 8'b0 ? "pass" : "fail");
       total += $countones(unknown[index]);
     end
     $display("unknown_outputs %0d", total);
