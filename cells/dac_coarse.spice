@@ -1,4 +1,4 @@
-.subckt dac_coarse VDD VSS IREF VCN VS C0 C1 C2 C3 C4
+.subckt dac_coarse VDD VSS IREF VCN VS C0 C1 C2 C3 C4 HALF
 
 * REFERENCE
 Xref0 IREF IREF VCN VDD VSS dac_coarse_unit
@@ -45,8 +45,11 @@ Xb4u13 VS IREF VCN C4 VSS dac_coarse_unit
 Xb4u14 VS IREF VCN C4 VSS dac_coarse_unit
 Xb4u15 VS IREF VCN C4 VSS dac_coarse_unit
 
+* HALF STEP
+Xhalf VS IREF VCN HALF VSS dac_coarse_half
+
 * WIRE LOADS
-Cwire_iref IREF VSS 60f  $ gate line across 33 cells
+Cwire_iref IREF VSS 60f  $ gate line across 33 cells and the half cell
 Cwire_vcn VCN VSS 60f
 Cwire_vs VS VSS 80f  $ output bus to the sense node
 .ends
@@ -55,4 +58,10 @@ Cwire_vs VS VSS 80f  $ output bus to the sense node
 Xbottom DRAIN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 8 uA at gm/ID 14, sigma(I)/I 0.25 %, vdsat 0.12 V
 Xswitch TAP SEL DRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few mV when on
 Xcascode OUT VCN TAP VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 20, vdsat 0.08 V
+.ends
+
+.subckt dac_coarse_half OUT GATE VCN SEL VSS
+Xbottom DRAIN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 4 uA, half the unit at its length and density
+Xswitch TAP SEL DRAIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the unit's
+Xcascode OUT VCN TAP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half the unit's
 .ends

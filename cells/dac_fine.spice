@@ -1,4 +1,4 @@
-.subckt dac_fine VDD VSS IFINE VCN VS F0 F1 F2
+.subckt dac_fine VDD VSS IFINE VCN VS F0 F1 F2 HALF
 
 * REFERENCE
 Xref0 IFINE IFINE VCN VDD VSS dac_fine_unit
@@ -23,6 +23,9 @@ Xb2u1 VS IFINE VCN F2 VSS dac_fine_unit
 Xb2u2 VS IFINE VCN F2 VSS dac_fine_unit
 Xb2u3 VS IFINE VCN F2 VSS dac_fine_unit
 
+* HALF STEP
+Xhalf VS IFINE VCN HALF VSS dac_fine_half
+
 * WIRE LOADS
 Cwire_ifine IFINE VSS 30f
 Cwire_vcn VCN VSS 20f
@@ -33,4 +36,10 @@ Cwire_vs VS VSS 30f
 Xbottom DRAIN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1 uA, the coarse density, sigma(I)/I 0.7 %
 Xswitch TAP SEL DRAIN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ coarse switch scaled by 1/8
 Xcascode OUT VCN TAP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ coarse cascode scaled by 1/8
+.ends
+
+.subckt dac_fine_half OUT GATE VCN SEL VSS
+Xbottom DRAIN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.5 uA at twice the length, because 2.5/10 ran 10 % low from its narrow width
+Xswitch TAP SEL DRAIN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the unit's W/L, since half its width is below the kit's 0.42 um
+Xcascode OUT VCN TAP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the unit's
 .ends

@@ -3,8 +3,8 @@
 
 * BIAS AND DACS
 Xbias VDD VSS IREF VCN IFINE ITAIL ITRIM bias
-Xcoarse VDD VSS IREF VCN VS C0 C1 C2 C3 C4 dac_coarse
-Xfine VDD VSS IFINE VCN VS F0 F1 F2 dac_fine
+Xcoarse VDD VSS IREF VCN VS C0 C1 C2 C3 C4 COARSE_HALF dac_coarse
+Xfine VDD VSS IFINE VCN VS F0 F1 F2 FINE_HALF dac_fine
 
 * COMPARATOR
 Xmux VDD VSS VS VL TEST IREF INP INN inmux
