@@ -200,13 +200,16 @@ Xsar3 X1 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 Xsar4 X2 CLKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * LATCH BUFFERS
-* Each StrongARM output drives two inverters, so its load does not depend on the state that the SR latch holds.
+* The first inverter of each side takes its PMOS source from the other StrongARM output, so it rises only once
+* its own output is a PMOS threshold below the other. Fed from VDD, it passed the winner's dip to the SR latch as
+* a second set or reset (0.8 V at ss and 125 C, while both outputs fall together). Both outputs keep equal loads,
+* and the second inverter of each side keeps the SR latch's state off them.
 Xsetn0 Q1B Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsetp0 Q1B Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsetp0 Q1B Q1 Q2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 1.68 um gained 0.6 ns at ss and 125 C
 Xsetn1 SETN Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsetp1 SETN Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xresetn0 Q2B Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xresetp0 Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xresetp0 Q2B Q2 Q1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 1.68 um gained 0.6 ns at ss and 125 C
 Xresetn1 RESETN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xresetp1 RESETN Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
