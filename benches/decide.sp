@@ -43,7 +43,7 @@ xload dec 0 0 vdd vdd decbar sky130_fd_sc_hd__inv_1
 save v(clk) v(dec) v(mid)
 tran 1n 4.6u
 
-* DEC can cross more than once at 1 mV overdrive, so benches/decision_time.py times its last crossing.
+* benches/decision_time.py times DEC's last crossing in the high half of each clock and counts every crossing there.
 set wr_singlescale
 set wr_vecnames
 wrdata decision_waves.txt v(clk) v(dec) v(mid)

@@ -2,6 +2,7 @@ import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 WAVES = "decision_waves.txt"
 COLUMNS = ("time", "v(clk)", "v(dec)", "v(mid)")
@@ -11,6 +12,12 @@ SETTLED = (1, -1)            # the overdrive flips every clock, so DEC rises at 
 
 class WaveError(ValueError):
     pass
+
+
+class Decision(NamedTuple):
+    delay: float             # from CLK's rising crossing to DEC's last crossing
+    sense: int               # +1 if DEC settled high, -1 if low
+    crossings: int           # DEC's crossings between the rising and the falling clock edge
 
 
 def read_waves(path):
@@ -47,8 +54,8 @@ def crossings(rows, column, level):
 
 
 def decision_times(rows, first_edge=FIRST_EDGE):
-    """For each rising clock edge from first_edge on, the time from CLK's crossing to DEC's last crossing before
-    the falling edge, and the direction in which DEC settled. A DEC that glitches counts to its last crossing."""
+    """A Decision for each rising clock edge from first_edge on. A DEC that glitches is timed to its last crossing
+    before the falling edge, and every crossing in that half of the clock is counted."""
     half = rows[0][3]
     clock = crossings(rows, 1, half)
     decisions = crossings(rows, 2, half)
@@ -63,7 +70,7 @@ def decision_times(rows, first_edge=FIRST_EDGE):
         if not inside:
             raise WaveError(f"DEC does not change after the clock edge at {edge * 1e6:.3f} us")
         last, sense = inside[-1]
-        results.append((last - edge, sense))
+        results.append(Decision(last - edge, sense, len(inside)))
     if not results:
         raise WaveError(f"no rising clock edge after {first_edge * 1e6:g} us")
     return results
@@ -71,7 +78,7 @@ def decision_times(rows, first_edge=FIRST_EDGE):
 
 def check_directions(results, expected=SETTLED):
     """Fails unless DEC settled the way the bench's overdrive asks at each measured edge."""
-    found = tuple(sense for _, sense in results)
+    found = tuple(result.sense for result in results)
     if found != tuple(expected):
         raise WaveError(f"DEC settled {found} at the measured edges, where the overdrive asks for {tuple(expected)}")
     return results
@@ -85,10 +92,12 @@ def main():
         results = check_directions(decision_times(read_waves(Path(folder) / WAVES)))
     except WaveError as error:
         sys.exit(f"decision_time: {error}")
-    for delay, sense in results:
-        print(f"{'rising' if sense > 0 else 'falling'}_ns = {delay * 1e9:.4f}")
-    for delay, _ in results:
-        print(f"time_ns = {delay * 1e9:.4f}")
+    for result in results:
+        print(f"{'rising' if result.sense > 0 else 'falling'}_ns = {result.delay * 1e9:.4f}")
+    for result in results:
+        print(f"time_ns = {result.delay * 1e9:.4f}")
+    for result in results:
+        print(f"crossings = {result.crossings}")
 
 
 if __name__ == "__main__":
