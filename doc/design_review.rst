@@ -137,7 +137,7 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
 Review of the whole design
 --------------------------
 
-The whole design was read as it stood, rerun on a clean clone on 8 cores and pinned to two, and run on load cases beyond the locked step and on the waveforms of VS, VL and DEC. The rows below are those on run cost and on figures that could not fail. The other findings of that review (the error band, DAC settling at the decision edge, the latch's glitch at 1 mV and the layout) are taken up on their own.
+The whole design was read as it stood, rerun on a clean clone on 8 cores and pinned to two, and run on load cases beyond the locked step and on the waveforms of VS, VL and DEC. The rows below are those on run cost, on figures that could not fail, on the error band, on DAC settling at the decision edge and on the latch's glitch at 1 mV. The findings on the layout (R24 to R27) are taken up on their own.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +178,16 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
      - low
      - ``make common_mode`` measures the trimmed offset at 4, 16, 150 and 250 mV below VDD on the 20 mismatch samples at tt. It moved by at most 0.0169 mV against 0.02 mV, so the offset rows keep the 150 mA point (design notes, trimmed offset over the input common mode).
      - the run of ``make common_mode`` recorded in the design notes, ``tests/test_common_mode.py``
+   * - R22
+     - The model's linearity record read -1.17 to -1.25 LSB in the fine range and down to -1.03 LSB in the coarse range at every corner, because CODE was the lower of the bobble and the offset adds to it. Full scale read 240, and a load of 15.9 mA read 15.
+     - high
+     - Each DAC has a half-LSB unit (4 uA in the coarse array, 0.5 uA in the fine array, each on its array's gate line from the bias), which the logic selects with the range of the count, and CODE holds the upper of the last two counts. Count n sinks n plus half an LSB of its range, so the upper count of the bobble is the nearer to the sense current. The DACs cannot sink less than the count, so the offset is added, and count 16 (20 uA) still sinks more than count 15 (15.5 uA). The RTL, the logic bench, the reset test, the flow, the model and the power bench's window (counts 16 and 24 about 24 mA) follow.
+     - project row model_linearity on ``track.ramp_error_lsb`` at every corner, the half-LSB units' systematic and sigma rows on the dacmm bench, ``tests/test_model_parts.py`` (a centred band and one half an LSB low, both ranges and the handover), ``tests/rtl/``
+   * - R23
+     - At ss and 125 C with 1 mV of overdrive DEC rose 16.8 ns after the clock edge, fell at 20.0 ns and rose again at 27.5 ns. Both StrongARM outputs fall together before the latch regenerates, and the winner's dip to 0.82 V crossed its buffer's threshold, so the SR latch was set and reset together.
+     - medium
+     - The first buffer inverter of each side takes its PMOS source from the other StrongARM output, so it switches only once its own output is a PMOS threshold below the other. The layout follows, with equal drops on Q1 and Q2. The decision time is 32.5 ns worst (ss_hot), against 100 ns.
+     - project row decision_crossings on ``decide.crossings`` at every corner and drop in both configurations, ``tests/test_decision_time.py`` (one and three crossings, in either order)
    * - R28
      - The guard against ngspice dropping the loads' noise accepted a resistor share of zero.
      - low

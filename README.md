@@ -124,7 +124,8 @@ The project needs these tools on the machine:
 - Yosys with read_slang, and Icarus Verilog.
 - OpenROAD and OpenROAD-flow-scripts with the sky130hd platform in `FLOW_HOME`.
 - Magic, netgen and KLayout, which signoff runs for the drawn core, and KLayout's Python module in `PYTHON_EXE` for the layout picture.
-- The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk, and matplotlib for `make datasheet`.
+- The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk, which `.ci/run` installs from PyPI when they are missing.
+- matplotlib, which `make datasheet` and `make linearity` need to draw their plots. A fresh machine lacks it and CI draws no plot, so install it by hand with `python3 -m pip install matplotlib`.
 
 ## Layout of the repository
 
