@@ -84,6 +84,7 @@ XMtrim ITRIM ITRIM 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=8 m=17 ad=0.435 as=0.435 
 op
 set high = "$&v(rail)"
 destroy all
+echo > dac_step_settled.txt
 foreach code 15 16 24 120 128 144 152 240 248
   let coarse = floor($code / 8)
   let fine = $code % 8
