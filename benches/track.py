@@ -26,6 +26,7 @@ CLOCKS = 45                  # clocks after the step, five past the settling row
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TRIM_VOTES = 1               # the simulation is noise-free, so one decision is the majority of any number
 GAIN_CODE = 152
+GAIN_CURRENT = 156e-6        # A, code 152 and its range's half-LSB unit
 MAX_STEP = "50n"
 SUPPLY = ["Rsupply source supply_mid 0.2", "Lsupply supply_mid rail 2n"]
 
@@ -205,7 +206,8 @@ def block_results(settings, folder, netlist, nominal):
 
 
 def gain(session, chip, code, vdd, temp):
-    """DAC gain from IREF at the corner, from an operating point with the DAC code on FCODE through the test mux."""
+    """DAC gain from IREF at the corner, from an operating point with the DAC code on FCODE through the test mux, which
+    selects the half-LSB unit of the code's range as tracking does."""
     session.command(f"option temp={temp}")
     chip.supply(vdd, ramp=False)
     chip.test("always")
@@ -213,7 +215,7 @@ def gain(session, chip, code, vdd, temp):
     chip.drive("fcode", 8, GAIN_CODE)
     session.command("op")
     current = (session.vector("rail")[0] - session.vector("vs")[0]) / 1e3
-    print(f"gain_error_pct = {(current / (GAIN_CODE * 1e-6) - 1) * 100:.4f}")
+    print(f"gain_error_pct = {(current / GAIN_CURRENT - 1) * 100:.4f}")
 
 
 def load_step(session, chip, vdd, end, test_end=None):

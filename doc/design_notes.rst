@@ -18,6 +18,72 @@ Mismatch of devices written with m
 PMOS headroom at ss_cold
    The bias PMOS needs 1.2 to 1.3 V of VSG at ss_cold (operating points of a scratch copy of the dacmm deck), which leaves about 0.5 V for the master branch. The PMOS runs in weak inversion, and the DAC bottom devices run at a low VDS (W=40, L=10), for this reason.
 
+Fine half-LSB unit from a narrow device
+   The half-LSB units centre the error band (the entry under the logic below). The fine array's 0.5 uA unit was first half the fine unit's width at its length (2.5/10), and ran 10 % low from its narrow width: half_fine_lsb read -0.047 to -0.057 LSB and missed its systematic row of 0.05 LSB at ss (``signoff sim signoff/ragtrack.toml dacmm --corner C --samples 0``). It is now the unit's width at twice the length (5/20), at the same inversion level, and reads +0.008 to +0.010 LSB. Its switch is half the unit's W/L at 0.5/1, because half its width would be below the kit's 0.42 um. The coarse unit's half (20/10) reads within 0.0032 LSB.
+
+Coarse DAC still moving at the decision edge
+   The hold-out step to 150 mA at ff_hot showed the coarse array sinking about 1.5 uA away from its settled current when the comparator decided, 0.5 us after the move. A scratch transient of the bias and both DACs alone (ideal 16 uA IREF, 1 kohm replica, code 144 with C0 toggled every 1 us with 2 ns edges) showed the cause. A unit's switch sits between its bottom device and its cascode, so an off unit has its bottom drain at 0 V, and one that turns on lifts it into saturation. The bottom device's gate charge changes with it, and the coarse gate line (IREF, about 75 pF behind the reference's 1/gm of about 4.5 kohm) jumps and decays:
+
+   .. list-table:: Scratch transient of bias and DACs at code 144 with C0 toggled, before the mend
+      :header-rows: 1
+
+      * - Corner
+        - IREF jump
+        - Time constant
+        - Error at the decision edge
+        - A clock later
+      * - tt
+        - +2.43 mV
+        - 0.355 us
+        - +1.38 uA
+        - +0.33 uA
+      * - ff_hot
+        - +3.07 mV
+        - 0.40 us
+        - +1.69 uA
+        - +0.51 uA
+
+   With the centred band the 150 mA point sits 2 uA above count 144 (148 uA), so this residual decided the wrong way. ``signoff sim signoff/ragtrack.toml track --corner ss_hot --samples 0`` before the mend (commit e727c6c) stepped the count 136, 144, 136, 144, 152 on the climb, and CODE read 144 on two clocks of the bobble, where the model read 152 (code_diff_lsb 1).
+
+   - Smaller bottom devices settle the line faster, since its time constant is the gates' capacitance over the reference's gm. A quarter-area unit (20/5) cut the residual to 0.04 and 0.08 uA at tt and ff_hot in the scratch run, but it doubles the unit's sigma, and the 16 uA handover error, almost all coarse, would pass its budget of 0.085 LSB. Holding the sigma needs W L in proportion to the square of gm/ID, which lifts IREF by about 0.3 V and takes the bias master's headroom at ss_cold (an estimate, not simulated).
+   - Steering the off units' current to the supply would keep every drain where it is but cost hundreds of uW against the power row.
+   - An active drive of the gate line would be a feedback amplifier with its own stability row, and was not needed.
+
+   Each coarse cell (``dac_coarse_cell``, and the half-LSB cell) now has a cancelling gate on IREF, an NMOS of 12/10 (6/10 in the half cell) with its source and drain on the cell's inverted select, whose channel forms as the cell turns on and takes up the charge that the bottom gate gives off. A clearing NMOS (1.5/1) pulls the drain of a cell that turns off to 0 V in about the time that an on drain takes to rise. Without it the off drain decayed in about 50 ns through its own bottom device while the cancelling gate acted in 1.5 ns, and the reference rectified the IREF spikes of up to 30 mV at the 120/128 moves and pumped IREF down by 0.3 mV (-0.06 LSB). A faster clearing device (1/0.15 or 2/0.5) turned the 120/128 error to +0.026 to +0.031 LSB. The inverter of each cell is 2/0.5 and 4/0.5, because at 0.15 um an on cell leaked 0.4 uA at ff_hot (7 uA at code 144). The two references keep the plain unit. Cancelling widths of 10 and 14 um gave 0.057 and 0.067 LSB worst, 11 and 13 um 0.033 to 0.037 LSB, and 12 um 0.021 LSB, so the mend rests on the kit's quasi-static charge split in moderate inversion at L = 10. The array's wire estimates rose by a third (IREF and VCN 80 fF, VS 100 fF).
+
+   The new DAC step bench (``benches/dac_step.sp``, ``benches/dac_step.py``) drives the bias, both DACs and the input mux, with the comparator's input capacitance on INP and INN, the rail's 0.2 ohm, 2 nH and decoupling, VS on the 1 kohm replica, and the ten DAC pins through 1 kohm with 1 ns edges. It runs the 15/16 bobble, 16 to 24, and the 120/128, 144/152 and 240/248 bobbles, each after five clocks that settle the jump to its first code, and compares the current 0.5 us after every move with the operating point of the same code. The project row dac_settling holds the worst at 0.05 LSB of the range.
+
+   .. list-table:: ``signoff sim signoff/ragtrack.toml dac_step --corner C --samples 0``, worst residual, before (commit 9763912) and after (commit 2b21101) the mend
+      :header-rows: 1
+
+      * - Corner
+        - Before
+        - After
+        - After, worst of 15/16, 120/128, 144/152 and 240/248
+      * - tt
+        - 0.288 LSB
+        - 0.0200 LSB
+        - +0.014, +0.020, +0.006, +0.008 LSB
+      * - ss_cold
+        - 0.244 LSB
+        - 0.0211 LSB
+        - +0.013, +0.021, +0.004, +0.005 LSB
+      * - ss_hot
+        - 0.348 LSB
+        - 0.0162 LSB
+        - +0.010, -0.016, -0.004, -0.007 LSB
+      * - ff_hot
+        - 0.356 LSB
+        - 0.0140 LSB
+        - +0.014, +0.010, -0.007, +0.011 LSB
+
+   The traces of IREF, VCN, IFINE and the DAC current less its settled value were read around every bobble at each corner, before and after. IREF sat 0.6 to 1.3 mV off at the decision edges and now sits within 0.1 mV, with spikes of up to 30 mV at the 120/128 moves that settle within nanoseconds. IFINE follows IREF through the bias and now sits within 0.12 mV. VCN is still 1.3 to 9 mV off at the decision edges, the cascodes' charge on a weakly driven line, and this is most of the 0.005 to 0.01 LSB that remains. After long holds the transient's current matches the operating point to about 1 nA. The same track run on the mended circuit (commit a66f58c) then climbed 136, 144, 152 and bobbled 144/152 with CODE 152 from clock 34 to the end, as the model did (code_diff_lsb 0).
+
+   The mend adds no bias current. A 0 V source on the coarse array's new supply pin (a scratch copy of the DAC step deck) read 0.1 nA static at tt, 0.15 uA in a one-bit bobble such as the power bench's 16/24 window, and 3.9 uA (7 uW) in the 120/128 bobble, where every cell switches.
+
+Stretch handover figures on new mismatch draws
+   The handover figures at 30 samples moved with the mend although no device that carries the DACs' current changed size (``signoff sim signoff/ragtrack.toml dacmm --corner tt -j 2``, 30 samples at -40 C): the 15 uA error from 0.0623 to 0.0694 LSB and the handover step from 0.0643 to 0.0713 LSB, while the 16 uA error fell from 0.0549 to 0.0331 LSB. ngspice hands out mismatch draws in netlist order, and the new devices of the coarse array shift the draws of every device after them. At 300 samples of copies of each commit the figures agree within the estimate's error of about 4 %: the 15 uA error 0.0662, 0.0665 and 0.0662 LSB, the 16 uA error 0.0465, 0.0465 and 0.0414 LSB, and the step 0.0655, 0.0638 and 0.0676 LSB at commits 1b11798, 215fb4a and 2b21101. The two stretch rows at 0.0555 LSB stay missed, and the design budgets of 0.085 LSB and the specification's 0.1111 LSB are met.
+
 Comparator
 ----------
 
@@ -143,6 +209,218 @@ DEC crosses three times at 1 mV overdrive
    - A scratch hazard: after copying the build folder into another working copy, make took the copied layout as newer than the changed netlist, and ``signoff sim`` simulated the stale extraction with unnamed nets and plausible numbers although LVS did not match. The layout must be written again (``layout/cmp_core.py``) after such a copy.
 
 
+Logic
+-----
+
+Tolerance on transistors
+   With reltol=1e-3 the count jumped from 7 to 10 on the standard cells, so every run that holds the logic keeps reltol=1e-4.
+
+Port order after synthesis
+   read_slang writes the module's ports in another order, so the converter takes the port order of the SPICE subcircuit as an argument.
+
+Flip-flop upsets on the kit's plain cells
+   At ss_cold the track bench read CODE 13 on an idle clock with the count at 0 in both CI runs, and the count skipped 112 after the step in the review's CI run. A scratch batch run of the first 16 us of the track deck at ss_cold (trim code 31, the kit's plain cells) read CODE 13 from 14.1 to 14.6 us. There the storage nodes of three CODE flip-flops (dfrtn_1, slave side) rose from 0 to 1.53 V within one time step of 2.4 ns, 45 ns after the rising clock edge, while CLK, D, RESET_B and the rail stood still.
+
+   - One dfrtn_1 alone, driven with the pin waveforms of that run (CLK, D, RESET_B and the rail), held its state, as the plain cell and as the extracted one.
+   - The same deck with ngspice's Sparse solver in place of KLU upset a count flip-flop 50 ns after the same edge instead, and CODE read 3.
+   - CLK reaches all 19 clock pins on one net with 1.2 ns from 20 to 80 %, within the 1.5 ns for which the cells are characterised.
+
+   The upsets are therefore numerical, in the solve of the whole circuit, on storage nodes that the plain cells hold by gate capacitance alone, and not a race in the circuit or the logic. The benches now simulate the standard cells from their extracted layouts, with junction areas and wiring capacitance, which ``make logic`` extracts into ``build/stdcells.spice`` for every cell of the synthesised netlist. The same 16 us with those cells read 0 on every idle clock, and ``signoff sim signoff/ragtrack.toml track --corner CORNER --samples 0`` read bad_steps 0 and idle_code_max 0 at tt, ss_cold, ss_hot and ff_hot (the runs of the budget table below).
+
+Test visits of one falling edge
+   The first runs of the logic bench (``tests/rtl/tb_ragtrack.sv`` on the RTL in Icarus) expected the count to leave test at FCODE clamped, and five random test visits in the three seeds left it one step lower (200 after FCODE 0xD1, for example). TEST is sampled for the hold, so the first falling edge in test still steps from FCODE clamped, by the decision with the inputs shorted, and the count holds only from the second edge. A visit over one falling edge therefore leaves the count one step from FCODE clamped. The power bench relies on that step (16 to 24 uA), so the logic was left as it is. The bench now expects the step after a visit of one edge, with the test decision set both ways, and every directed exit holds TEST over four falling edges.
+
+OVR in the low half below full scale
+   At 247.9 mA the count bobbles between 0xF0 and 0xF8 and CODE holds 0xF0. When the count steps up to 0xF8, DOUT still holds the decision that moved it, so OVR is high for that low half and falls with the next decision. This is OVR as defined (the count at 0xF8 and the comparator asking for more). The bench's first check, which wanted OVR low all through at 248 mA, was wrong. A host that samples OVR after the falling edge sees it on every other clock there, while CODE reads 0xF0. The bench now holds OVR to its definition in both halves of every clock.
+
+Routed logic in the benches
+   The track, trim and power benches simulate the logic as the stock OpenROAD flow routed it. ``make logic`` runs ``flow/run.sh`` into ``build/flow`` and converts the flow's final netlist, which holds the clock tree (three clkbuf_8 and a small inverter as a dummy load), a buffer on every input but CLK, the drivers that repair_design put on the DAC gate lines, one hold buffer (dlygate4sd3_1) and the tie cell, and it extracts every cell that the netlist uses. The final netlist leaves out the 31 tap and 265 fill cells. Their SPICE in the kit holds no device, and the wells that they tie are the body pins that the netlist already puts on the rails, so the netlist without them holds every transistor that is drawn. The platform fills with fill cells alone, so no decap cell is placed. A decap cell has transistors, so the converter reads the final DEF and stops when the layout places a cell with devices that the netlist leaves out.
+
+   ``signoff sim signoff/ragtrack.toml flow``, run on the flow's own synthesis with every port buffered, read no routing or DRC violation (detailed router, antenna check and the platform's KLayout deck), a worst setup slack of 97.12 ns (C1 against its 100 ns after the falling edge, slow corner) and a worst hold slack of 0.0998 ns (removal of the synchronised reset at the count flip-flops, fast corner), in 258 s of CPU on one thread, and 218 s in a second run on the final constraints, whose changes were comments alone. The flow repairs hold to a margin of 0.1 ns, so the last figure sits at that margin. ``make logic`` ran the same flow in 269 s and wrote the same netlist, and CI runs it twice, once in ``make build`` and once in the bench.
+
+   DEC now drives one buf_1 port buffer, and the searches of the trim and track benches load DEC with that cell in place of the clkinv_1 that stood for the synthesised logic. A test holds them to the routed netlist.
+
+Delay cells on the ports
+   The first run of the flow put a clkdlybuf4s15_1 (8 transistors) on 27 of the 30 ports other than CLK, because buffer_ports picks its own cell when none is named. The flow now names buf_1 (4 transistors), and repair_design sizes up the buffers that drive the DAC gates (buf_12 on C4, buf_4 and buf_2 on the others).
+
+Larger logic from the flow's synthesis
+   The flow's synthesis maps the logic to more transistors than ``scripts/synth.tcl`` (plain abc), which gave 91 cells and 1143 transistors in the kit's SPICE. Synthesis alone in the flow gave 1497 with its default speed script, 1662 with the area script, 1468 with the area script and ``SYNTH_ARGS = -noabc`` (no generic abc pass), and 1366 with the speed script and ``-noabc``, which is kept. Naming the 1 us period to abc in ps in place of the SDC's 1000 did not change the mapping. The routed block then holds 143 cells and 1584 transistors with 6236 wiring capacitors, against 91 cells, 1141 transistors and 4771 capacitors on the extracted cells of the Yosys netlist (counted from ``build/ragtrack_ctrl.spice`` and ``build/stdcells.spice`` before and after). The buffers, the clock tree and the hold buffer add 246 of them. The logic's transistors take most of an iteration of the track bench (the run time entry below), so its run time grew. ``make track`` on the routed logic read trim code 31, idle_code_max 0, bad_steps 0, settle_clocks 34 and error_lsb 0.75, as before, and took 1081 s of CPU, 27 s and 7,934 iterations for the search and 1029 s and 59,616 iterations for the ramp and the step, while other simulations shared the machine. The last run of the same bench on the Yosys netlist took 811 s, 26 s and 7,975 iterations, and 766 s and 52,167 iterations (the budget table below). An iteration of the step now costs about 17 ms against 15 ms. ``signoff sim signoff/ragtrack.toml power --corner tt --samples 0`` read 114.69 uW in 162 s of CPU, against 114.08 uW in the CI run that the README names.
+
+   The flow now takes the netlist of ``scripts/synth.tcl`` (the flow's SYNTH_NETLIST_FILES, written by ``flow/run.sh`` into the flow's own folder), and only the inputs get port buffers. The outputs meet the loads that the constraints give, and repair_design still sizes the drivers of the DAC gates (buf_12 on C4, buf_2 and mux2_4 on others). ``bash flow/run.sh`` into a scratch folder then routed 115 cells and 1360 transistors with no violation, a worst setup slack of 96.88 ns and a worst hold slack of 0.1041 ns, in 323 s of CPU while other simulations shared the machine. A scratch run with no port buffer at all held 103 cells and 1312 transistors, but then DEC drives several gates, where the searches of the trim and track benches hold one cell on DEC for the logic.
+
+Flow steps out of order under a parallel make
+   The first ``.ci/run`` with ``make -j 3 build`` (commit a728d59) stopped in the flow, whose make found no rule for ``2_1_floorplan.sdc`` while it ran the synthesis step. The parent make's job server reached the flow's own make through MAKEFLAGS, and the flow's steps are not written to run side by side. ``flow/run.sh`` now clears MAKEFLAGS and runs the flow with ``-j 1``, and the next ``.ci/run`` (commit d3e189c) built the tables, the flow and the layout side by side.
+
+Layout
+------
+
+The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write ``build/gds/cmp_core.gds``. The script reads every device's nets, width, length and finger count from ``cells/cmp_core.spice``, and it stops if a device of the netlist is not drawn or a drawn one is not in the netlist. Every finger is a column of diffusion under a horizontal gate strip, so the fingers of a row share one strip, and their source and drain contacts face the channels above and below. A met1 drop runs from each contact to its met2 track, met3 risers join the tracks of one net, and a global channel between the trim array and the lower row carries the nets that several blocks share. ``make layout_image`` renders ``doc/cmp_core_layout.png``.
+
+- The 64 trim units, the half-step unit and the 17 reference units form one row of 81 slots at a 3 um pitch, with two dummy units at each end and a row of dummies above. Each group is mirrored about the centre slot, so every group of two or more units has its centroid there, and the single units of group 0 and of the half step sit next to it.
+- Below the units, each group's cascode is a few folded fingers in one row about the centre, and the steering switches of OUTP and OUTN run outward from the centre in two rows that mirror each other.
+- The preamp input pair is one row in the order ABBAABBA, in fingers of 6 um, with a dummy at each end. The tail and its reference share one row, with the reference fingers placed symmetrically and two dummies at each end.
+- The StrongARM inputs are drawn ABBAABBA, and each cross-coupled pair ABBA in a row of its own, with dummies. The SR latch and the inverters are drawn as mirror images about the row's centre.
+- Each load resistor is four 16 um segments of res_high_po, interleaved with the other load's between two dummy segments and joined in series in metal.
+- Each MIM capacitor has its bottom plate (VSS) on met3 and its top plate brought out on met4 to a met3 riser.
+- Every NMOS block sits in a p-tap ring, and the PMOS in an n-tap ring inside their well. Tap strips also cross the channels of the trim array, the preamp and the latch inputs.
+
+The wiring of the two halves is mirrored. The script takes the matched device pairs from the netlist and gives the two nets of each pair (OUTP and OUTN, INN and INP, X1 and X2, Q1 and Q2, and the SR latch's pairs) adjacent tracks of one length in every channel and riser band, side A always on the same side. The preamp outputs and the latch's nets get a VSS or VDD track on each side, OUTP and OUTN share their channel with LTAIL alone, and Q1 and Q2 never run beside them.
+
+The trim units have dummies on three sides only, because the cascode row takes the fourth. The layout fault (Xright5 wired to OUTN) is caught by LVS.
+
+.. list-table:: Drawn core, from ``signoff run -j 3 signoff/cmp_core.toml`` on commit 39c9070
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Area of the bounding box
+     - 35092 um2 (310.9 by 112.9 um)
+     - check lvs
+   * - Wiring capacitance, C only
+     - 2158 fF
+     - check pex
+   * - Wiring capacitance on OUTP and OUTN
+     - 193.8 fF and 193.0 fF
+     - the same extracted netlist
+   * - Transistors in the extracted netlist
+     - 307, of which 101 are dummies with every terminal on one net
+     - the same extracted netlist
+   * - Decision time at 1 mV overdrive
+     - 16.64 ns worst to DEC's first crossing, 26.33 ns to its last (CI run of commit d3e189c)
+     - ss_hot, drop 0 V (8.70 ns best)
+
+Latch-up distance in the trim array
+   With guard rings alone, Magic's full rules found 234 n-diffusions farther than 15 um from a p-tap (LU.2), all in the trim array, which is 255 um wide and 42 um tall (``signoff run signoff/cmp_core.toml --only drc,lvs``). P-tap strips now cross the three channels of the trim array and the channels of the preamp and the latch inputs, joined to the rings at both ends. The met1 drops pass over them.
+
+Implant spacing under the dummy row
+   A 0.6 um gap between the dummy row and the trim units left 0.35 um between their nsdm, against the 0.38 um of KLayout's deck (nsdm.1, same run). The gap is now 0.8 um.
+
+Drops of one net side by side
+   A source drop of the preamp pair and a drain drop of the tail landed on the TAIL track 0.27 um apart, which broke the met1 and via spacing in both decks (m1.2 and via.2, same run). Drops of one net that land closer than a line and a space now share one via and are bridged in met1.
+
+Open nets in the first extraction
+   The first LVS found every global net of the lower row open, because the block risers had no via2 onto the global channel, and found the second contact of every dummy floating, because the script drew one drop where a dummy has two with the same net and direction (``signoff run signoff/cmp_core.toml --only lvs``). Both were mended in the script.
+
+Unequal wiring on the preamp outputs
+   OUTP carried 25 fF more wiring than OUTN (206 against 180 fF, about 3 % of the 800 fF MIM capacitor), from the different lengths of their tracks in the trim array and the global channel. With the mirrored wiring they carry 193.8 and 193.0 fF.
+
+Facing gate pads
+   With the pads of mirrored devices facing each other 1.35 um apart, their npc areas stood 0.21 um apart, and KLayout's deck flagged 12 such places (npc.2, 0.27 um). Facing pads now stand 1.41 um apart.
+
+Longer drops on one side of a pair
+   With the two nets of a pair in adjacent tracks, the drops of side B were one track pitch longer, and OUTN carried 4.8 fF more than OUTP (231.4 against 226.6 fF, before the folded trim rows). Both drops and both risers of a shielded pair now reach the farther of its two tracks.
+
+Track ends
+   Tracks started at the riser band and ended at their last drop, so drops in the right half missed tracks that their twins in the left half crossed, and Q2 carried 0.5 fF less to VSS than Q1. Tracks that reach the riser band now run to the channel's far end.
+
+Folded trim cascodes and switches
+   The first drawing gave each trim unit its own cascode finger and two switch fingers, and the extraction held 488 transistors, each evaluated at every iteration of the trim, decide, noise and track benches. A cascode's or a switch's mismatch does not move the current of the l = 8 um unit below it, so each group's cascode is now a few fingers of up to 16 um at the same width per unit (2 um), and each switch one finger of 0.5 um per unit. The extraction holds 307 transistors. On the schematic the trim bench read the same offsets within 0.005 mV on tt samples 1 and 2 before and after the change (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
+
+Benches
+-------
+
+Supply ramp stopped with a time step too small
+   The first track bench fed IREF from an ideal 16 uA source. While the supply ramped, the coarse reference could not yet sink that current, the source drove IREF far above the rail, and ngspice stopped near 2.6 us (VDD about 0.46 V) with a time step too small (``signoff sim signoff/ragtrack.toml track --corner tt``, and scratch batch runs of its deck). A PMOS mirror from the rail as the source cured it but read the DAC gain as -0.42 % in the same command, its own VSD error. The bench source is now the ideal current with a PMOS clamp to the rail, which is off in normal operation, and the gain reads +0.045 % at tt in the CI run that the README names.
+
+Run time of the trim bench
+   With both DAC arrays switched off in the trim bench, a one-clock decision took 2.3 s, against 0.8 s with the reference cells alone (timed scratch transients of the trim deck at tt). The trim bench now holds the reference cells of both DACs and no array.
+
+Command benches without the kit's compatibility mode
+   libngspice does not read the start-up file that signoff names in SPICE_USERINIT_DIR, so the first trim and track runs ran without ngbehavior=hsa and one thread a run. The same seed then gave another mismatch draw (trim code 31 for tt sample 1 in the first whole ``signoff run``, against 30 when that sample's deck was rerun with the start-up file). The session now sources that start-up file before it loads a deck.
+
+Track bench past its time-out
+   In the first CI run the track bench at ff_hot had not finished after 20 minutes while eight runs shared eight cores, so the settle and settled_error rows had no value there. Its time-out is now 45 minutes. The run time itself is recorded under the budgets below.
+
+Idle code glitch at ss_cold
+   In both CI runs the track bench read CODE as 13 on one idle clock before the step at ss_cold, with the count at 0. A scratch rerun of that deck showed the slave node of one CODE flip-flop (a sky130_fd_sc_hd__dfrtn_1) turning high at a rising clock edge and back at the next falling edge, with D low, its master holding and RESET_B high. The cause was numerical and is described under the logic above, with its fix.
+
+No pause inside a transient
+   ngspice's stop and resume did not stop a transient that libngspice runs, so each bisection step is a transient of its own from a fresh operating point. A condition on time does pause it: ``stop when time > T`` halts the run after its first point past T, and ``resume`` carries on. A toy RC deck gave equal values at its settled points with and without three such pauses. The condition must be cleared (``delete all``) before the next one is set, or the run halts again at once.
+
+Trim pins held at 1.8 V
+   The first trim bench set TRIM and TEST once, at 1.8 V, and then changed only the supply, for the points at 1.62 and 1.98 V and for the temperature points at the ss_cold and ff_hot supplies. The set TRIM pins then sat 0.18 V above or below the rail, while the other side's steering switches took their gates from the core's own inverters at the rail. On tt sample 1 with the cells of attempt 3 above, a scratch session of that bench read +0.0195 mV at 1.62 V after its 1.8 V search, and -0.045 mV with the pins at 1.62 V. Every 1.62 V, 1.98 V and corner-supply figure of the earlier trim runs carries this error, attempts 1 to 3 included. The bench now drives every pin from the present supply.
+
+Decisions inside one transient
+   The first trim bench ran every decision as a transient of its own from a fresh operating point, and each bisection decided its two ends twice. On tt sample 1 with the cells of attempt 3, a scratch run of it took 90 transients and 165,121 Newton iterations, 170 s of one core next to other jobs. Timed scratch transients of its deck gave this profile: an operating point takes 400 to 900 iterations of dynamic gmin stepping, and a clock about 1,000 iterations, most of them within 25 ns of either clock edge, so the number of decisions sets the run time.
+
+   The sense, TEST and TRIM sources are now external sources of the session. Inside one transient the bench reads DEC 450 ns after each rising edge, hands the decision to the search or approximation in hand, and moves the inputs of the next clock 550 ns after the edge, with the latch in reset. Every decision is checked against DEC at 0.9 of its clock, so one that was not final when read fails the run, as a read at 200 ns did on a scratch latch with 16/4 cross-coupled pairs. Each offset is a successive approximation to 5 uV in a window placed from earlier results, and a flip at a window's end reruns it in a window four times as wide, from a new operating point. The bench selects KLU, which took 0.6 to 0.9 of the sparse solver's time an iteration on this deck in back-to-back scratch runs, with the same decisions. An offset read in a running clock sits about 5 uV above the first decision after an operating point (tt sample 1, 1.8 V, a staircase of 2.5 uV steps), which is within the resolution. The deck loads DEC with the first cell that DEC drives in the logic (now the routed logic's buf_1 port buffer), taken from ``build/stdcells.spice`` in place of the kit's plain cell, and fails when that file has not been built.
+
+   A sample on the schematic now takes 5 or 6 transients, 49 to 57 decisions and 53,000 to 71,000 iterations, 39 to 80 s of one core in the runs of attempt 6 above (two samples at a time, with other jobs on the machine), against 90 transients and 165,121 iterations before. With the cells of attempt 4 it took 30 to 33 s a sample on tt samples 1 and 2 while the machine was quieter (``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2``).
+
+Trim bench on the extracted core
+   The first extracted cmp_core held 488 transistors, 102 of them dummies with every terminal on one net, and 697 capacitors, against 139 instances in the schematic. An iteration of the trim deck then cost 4 to 4.4 ms instead of about 1 ms. With the layout in ``signoff/ragtrack.toml``, ``signoff sim signoff/ragtrack.toml trim --corner ff_hot --samples 20 -j 2`` stopped samples 1 to 6 at the bench's time-out of 5 minutes, and scratch runs without a time-out took 270 s (tt sample 1, 61,362 iterations) and 382 s (ff_hot sample 1, 93,996 iterations in 9 transients, since its offsets fell outside their windows).
+
+   Four changes bring a sample on the drawn core to about a third of that. Each was run as ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` with other jobs on the machine, so the iteration counts compare better than the seconds.
+
+   - The offsets at -40 C and 125 C are found to 20 uV and those at codes 0 and 63 to 40 uV, against limits of 1 mV (stretch) and 10 mV. The offsets at 27 C keep 5 uV. Tt sample 1 took 45 decisions and 51,124 iterations instead of 55 and 61,362.
+   - The command benches leave out the transistors whose four terminals share one net (101 dummies). Such a device carries no current and no charge, and LVS drops it too. An iteration cost about 12 % less. The kit hands out its mismatch draws in the order of the instances, so a sample number then names another die than in a plain deck of the same cells, and the samples stay equally distributed.
+   - The folded trim cascodes and switches (the layout above) take the extraction to 307 transistors, 206 of them simulated. An iteration cost about 1.45 ms with other jobs running, against 3.2 to 3.7 ms.
+   - With the mirrored wiring the offsets at 1.62 and 1.98 V lie within about 25 uV of the one at 1.8 V, so their windows are now 40 and 20 uV. A sample then takes 37 to 39 decisions in 5 transients and 43,000 to 46,000 iterations, 38 to 63 s of one core (tt and ff_hot, samples 1 and 2).
+
+   ngspice's bypass, which skips the model of a device whose terminals moved less than the tolerances, cut the load time of a ten-clock scratch transient of the trim deck from 16.0 to 10.7 s at equal iteration counts, and tt samples 1 and 2 read the same offsets to the last digit. On ff_hot sample 1, however, the search with bypass ended on code 32, where the trimmed offset was -1.78 mV, against code 27 and -0.0125 mV without it. A decision of the search had gone the wrong way, so the bench does not use bypass.
+
+   The resolutions were then fitted to each row's margin, and the windows to the spread of the guesses. The offsets at 27 C are now found to 10 uV (against 0.3 mV), those at -40 C and 125 C to 40 uV (against 1 mV, stretch) and those at codes 0 and 63 to 160 uV (against a span of at least 10 mV, which the CI runs met with 11.09 mV or more). Each window was chosen by replaying the successive approximations on the offsets that the 60 samples of the CI run of commit a5961e2 printed, counting for each widened window its extra decisions and about 0.7 of a decision for its new operating point. A sample then needs about 29 decisions in place of 38. ``signoff sim signoff/ragtrack.toml trim --corner tt --samples 2 -j 2`` took 28 decisions in 5 transients and 33,718 and 33,798 iterations (43,228 before on sample 1), 59 and 55 s of one core with little else running, and read trim codes 27 and 31 as before.
+
+Run time of the track bench
+   Timed scratch transients of the track deck at tt, with the extracted cells and ngspice's ``rusage all``, gave this profile:
+
+   - The circuit has 7829 equations. The device load takes about 75 % of a run and the linear solves under 5 %. An iteration took 10.6 ms, 7.5 ms with the kit's plain cells and 1.7 ms with the logic replaced by two inverters, so the logic's 1143 transistors and the 4771 wiring capacitors of its cells take about 85 % of the load.
+   - Nearly all time points lie within a few ns of a clock edge. The rising edge of a trim decision took 252 points at 3.7 Newton iterations each, and 30 % of the points were rejected. The rail rings near 5 GHz after every edge (2 nH against the chip's own rail capacitance) and half of those points follow that ringing: the same edge took 129 points with the rail fed through 0.2 ohm alone, and 142 with 100 pF and 4.5 ohm in series across the rail.
+   - In the final runs of the budget table below, a trim decision cost 24 to 32 s and a clock of the step 13 to 20 s.
+
+   The bench also repeated work that told nothing. Each of the six trim decisions ran 1.1 us, through a falling edge after the decision. The DAC gain, a DC figure, took a 3 us transient (91 s at tt), where an operating point gives the same current to five digits in 3.6 s. The clock ran through the 10 us ramp while the logic was held in reset, 45 clocks followed the step although the code held its band from clock 34, and every transient printed its initial solution of about 8000 lines into the session log.
+
+   Each trim decision now ends 20 ns after DOUT is read in the high half of the first clock, the gain comes from an operating point, and the clock starts 0.1 us after the ramp. The step transient pauses after each reading from the fifth on and ends once the settling count has its hold of five clocks (38 clocks after the step at every corner), or after 45. The option noinit keeps the initial solution out of the log. A run still takes 774 to 1077 s (the budget table below), 144 to 189 s for the trim and 604 to 870 s for the ramp and the step, against 400 s. The same command at ss_cold took 998 s earlier, when the machine was busier, so these counts move by about a quarter with the load. The budget is therefore missed. A damped decoupling capacitor on the rail was expected to cut the points of every edge by about 40 % (the 142 points above).
+
+   Two cuts followed, each measured on its own with ``/usr/bin/time`` on ``signoff sim signoff/ragtrack.toml track --corner tt --samples 0`` (the table under the budgets below). The trim search now runs first, in a session of its own on the analog blocks alone (the next entry), and takes 12 to 15 s in place of 165 s. The top level holds a decoupling block on its rail, 100 pF of NMOS gate in series with 4.5 ohm of poly, which is near sqrt(L/C) for the bench's 2 nH. Both together brought a run at tt from 947 s to 686 and 746 s in two runs, with the same code on every clock.
+
+   The capacitor did not cut every edge. A scratch profile of the step transient with both cuts, paused before every clock edge, counted 52,600 Newton iterations. The ramp takes 1,500 of them. A clock of the climb takes about 1,100, with 88 to 120 accepted points an edge, over a quarter as many rejected and 4.1 iterations a point, and without the capacitor it took the same. The capacitor cut only the edges at which the comparator sits at balance, the trim decisions by a third and the rising edges of the idle clocks by half (125 points against 270). Those and the clocks on which the code bobbles about 144 still cost the most, 700 to 960 iterations a rising edge. Gear integration took more points, itl4=40 changed nothing because the points are rejected for truncation error and not for convergence, bypass=1 ran far slower, and a largest step of 250 ns saved nothing. The wiring capacitors of the standard cells take about 12 % of an iteration (paired scratch transients with and without them), and folding those on the body pins into the rails saved 4 %, too little to carry a rewrite of the extracted netlist. trtol=14 cut the iterations of the first 18 edges by 15 %, but it loosens the error control of every point as reltol would, so it was not taken. What is left is the cost of a tracking clock at reltol=1e-4 with the logic on extracted transistors, and the budget is still missed.
+
+   CPU seconds of the same run moved by a fifth with the load of the host, so the bench now prints the Newton iterations of the search and of the step beside their CPU time.
+
+Mismatch draw of the track bench's search
+   A search on the trim bench's deck, which holds the reference cells of the DACs and no arrays, would trim another comparator than the one that tracks. ngspice draws the mismatch of each kit device as it expands the netlist, in order, so a device added or left out ahead of cmp_core moves the draw of every later one. With mismatch on (tt, seed 3, scratch sessions), all 158 devices of bias, inmux and cmp_core drew other threshold shifts in that deck than in the whole circuit, and with seeds 1 and 2 the whole circuit's search found codes 31 and 30 where that deck found 31 and 28. The search deck of the track bench therefore holds bias, both whole DACs, inmux and cmp_core in the order of the top level, with the logic's first cell on DEC, behind the bench's 0.2 ohm and 2 nH. VS and VL sit at the trim bench's 1.65 V rather than at the rail, which the pass gates keep off the comparator in test mode. Each of those devices drew the shift it has in the whole circuit, the searches found 31 and 30, and a test holds the deck to the order of ``cells/ragtrack.spice``. The decoupling block sits last in the top level, so that every other block keeps its draw.
+
+Power bench
+   The power bench ramped the supply and tracked from reset to the 20 mA point before it averaged ten clocks, and its print step of 5 ns capped the time step at 5 ns (632 s for 45 us in the review's CI run). It now starts from an operating point with the supply up. RST_N is released before the first edge, and TEST is high for half a clock around the third falling edge, which steps the count from FCODE (16 uA) to 24. From the fourth rising edge on every decision and step belongs to the 16/24 uA bobble, and the average covers one period of it, two clocks from 3.85 to 5.85 us. TEST is low at every rising edge, so no decision is taken with the inputs shorted, and the time step is capped at 50 ns.
+
+Kit cells in a plain deck
+   signoff replaces a deck's own copies of kit cells with the kit's plain SPICE, so the power deck runs the logic on plain cells although it includes ``build/stdcells.spice``. This was seen in the deck and cell files that ``signoff sim`` wrote for a copy of the power bench. The deck that ``signoff sim signoff/ragtrack.toml power --corner tt`` wrote read 111.4 uW in 94 s when it was run in batch ngspice with the extracted cells in place of the kit's, against 110.7 uW on the plain cells (budget table below). The command benches include the library themselves and are not affected. The power bench is now a command bench (``scripts/power.py``) that puts the same deck behind the corner's header and includes the extracted cells itself, and it read 113.02 uW at tt in the CI run that the README names.
+
+Track run stopped after five clocks in the band
+   The step transient paused after each reading and ended once the code had held its band for five clocks, so the runs ended at clock 38 or 39, before the settling row's own 40 clocks. A code that left the band after its hold (152, 160, 152, 136, 144) would have passed with no bad step. Every run now reads exactly 45 clocks after the step, and the settling count, the settled error, the bad steps and the model comparison are taken over all of them. ``tests/test_track.py`` holds that excursion and the 45 readings.
+
+Bad steps read on CODE
+   CODE is the lower of the last two counts, so a count that should go from 152 to 144 but goes to 160 reads 144, 144, 152, 144 on CODE and shows no bad step. The bench now rebuilds the count from the DAC switch gates (8 C + F, saved inside the chip) at every reading. A bad step is a clock on which the count moves by other than 0 or one LSB of its range, holds fine bits from 16 up, or on which CODE is not the lower of the last two counts. In the run at tt of commit 0c2d027 the count led CODE by one step on every clock of the climb and bobbled 144, 152 from clock 34, with no bad step.
+
+Power taken without tracking
+   The power bench printed DOUT at two readings and CODE4 at the end, and nothing judged them, so a run with DEC stuck or the count away from the load's point gave a power figure all the same. The deck now reads DOUT and the DAC current (the drop over the 1 kohm replica) at 0.9 of both clocks of the averaging window, and the bench fails unless the DACs sink 16 and 24 uA there, one on each clock, with DOUT high at 16 uA and low at 24 uA. ``signoff sim signoff/ragtrack.toml power --corner tt`` at commit 0c2d027 read 24.02 uA with DOUT at 0 V and 15.96 uA with DOUT at 1.796 V, and 114.54 uW.
+
+Resistor noise share accepting zero
+   The noise bench guards against ngspice dropping the poly loads' noise (R9 of the review) by their share of the output noise, but it accepted a share of zero. ``signoff sim signoff/ragtrack.toml noise`` at commit c8d1410 read shares of 4.68 % at tt, 3.29 % at ss_cold, 4.89 % at ss_hot and 6.60 % at ff_hot, so the bench now fails below 1 %.
+
+
+Trimmed offset over the input common mode
+   Every offset row is measured with the inputs at the 150 mA point, 0.15 V below VDD, while tracking puts them within 16 mV of VDD in the fine range and 0.25 V below it at full scale. ``make common_mode`` (``signoff sim signoff/ragtrack.toml common_mode --corner tt --samples 20 -j 3`` with the bench of commit 40e7f8f, outside CI) trims each of the 20 mismatch samples at 27 C and 1.8 V, as the trim bench does, and then finds the trimmed offset to 2.5 uV with the inputs 4, 16, 150 and 250 mV below VDD, each from an operating point of its own.
+
+   The offset moved by at most 0.0169 mV from its value at the 150 mA point (sample 6, +0.1209 mV at 4 mV and +0.1378 mV at 150 mV), and by 0.0094 mV or less on 15 of the 20 samples. The move has the same sign on most samples, lower near VDD and higher at full scale, by about 0.1 mV over the 0.25 V. Samples 1 to 6 were run again with the resolution set to 0.625 uV, with the same worst move, 0.0169 mV on sample 6. The worst move is below 0.02 mV, so the offset rows keep the 150 mA point. Against the margin of offset_trimmed_27c in the CI run of commit d3e189c (0.2263 mV against 0.3 mV) it is about a quarter, and the other supplies and corners were not run here.
+
+Mismatch samples of the settled error
+   The two samples of settled_error_mismatch ran the whole step, about 900 s each, for a figure that only needs the settled band. They now enter tracking from test mode: TEST holds the count at FCODE 136 until it falls in the high half of the clock after the load step, and the bench reads 12 clocks after that. Each sample keeps its own trim search at 27 C and 1.8 V and its supply ramp, and co-simulates the logic. ``signoff sim signoff/ragtrack.toml track --corner ss_hot --samples 2 -j 3`` at commit 40e7f8f read 136, 144 and then the 144/152 bobble on both samples, with error_lsb 0.75 and no bad step, in 74 and 81 s for the step.
+
+
+Co-simulated logic
+   About 85 % of a track iteration went to the logic's transistors (the track bench's entry above). ``scripts/cosim_netlist.py`` splits the routed netlist at its port cells, found by their nets: the only driver of each bit of C and F (a clkinv_1, two buf_2, a buf_12 and four mux2 cells) and the buffer that takes DEC stay on extracted transistors, and the other 106 cells run in Icarus behind ngspice's d_cosim, with one input vector of 17 bits and one output vector of 23. So no bridge drives a DAC gate or loads the latch. These problems were met on the way:
+
+   - d_cosim holds its outputs at 0 in an operating point, and Icarus runs once a process, after which d_cosim silently drives 0. The co-simulated run therefore takes no gain operating point, and at tt the transistor run goes first and the co-simulated one second, each in its own session.
+   - At a d_cosim delay of 100 ps the shim reported a time reversal just after reset, because an analog step that passes an output of Icarus back is cut to a third of that delay. At 1 ns the runs are clean.
+   - The adc_bridges have no band between their thresholds (both at half the supply), because a slow edge in such a band hands Icarus an x, which the kit's flip-flop primitives can keep.
+   - The first CI run of the co-simulated benches (a clean clone of commit 40e7f8f in a folder whose name held capitals) failed at every co-simulated corner and sample. ngspice lowercases the model line, so d_cosim asked Icarus for an image under the lowercased path, which did not exist. Icarus reported "Unable to open input file" on the process's own output, which the session never sees, and d_cosim then reported 0 inputs and outputs. At ss_cold and ss_hot the transient stopped, and at ff_hot the process waited for ever. The netlist now names the image relative to the project root, where every bench starts, the converter refuses a path with a capital letter, and the track bench fails at once when the image is missing. The same co-simulated samples then ran in that clone.
+
+   The track bench at tt of commit ed3d6a2, which still stopped once the code had held its band, read the same code on both logic views on all 38 clocks after the step, in 119 s and 73,424 iterations for the co-simulated step against 558 s and 58,102 iterations on transistors. An iteration cost 1.6 ms against 9.6 ms, and the co-simulated step took 26 % more of them. At ss_hot the co-simulated run of commit e3816dc read settle_clocks 34, error_lsb 0.75, bad_steps 0 and code_diff_lsb 0 on all 45 clocks, in 155 s and 80,010 iterations for the step.
+
+
 Model
 -----
 
@@ -153,7 +431,7 @@ The real-number model (``model/ragtrack.sv``) holds the rail, the load switch an
 - Three decisions at 1 mV below, above and below the offset give the decision time, the later of DEC's rise and fall.
 - Operating points with the DAC switch gates driven from pins and the sense source at the supply give the DAC current at code 0, at the code of each bit alone, with each half-LSB unit alone, and at 144 and 152 with the coarse half-LSB unit, as the logic selects it. Each bit and each half-LSB unit is its current less the current at code 0 with both half-LSB units off.
 
-The track bench then runs the model on its own 0 to 150 mA step, and ``code_diff_lsb`` is the largest difference between the model's code and the transistors' code on every clock from the step to the end of the run, in LSB of the range at that clock. It also runs the model on a ramp from the step time to 248 mA and back to 0, 6200 clocks each way (0.04 uA of sense current a clock), and ``ramp_error_lsb`` is the worst code error on that ramp in LSB of the code's range, which the project row model_linearity holds at 1 LSB. The model's step and ramp take about 1 s in Icarus. A model two clocks late on the climb reads 2 LSB there. The linearity bench (``benches/linearity.py``) runs the model alone over a ramp.
+The track bench then runs the model on its own 0 to 150 mA step, and ``code_diff_lsb`` is the largest difference between the model's code and the transistors' code on every clock from the step to the end of the run, in LSB of the range at that clock. A model two clocks late on the climb reads 2 LSB there. It also runs the model on a ramp from the step time to 248 mA and back to 0, 6200 clocks each way (0.04 uA of sense current a clock), and ``ramp_error_lsb`` is the worst code error on that ramp in LSB of the code's range, which the project row model_linearity holds at 1 LSB. The model's step and ramp take about 1 s in Icarus. The linearity bench (``benches/linearity.py``) runs the model alone over a finer ramp for the datasheet's curve.
 
 The first model bench ran the operating points on the whole circuit with the logic, 59 to 99 s for 11 points, and compared the codes only from the clock at which both runs had settled. In the settled band at 150 uA (144 and 152, 1 LSB apart) that comparison could not exceed its own limit, and a model that settled 30 clocks early would have read 0. The operating points in the search deck read the same DAC currents to 0.1 nA at tt (152.0486 uA at code 152, against 152.049 uA before).
 
