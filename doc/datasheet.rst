@@ -1,7 +1,7 @@
 Ragtrack datasheet
 ==================
 
-Ragtrack measures the current of a high-side load switch by tracking it. The load switch (1 ohm) and its 1000:1 sense replica (1 kohm) hang from the same rail. Two cascoded binary current DACs sink the sense current from the sense node VS, a trimmed comparator tells on every rising clock edge whether VS sits above the load node VL, and an up/down counter moves the DACs by one LSB of the present range on the falling edge. At balance the sense current is the load current over 1000, and the code is that current in microamperes: steps of 1 uA below 16 uA (1 mA of load) and of 8 uA from 16 uA up to 248 uA (248 mA of load). The comparator offset is trimmed in production through a test mode.
+Ragtrack measures the current of a high-side load switch by tracking it. The load switch (1 ohm) and its 1000:1 sense replica (1 kohm) hang from the same rail. Two cascoded binary current DACs sink the sense current from the sense node VS, a trimmed comparator tells on every rising clock edge whether VS sits above the load node VL, and an up/down counter moves the DACs by one LSB of the present range on the falling edge. At balance the sense current is the load current over 1000, and the code is that current in microamperes: steps of 1 uA below 16 uA (1 mA of load) and of 8 uA from 16 uA up to 248 uA (248 mA of load). Each count sinks half an LSB of its range more than its value, and CODE is the upper of the two counts that the loop bobbles between, so CODE is the count nearest the sense current. The comparator offset is trimmed in production through a test mode.
 
 The IP is built on SKY130 and is a hard macro with its own logic. It is meant for the emitter load switch of an NDIR gas-sensor chip.
 
@@ -20,8 +20,8 @@ Block diagram
    TEST ─────►│ PMOS gates │      │ preamp,   │       │ count, hand-  │─┼─► CODE[7:0], RANGE, OVR, DOUT
               └────────────┘      │ trim,     │◄─CLK──│ over, test    │◄┼── TEST, FCODE[7:0], RST_N
                       TRIM[5:0] ─►│ StrongARM │       └──────┬────────┘ │
-                                  └─────┬─────┘              │ C[4:0], F[2:0]
-   IREF ──► dac_coarse reference ──► bias ─┴──► dac_coarse (31 x 8 uA) and dac_fine (7 x 1 uA), sinking from VS
+                                  └─────┬─────┘              │ C[4:0], F[2:0], COARSE_HALF, FINE_HALF
+   IREF ──► dac_coarse reference ──► bias ─┴──► dac_coarse (31 x 8 uA, 4 uA half) and dac_fine (7 x 1 uA, 0.5 uA half), sinking from VS
 
 Pins
 ----
@@ -58,7 +58,7 @@ Pins
      - trim code, held by the host
    * - CODE[7:0]
      - output
-     - sense current in uA, updated on the falling edge
+     - sense current in uA, the count nearest to it, updated on the falling edge
    * - RANGE
      - output
      - high when CODE is 16 or more
@@ -119,7 +119,7 @@ Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI ru
 A step from no load to beyond full scale needs 45 moves of the count (16 of 1 uA and 29 of 8 uA), so it settles in 47 clocks, which the logic bench holds on the model. The specification's 40 clocks bind the 0 to 150 mA step.
 
 Transfer curve
-   CODE is the lower of the last two counts, so a code that bobbles between two counts reads up to one LSB low, and the trimmed offset adds to that. In the fine range, where one LSB is 1 mV at the comparator, the trimmed offset alone is worth up to 0.3 LSB. The error band is stated as it is, not centred. The curve and its error come from the real-number model with each corner's block parameters (``make linearity`` at commit 2b9dd7a, design notes, linearity record). The error runs from -1.25 to 0 LSB in the fine range and from -1.04 to 0 LSB in the coarse range at the worst corner (ss at 125 C). Full scale (248 mA) reads 240.
+   Count n sinks n plus half an LSB of its range (a 0.5 uA unit in the fine DAC below 16, a 4 uA unit in the coarse DAC from 16 up), and CODE is the upper of the two counts of the bobble, so the error band is centred on the sense current and runs from -0.5 to +0.5 LSB before the offset. The trimmed offset moves it down, by up to 0.3 LSB in the fine range, where one LSB is 1 mV at the comparator, and by an eighth of that in the coarse range. The curve and its error come from the real-number model with each corner's block parameters (``make linearity`` at commit fa41f86, design notes, linearity record). At the worst corner (ss at 125 C) the error runs from -0.75 to +0.26 LSB in the fine range, and at every corner it stays within -0.534 to +0.484 LSB in the coarse range. Full scale (248 mA) reads 248, and a load of 15.9 mA reads 16. Count 15 sinks 15.5 uA and count 16 sinks 20 uA, so the DAC stays monotonic across the handover.
 
 .. image:: linearity.png
    :alt: transfer curve and code error of the model
@@ -159,7 +159,7 @@ While TEST is high the counter holds, the DACs are driven from FCODE and DOUT sh
    * - CODE
      - 8
      - 0
-     - the lower of the last two counts, updated on the falling edge
+     - the upper of the last two counts, updated on the falling edge
    * - reset synchroniser
      - 2
      - 0

@@ -212,6 +212,13 @@ DEC crosses three times at 1 mV overdrive
 Logic
 -----
 
+Error band half an LSB low
+   The loop bobbles between the two counts that bracket the sense current, and CODE was the lower of them, so the model's linearity record read -1.17 to -1.25 LSB in the fine range and down to -1.03 LSB in the coarse range, full scale read 240 and a load of 15.9 mA read 15 (the record under the model below). Centring the band needs half an LSB between a count and the current that it sinks. The DACs cannot sink less than the count, because VS sits within 0.25 V of the rail and no current can be sourced into it, and an offset taken off each range would make count 16 (16 - 4 = 12 uA) sink less than count 15 (14.5 uA), so that a load between them could settle on either side of the handover.
+
+   Each DAC now has a half-LSB unit on its own gate line from the bias (4 uA in the coarse array, 0.5 uA in the fine array), which the logic selects with the range of the DAC code: COARSE_HALF from 16 up and FINE_HALF below. CODE holds the upper of the last two counts. Count n sinks n plus half an LSB, so the bobble between n and the count above holds for sense currents from n plus half an LSB to the count above plus half an LSB, and the upper count is the nearer. Count 15 sinks 15.5 uA and count 16 sinks 20 uA, so the DAC stays monotonic across the handover. The RTL, the directed and self-checking logic benches, the reset test, the flow's constraints (loads of the two selects), the model and the power bench's window (counts 16 and 24, which sink 20 and 28 uA about a 24 mA load) follow. The flow then routed 119 cells with no violation, 96.13 ns of setup slack and 0.0964 ns of hold slack, and sized the buffer on DEC to buf_2, which now also drives DOUT, so the searches load DEC with that cell.
+
+   At 150 mA the bobble is 144/152 and CODE reads 152 (0.25 LSB), where it read 144 (0.75 LSB). The settled-error row still reads 0.75 LSB, because it counts from the first clock in the band, where the climbing count passes 144 one clock before the bobble starts.
+
 Tolerance on transistors
    With reltol=1e-3 the count jumped from 7 to 10 on the standard cells, so every run that holds the logic keeps reltol=1e-4.
 
@@ -511,9 +518,35 @@ Linearity record
 
    The loop bobbles between the two codes that bracket the sense current less the offset over 1 kohm, and CODE is the lower of them. The error therefore runs from -1 LSB less the offset to 0 less the offset. In the fine range 1 LSB is 1 mV at the comparator, so the trimmed offset of 0.155 to 0.235 mV moves the band down by 0.16 to 0.24 LSB, and in the coarse range by an eighth of that. The band's top reads -0.008 LSB only at the start of the ramp, where CODE stays 0 while the sense current is below the offset. A further 0.01 LSB is the ramp's own step between clocks. Full scale (248 mA) reads 240, 1 LSB low. A band of plus or minus 1 LSB is therefore missed at every corner, by 0.17 to 0.25 LSB in the fine range and by 0.03 to 0.035 LSB in the coarse range. With the offsets that the specification allows after trim (0.3 mV at 27 C, 2 mV over temperature) the fine range would reach -1.3 and -3 LSB.
 
-   The linearity bench now takes its block figures from the track bench's search deck. ``signoff sim signoff/ragtrack.toml linearity --corner tt --samples 0`` at commit cdb3d3c read -1.188 to -0.008 LSB in the fine range and -1.032 to -0.022 LSB in the coarse range, as the record above. The other corners were not run again.
+   The linearity bench took its block figures from the track bench's search deck from commit cdb3d3c on, and ``signoff sim signoff/ragtrack.toml linearity --corner tt --samples 0`` there read the same band at tt.
 
-   We state the band as it is and do not centre it. Centring needs half an LSB of offset current in each range's DAC (0.5 uA in the fine DAC and 4 uA in the coarse DAC), which is a circuit change that is not made now.
+   The band is now centred (the logic's entry, error band half an LSB low). Count n sinks n plus half an LSB of its range, and CODE is the upper of the bobble, so the error runs from -0.5 to +0.5 LSB less the offset.
+
+   .. list-table:: ``make linearity`` at commit fa41f86, after the centring (``signoff sim signoff/ragtrack.toml linearity --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4``)
+      :header-rows: 1
+
+      * - Corner
+        - Fine range, below 16 uA
+        - Coarse range, 16 uA and up
+        - Worst
+      * - tt
+        - -0.698 to +0.318 LSB
+        - -0.531 to +0.480 LSB
+        - 0.698 LSB
+      * - ss_cold
+        - -0.678 to +0.338 LSB
+        - -0.526 to +0.484 LSB
+        - 0.678 LSB
+      * - ss_hot
+        - -0.748 to +0.258 LSB
+        - -0.532 to +0.474 LSB
+        - 0.748 LSB
+      * - ff_hot
+        - -0.728 to +0.288 LSB
+        - -0.534 to +0.475 LSB
+        - 0.728 LSB
+
+   The trimmed offsets at trim code 31 (+0.175 to +0.235 mV) move the fine band down by 0.18 to 0.24 LSB and the coarse band by an eighth of that, and 0.01 LSB is the ramp's own step. Full scale (248 mA) reads 248 and 15.9 mA reads 16. The track bench's own ramp (0.04 uA a clock) gives the project row model_linearity at every corner in CI.
 
 Crossed corners
 ---------------

@@ -193,3 +193,8 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
      - low
      - The noise bench fails when the poly loads make less than 1 % of the output noise power. They make 3.3 to 6.6 % at the four corners.
      - the noise row, ``tests/test_noise_integral.py`` (all-zero and below-floor shares)
+   * - R29
+     - In the settled 144/152 bobble at ff, 1.98 V and 125 C the coarse array sank about 1.5 uA away from its settled current at the decision edge and about 0.5 uA a clock later. A unit that turns on lifts its bottom drain from 0 V into saturation, and the change of its gate charge kicks the coarse gate line (about 75 pF behind 4.5 kohm), which decays in about 0.35 us.
+     - medium
+     - Each coarse cell has a cancelling gate on the gate line whose channel follows the cell's inverted select and takes up that charge, and a clearing device that pulls the drain of a cell that turns off to 0 V. No bias current is added, and no feedback amplifier. A DAC step bench runs the moves of tracking (15/16, 16 to 24, 120/128, 144/152, 240/248) and compares the current at each decision edge with its settled value: 0.014 to 0.021 LSB worst at the four corners, where it read 0.24 to 0.36 LSB.
+     - project row dac_settling on ``dac_step.residual_lsb`` at every corner, ``tests/test_dac_step.py`` (a known exponential, a flipped sign, the worst in either order)

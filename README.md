@@ -13,18 +13,18 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
    TEST ─────►│ PMOS gates │      │ preamp,   │       │ count, hand-  │─┼─► CODE[7:0], RANGE, OVR, DOUT
               └────────────┘      │ trim,     │◄─CLK──│ over, test    │◄┼── TEST, FCODE[7:0], RST_N
                       TRIM[5:0] ─►│ StrongARM │       └──────┬────────┘ │
-                                  └─────┬─────┘              │ C[4:0], F[2:0]
-   IREF ──► dac_coarse reference ──► bias ─┴──► dac_coarse (31 x 8 uA) and dac_fine (7 x 1 uA), sinking from VS
+                                  └─────┬─────┘              │ C[4:0], F[2:0], COARSE_HALF, FINE_HALF
+   IREF ──► dac_coarse reference ──► bias ─┴──► dac_coarse (31 x 8 uA, 4 uA half) and dac_fine (7 x 1 uA, 0.5 uA half), sinking from VS
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| dac_coarse | `cells/dac_coarse.spice` | 31 unit cells of 8 uA and a two-cell reference that IREF enters directly |
-| dac_fine | `cells/dac_fine.spice` | 7 unit cells of 1 uA and an eight-cell reference fed 8 uA by the bias |
+| dac_coarse | `cells/dac_coarse.spice` | 31 unit cells of 8 uA and a 4 uA half-LSB cell, each with a gate that cancels its switching charge on the gate line, and a two-cell reference that IREF enters directly |
+| dac_fine | `cells/dac_fine.spice` | 7 unit cells of 1 uA, a 0.5 uA half-LSB cell and an eight-cell reference fed 8 uA by the bias |
 | bias | `cells/bias.spice` | cascoded PMOS mirrors of the coarse reference (fine feed, comparator tail, trim feed), cascode gate voltages |
 | inmux | `cells/inmux.spice` | PMOS pass and test gates, VT = VDD - 0.1 V in test |
-| cmp_core | `cells/cmp_core.spice`, `layout/cmp_core.py` | NMOS preamp with res_high_po loads, offset-binary 6-bit trim below cascodes and half-step test unit, StrongARM and SR latch. This block is drawn |
-| ragtrack_ctrl | `rtl/ragtrack_ctrl.sv` | counter with end stops, range handover, test mux, output register |
+| cmp_core | `cells/cmp_core.spice`, `layout/cmp_core.py` | NMOS preamp with res_high_po loads, offset-binary 6-bit trim below cascodes and half-step test unit, StrongARM, latch buffers sourced from the opposite output, and SR latch. This block is drawn |
+| ragtrack_ctrl | `rtl/ragtrack_ctrl.sv` | counter with end stops, range handover, half-LSB unit selects, test mux, output register |
 | decap | `cells/decap.spice` | 100 pF of NMOS gate behind 4.5 ohm of poly across the rail, which damps the supply inductance |
 | ragtrack | `cells/ragtrack.spice` | top level |
 
@@ -40,7 +40,7 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 | TEST | input | shorts the comparator inputs to VT, adds the half-step trim unit, drives the DACs from FCODE |
 | FCODE[7:0] | input | DAC code in test. On leaving test the count continues from FCODE clamped to a tracking code |
 | TRIM[5:0] | input | trim code, held by the host |
-| CODE[7:0] | output | sense current in uA, the lower of the last two counts |
+| CODE[7:0] | output | sense current in uA, the upper of the last two counts, which is the count nearest to it |
 | RANGE | output | high when CODE is 16 or more |
 | OVR | output | high while the count is 0xF8 and the comparator asks for more |
 | DOUT | output | comparator decision, 1 when VS is above VL |
