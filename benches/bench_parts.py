@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -59,3 +60,28 @@ def netlist_copy(settings, folder):
     target = Path(folder) / "cells_without_dummies.spice"
     target.write_text(text)
     return target, dropped
+
+
+def read_wrdata(path, columns, error, what):
+    """Rows of finite numbers, one per point, from an ngspice wrdata file whose header names the columns, with at
+    least ten points and a first column that rises. error is the exception that a missing or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no {what}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(word.lower() for word in lines[0]) != tuple(columns):
+        raise error(f"{path}: the header is not {' '.join(columns)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            values = tuple(float(word) for word in words)
+        except ValueError:
+            raise error(f"{path}, line {number}: not a number in {' '.join(words)}") from None
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}, line {number}: expected {len(columns)} finite numbers")
+        rows.append(values)
+    if len(rows) < 10:
+        raise error(f"{path}: only {len(rows)} points")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise error(f"{path}: the {columns[0]} column does not rise")
+    return rows

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from bench_parts import read_wrdata
+
 WAVES = "dac_step_waves.txt"
 SETTLED = "dac_step_settled.txt"
 COLUMNS = ("time", "v(rail)", "v(vs)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(c4)", "v(f0)", "v(f1)", "v(f2)",
@@ -21,24 +23,7 @@ class StepError(ValueError):
 
 def read_waves(path):
     """Rows of time, rail, VS and the DAC pins from an ngspice wrdata file with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"{path}: no waveforms")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
-        raise StepError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            values = tuple(float(word) for word in words)
-        except ValueError:
-            raise StepError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise StepError(f"{path}, line {number}: expected {len(COLUMNS)} finite numbers")
-        rows.append(values)
-    if len(rows) < 10 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise StepError(f"{path}: too few points, or times that do not rise")
-    return rows
+    return read_wrdata(path, COLUMNS, StepError, "waveforms")
 
 
 def read_settled(path):

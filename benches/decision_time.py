@@ -1,8 +1,9 @@
-import math
 import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
+
+from bench_parts import read_wrdata
 
 WAVES = "decision_waves.txt"
 COLUMNS = ("time", "v(clk)", "v(dec)", "v(mid)")
@@ -22,24 +23,7 @@ class Decision(NamedTuple):
 
 def read_waves(path):
     """Time, CLK, DEC and half the supply, from an ngspice wrdata file with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no waveforms")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
-        raise WaveError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WaveError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
-        if len(values) != 4 or not all(math.isfinite(value) for value in values):
-            raise WaveError(f"{path}, line {number}: expected four finite numbers")
-        rows.append(tuple(values))
-    if len(rows) < 10 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise WaveError(f"{path}: too few points, or times that do not rise")
-    return rows
+    return read_wrdata(path, COLUMNS, WaveError, "waveforms")
 
 
 def crossings(rows, column, level):

@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from bench_parts import read_wrdata
+
 SPECTRUM = "noise_spectrum.txt"
 TOTALS = "noise_totals.txt"
 LOW_HZ = 1e3
@@ -20,25 +22,10 @@ class SpectrumError(ValueError):
 
 def read_spectrum(path):
     """Rows of (frequency, output density, input density) from an ngspice wrdata file with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpectrumError(f"{path}: no spectrum")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
-        raise SpectrumError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            row = tuple(float(word) for word in words)
-        except ValueError:
-            raise SpectrumError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
-        if len(row) != 3 or not all(math.isfinite(value) and value > 0 for value in row):
+    rows = read_wrdata(path, COLUMNS, SpectrumError, "spectrum")
+    for number, row in enumerate(rows, start=2):
+        if not all(value > 0 for value in row):
             raise SpectrumError(f"{path}, line {number}: expected three positive numbers")
-        rows.append(row)
-    if len(rows) < 10:
-        raise SpectrumError(f"{path}: only {len(rows)} points")
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise SpectrumError(f"{path}: the frequencies do not rise")
     if rows[0][0] > LOW_HZ * 1.001 or rows[-1][0] < HIGH_HZ * 0.999:
         raise SpectrumError(f"{path}: the spectrum runs from {rows[0][0]:g} to {rows[-1][0]:g} Hz, not {LOW_HZ:g} to {HIGH_HZ:g}")
     return rows
