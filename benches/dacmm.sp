@@ -1,4 +1,4 @@
-Ragtrack DAC current error at the coarse and handover codes and of the half-step units
+Ragtrack DAC current error at the coarse and handover codes and of the half-LSB units
 .param vdd=1.8
 
 .include ../cells/bias.spice
@@ -92,7 +92,7 @@ let error = -i(vsense) - 15u
 set handover15 = "$&error"
 destroy all
 
-* FINE HALF STEP AT 15 UA
+* FINE HALF-LSB UNIT AT 15 UA
 alter vfh dc = $high
 op
 let error = -i(vsense) - 15.5u
@@ -111,7 +111,7 @@ let error = -i(vsense) - 16u
 set handover16 = "$&error"
 destroy all
 
-* COARSE HALF STEP AT 16 UA
+* COARSE HALF-LSB UNIT AT 16 UA
 alter vch dc = $high
 op
 let error = -i(vsense) - 20u

@@ -45,7 +45,7 @@ Xb4u13 VS IREF VCN C4 VDD VSS dac_coarse_cell
 Xb4u14 VS IREF VCN C4 VDD VSS dac_coarse_cell
 Xb4u15 VS IREF VCN C4 VDD VSS dac_coarse_cell
 
-* HALF STEP
+* HALF-LSB UNIT
 Xhalf VS IREF VCN HALF VDD VSS dac_coarse_half
 
 * WIRE LOADS

@@ -23,7 +23,7 @@ Xb2u1 VS IFINE VCN F2 VSS dac_fine_unit
 Xb2u2 VS IFINE VCN F2 VSS dac_fine_unit
 Xb2u3 VS IFINE VCN F2 VSS dac_fine_unit
 
-* HALF STEP
+* HALF-LSB UNIT
 Xhalf VS IFINE VCN HALF VSS dac_fine_half
 
 * WIRE LOADS

@@ -215,7 +215,7 @@ Logic
 Error band half an LSB low
    The loop bobbles between the two counts that bracket the sense current, and CODE was the lower of them, so the model's linearity record read -1.17 to -1.25 LSB in the fine range and down to -1.03 LSB in the coarse range, full scale read 240 and a load of 15.9 mA read 15 (the record under the model below). Centring the band needs half an LSB between a count and the current that it sinks. The DACs cannot sink less than the count, because VS sits within 0.25 V of the rail and no current can be sourced into it, and an offset taken off each range would make count 16 (16 - 4 = 12 uA) sink less than count 15 (14.5 uA), so that a load between them could settle on either side of the handover.
 
-   Each DAC now has a half-LSB unit on its own gate line from the bias (4 uA in the coarse array, 0.5 uA in the fine array), which the logic selects with the range of the DAC code: COARSE_HALF from 16 up and FINE_HALF below. CODE holds the upper of the last two counts. Count n sinks n plus half an LSB, so the bobble between n and the count above holds for sense currents from n plus half an LSB to the count above plus half an LSB, and the upper count is the nearer. Count 15 sinks 15.5 uA and count 16 sinks 20 uA, so the DAC stays monotonic across the handover. The RTL, the directed and self-checking logic benches, the reset test, the flow's constraints (loads of the two selects), the model and the power bench's window (counts 16 and 24, which sink 20 and 28 uA about a 24 mA load) follow. The flow then routed 119 cells with no violation, 96.13 ns of setup slack and 0.0964 ns of hold slack, and sized the buffer on DEC to buf_2, which now also drives DOUT, so the searches load DEC with that cell.
+   Each DAC now has a half-LSB unit on its own gate line from the bias (4 uA in the coarse array, 0.5 uA in the fine array), which the logic selects with the range of the DAC code: COARSE_HALF from 16 up and FINE_HALF below. CODE holds the upper of the last two counts. Count n sinks n plus half an LSB, so the bobble between n and the count above holds for sense currents from n plus half an LSB to the count above plus half an LSB, and the upper count is the nearer. Count 15 sinks 15.5 uA and count 16 sinks 20 uA, so the DAC stays monotonic across the handover. The RTL, the directed and self-checking logic benches, the reset test, the flow's constraints (loads of the two selects), the model and the power bench's window (counts 16 and 24, which sink 20 and 28 uA about a 24 mA load) follow. The flow then routed 119 cells with no violation, 96.13 ns of setup slack and 0.0964 ns of hold slack, and sized the buffer on DEC to buf_2, which now also drives DOUT, so the searches load DEC with that cell. The co-simulated netlist keeps the drivers of the two selects on transistors as well, so 11 cells stay on transistors and 108 run in Icarus.
 
    At 150 mA the bobble is 144/152 and CODE reads 152 (0.25 LSB), where it read 144 (0.75 LSB). The settled-error row still reads 0.75 LSB, because it counts from the first clock in the band, where the climbing count passes 144 one clock before the bobble starts.
 
@@ -583,7 +583,9 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-These are counts from the CI run that the README's results name, a clean clone of commit 02d0149 with an empty HOME on 8 cores, in which up to eight runs at a time shared the machine. The track, trim and power benches print their own CPU time, and the track bench prints it for the search, the model's block figures, the ramp, the reset and idle clocks, and the step. They are records, not limits of any test.
+The CI run that the README's results name, a clean clone of commit f2d46bb with an empty HOME on 8 cores, took 944 s and 3101 s of CPU (0.86 core-hours). Its track run at tt printed 8 s for the search, 26 s for the block figures, 523 s for the load step with the logic on transistors (465 s and 61,476 iterations for the step), 136 s for the co-simulated step and 1.2 s for the model's step and ramp, about 694 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 140 to 145 s in their printed parts, and the 60 trim samples 15.1 to 24.0 s each (1002 s in all), within their 40 s, with no other work on the machine. The track run at tt is therefore the one budget that stays missed, for the reasons of the three attempts below.
+
+The table below is from the CI run of commit 02d0149, a clean clone with an empty HOME on 8 cores, in which up to eight runs at a time shared the machine. The track, trim and power benches print their own CPU time, and the track bench prints it for the search, the model's block figures, the ramp, the reset and idle clocks, and the step. They are records, not limits of any test.
 
 .. list-table::
    :header-rows: 1

@@ -47,58 +47,66 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 
 ## Results
 
-These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit 02d0149 on 2026-12-21, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
+These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit f2d46bb on 2026-12-21, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
 
-The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match, 35092 um2 and 2158 fF of wiring, and this row on its C-only extraction.
-
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 26.33 ns | ss_hot drop=0.0 | met on the extracted layout |
-
-The whole design (`signoff/ragtrack.toml`) met all 32 rows, and each of its three planted faults was caught. Its trim, decide, noise, track and power benches simulate cmp_core as extracted from its layout (C only) and the other analog blocks as schematics. The logic runs as the routed netlist of the OpenROAD flow, on standard cells extracted from their layouts, in the power bench and in the track bench at tt. At ss_cold, ss_hot and ff_hot and on the mismatch samples the track bench co-simulates the logic in Icarus, with the cells on the DAC gates and on DEC as extracted transistors, and at tt it runs the step on both and compares them. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The decision time is counted to DEC's last crossing (design notes, DEC crosses three times at 1 mV overdrive).
+The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match, 35092 um2, and these rows on its C-only extraction.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| 0 to 150 mA load step settles within 1 LSB, typical corner alone | at most 40 | 34 clocks | tt | met, cmp_core extracted |
-| 0 to 150 mA load step settles within 1 LSB, every corner | at most 40 | 34 clocks | tt | met, cmp_core extracted |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 32.491 ns | ss_hot drop=0.0 | met on the extracted layout |
+| crossings of half the supply by DEC from the rising clock edge to the falling edge, 1 mV overdrive, extracted core alone | at least 1, at most 1 | 1 crossings | every corner and drop | met on the extracted layout |
+
+The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its three planted faults was caught. Its trim, decide, noise, track and power benches simulate cmp_core as extracted from its layout (C only) and the other analog blocks as schematics. The logic runs as the routed netlist of the OpenROAD flow, on standard cells extracted from their layouts, in the power bench and in the track bench at tt. At ss_cold, ss_hot and ff_hot and on the mismatch samples the track bench co-simulates the logic in Icarus, with the cells on the DAC gates and on DEC as extracted transistors, and at tt it runs the step on both and compares them. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The model rows compare or run the real-number model with block parameters that the track bench's search deck takes from the same blocks at each corner.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| 0 to 150 mA load step settles within 1 LSB, typical corner alone | at most 40 | 33 clocks | tt | met, cmp_core extracted |
+| 0 to 150 mA load step settles within 1 LSB, every corner | at most 40 | 33 clocks | tt | met, cmp_core extracted |
 | code error once settled, in LSB of the present range | at most 1 | 0.75 LSB | tt | met, cmp_core extracted |
-| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.2263 mV | ss_cold sample 14 | met, cmp_core extracted |
+| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.2338 mV | tt sample 14 | met, cmp_core extracted |
 | offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.7465 mV | ss_cold sample 6 | met, cmp_core extracted |
 | stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.7465 mV | ss_cold sample 6 | met, cmp_core extracted (stretch) |
 | trim range, half of the offset difference between codes 63 and 0 | at least 10 | 11.103 mV | tt sample 15 | met, cmp_core extracted |
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 26.333 ns | ss_hot drop=0.0 | met, cmp_core extracted |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 32.497 ns | ss_hot drop=0.0 | met, cmp_core extracted |
 | input noise of the preamp from .noise, 1 kHz to 1 GHz, rms | at most 0.12 | 0.05816 mV | tt | met, cmp_core extracted |
-| coarse code 15 current error, schematic, -40 C | at most 0.1111 | 0.035954 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| coarse code 16 current error, schematic, -40 C | at most 0.1111 | 0.033198 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| error of the step from coarse code 15 to 16, schematic, -40 C | at most 0.1111 | 0.016486 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| 15 uA (coarse 1, fine 7) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| 16 uA (coarse 2) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| error of the step from 15 to 16 uA across the handover, in fine LSB, schematic, -40 C | at most 0.1111 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
-| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic (stretch) |
-| stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
-| power while tracking, sense current excluded, on transistors | at most 150 | 114.54 uW | tt | met, cmp_core extracted |
-| model code against the transistors' code on the same load step, every clock from the step to the end of the run | at most 1 | 0 LSB | every corner | met, model against transistors, cmp_core extracted |
+| coarse code 15 current error, schematic, -40 C | at most 0.1111 | 0.030018 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| coarse code 16 current error, schematic, -40 C | at most 0.1111 | 0.033865 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| error of the step from coarse code 15 to 16, schematic, -40 C | at most 0.1111 | 0.015229 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| 15 uA (coarse 1, fine 7) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.069448 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| 16 uA (coarse 2) current error in fine LSB, schematic, -40 C | at most 0.1111 | 0.033067 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| error of the step from 15 to 16 uA across the handover, in fine LSB, schematic, -40 C | at most 0.1111 | 0.071272 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.069448 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
+| stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.033067 LSB | tt temp=-40, sigma of 30 samples | met, schematic (stretch) |
+| stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.071272 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
+| power while tracking, sense current excluded, on transistors | at most 150 | 115.18 uW | tt | met, cmp_core extracted |
+| model code against the transistors' code on the same load step, every clock from the step to the end of the run | at most 1 | 0 LSB | tt | met, model against transistors, cmp_core extracted |
 | failed checks of the self-checking logic bench | at most 0 | 0 checks | tt | met, RTL and routed netlist |
 | outputs still unknown after reset in Icarus | at most 0 | 0 outputs | tt | met, RTL and routed netlist |
 | routing and DRC violations of the logic after the stock OpenROAD flow | at most 0 | 0 violations | tt | met, routed logic |
-| worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 96.879 ns | tt | met, routed logic |
-| worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.1041 ns | tt | met, routed logic |
-| 15 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.022687 LSB | ff_hot | met, schematic |
-| 16 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.019907 LSB | ff_hot | met, schematic |
-| 15 to 16 uA step error without mismatch, schematic | at least -0.1175, at most 0.1175 | -0.0027801 LSB | ff_hot | met, schematic |
-| 15 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.062342 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| 16 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.054866 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| handover step error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.064299 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
-| DAC gain from IREF at code 152 without mismatch, schematic | at least -0.5, at most 0.5 | 0.040587 % | ff_hot | met, schematic |
+| worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 96.129 ns | tt | met, routed logic |
+| worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.0964 ns | tt | met, routed logic |
+| 15 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.02301 LSB | ff_hot | met, schematic |
+| 16 uA error without mismatch, schematic | at least -0.1175, at most 0.1175 | 0.020263 LSB | ff_hot | met, schematic |
+| 15 to 16 uA step error without mismatch, schematic | at least -0.1175, at most 0.1175 | -0.0027476 LSB | ff_hot | met, schematic |
+| 15 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.069448 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| 16 uA error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.033067 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| handover step error sigma against the design budget, schematic, -40 C | at most 0.085 | 0.071272 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| DAC gain from IREF at code 152 without mismatch, schematic | at least -0.5, at most 0.5 | 0.041184 % | ff_hot | met, schematic |
+| coarse half-LSB unit current less 4 uA, at coarse code 2, without mismatch, schematic | at least -0.05, at most 0.05 | -0.0031667 LSB | ss_cold | met, schematic |
+| fine half-LSB unit current less 0.5 uA, at 15 uA, without mismatch, in fine LSB, schematic | at least -0.05, at most 0.05 | 0.0099752 LSB | ss_cold | met, schematic |
+| coarse half-LSB unit current error sigma, at coarse code 2, schematic, -40 C | at most 0.022 | 0.0018965 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| fine half-LSB unit current error sigma, at 15 uA, in fine LSB, schematic, -40 C | at most 0.022 | 0.0051473 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
+| worst DAC current error at the decision edge, 0.5 us after each tracking move, against the settled current of the same code, in LSB of its range | at most 0.05 | 0.021051 LSB | ss_cold | met, schematic |
 | code error once settled, trimmed at 27 C and 1.8 V and run hot, mismatch samples entering tracking from test mode at code 136 | at most 1 | 0.75 LSB | ss_hot sample 1 | met, cmp_core extracted, logic co-simulated |
-| clocks on which the count from C and F moves by other than 0 or one LSB of its range or holds fine bits from 16 up, or CODE is not the lower of the last two counts, from the idle clocks to the end of the run | at most 0 | 0 clocks | tt | met, cmp_core extracted |
+| model's worst code error over a ramp from 0 to 248 mA and back at 0.04 mA a clock, in LSB of the code's range, from the block parameters at the corner | at most 1 | 0.712 LSB | ss_hot | met, model, block parameters from cmp_core extracted |
+| clocks on which the count from C and F moves by other than 0 or one LSB of its range or holds fine bits from 16 up, or CODE is not the upper of the last two counts, from the idle clocks to the end of the run | at most 0 | 0 clocks | tt | met, cmp_core extracted |
 | readings on which the co-simulated logic's CODE or count differs from the transistor logic's, on the same step | at most 0 | 0 clocks | tt | met, cmp_core extracted |
 | highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met, cmp_core extracted |
+| crossings of half the supply by DEC from the rising clock edge to the falling edge, 1 mV overdrive, extracted core | at least 1, at most 1 | 1 crossings | tt drop=0.0 | met, cmp_core extracted |
 
-Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0623 and 0.0643 LSB against 0.0555), and they gate nothing. The model's linearity record (`make linearity` at commit 2b9dd7a, outside CI) and the datasheet give the code error over the whole range. The trimmed offset moved by at most 0.0169 mV between the input common modes of tracking on the 20 mismatch samples at tt (`make common_mode`, design notes), so the offset rows keep the 150 mA point.
+Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0694 and 0.0713 LSB against 0.0555), and they gate nothing. At 300 samples they read the same before and after this run's DAC change (design notes, stretch handover figures on new mismatch draws). The settled error reads 0.75 LSB because the climbing count passes 144 one clock before the bobble, in which CODE reads 152 (0.25 LSB). The model's linearity record at finer resolution (`make linearity` at commit fa41f86, outside CI) and the datasheet give the code error over the whole range. The trimmed offset moved by at most 0.0169 mV between the input common modes of tracking on the 20 mismatch samples at tt (`make common_mode` before this run's changes, design notes), so the offset rows keep the 150 mA point.
 
-`.ci/run` took 1210 s on 8 cores and 4382 s of CPU (1.22 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took 902 core-seconds against 600 and three trim samples 40.5 to 46.2 s against 40, which `signoff/pending` holds with the design notes' three attempts at each (run budgets). Pinned to two cores (`taskset -c 0,1 .ci/run`, a clean clone of the same commit with an empty HOME and the locked limits beside it), it took 2608 s (43.5 minutes) and 4953 s of CPU (1.38 core-hours), with both configurations in SIGNOFF PASS and the same figure in every row.
+`.ci/run` took 944 s on 8 cores and 3101 s of CPU (0.86 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 694 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). The 60 trim samples took 15.1 to 24.0 s each, within their 40 s.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
@@ -113,7 +121,7 @@ make test     # the unit tests, then signoff run on each configuration in signof
 
 `signoff sim signoff/ragtrack.toml rtl` runs the self-checking logic bench around the real-number model and the power-up reset test in Icarus, each on the RTL and on the routed netlist.
 
-The track bench runs the logic as the routed netlist on extracted transistors at tt. At the other corners and on the mismatch samples it co-simulates the logic, which `make logic` writes into `build/cosim/`. There the cells that drive the DAC switches (C[4:0], F[2:0]) and the input buffer on DEC stay on extracted transistors, and the other 106 cells run in Icarus through ngspice's d_cosim. At tt the bench runs the step on both and fails the row track_cosim_agreement on any reading where CODE or the count differ. The power bench always runs the logic on transistors.
+The track bench runs the logic as the routed netlist on extracted transistors at tt. At the other corners and on the mismatch samples it co-simulates the logic, which `make logic` writes into `build/cosim/`. There the cells that drive the DAC switches (C[4:0], F[2:0] and the two half-LSB selects) and the input buffer on DEC stay on extracted transistors, and the other 108 cells run in Icarus through ngspice's d_cosim. At tt the bench runs the step on both and fails the row track_cosim_agreement on any reading where CODE or the count differ. The power bench always runs the logic on transistors.
 
 `make build` writes the sizing tables, the logic's routed netlist with the kit cells that it uses extracted from their layouts, and the layout of cmp_core (`build/gds/cmp_core.gds`) into `build/`. The logic is synthesised by `scripts/synth.tcl` and placed and routed by the stock OpenROAD flow on sky130hd (`flow/run.sh`, working in `build/flow/`), and the whole design's benches simulate its final netlist, clock buffers, input buffers and tie cells included. `make trim` runs the production trim on the mismatch samples of the comparator at the typical corner, `make common_mode` measures the trimmed offset at four input common modes on those samples, and `make layout_image` renders `doc/cmp_core_layout.png` from the layout. `make datasheet RUN='CI run of commit ...'` draws the datasheet's plots and writes its table of characteristics from the folders of the last `signoff run`, and prints the run's name on each.
 
@@ -136,7 +144,7 @@ The project needs these tools on the machine:
 | `rtl/` | the control logic |
 | `model/` | the real-number model of the analog blocks and its Icarus testbench |
 | `flow/` | configuration, constraints and run script of the OpenROAD flow for the logic |
-| `benches/` | ngspice decks and command benches (track, trim, power, logic, linearity, common mode, the flow's report) with the measurements that they use (trim search and approximation, settling and bad steps, decision time, noise, the model's parameters and run) |
+| `benches/` | ngspice decks and command benches (track, trim, power, DAC step, logic, linearity, common mode, the flow's report) with the measurements that they use (trim search and approximation, settling and bad steps, decision time and crossings, DAC residual at the decision edge, noise, the model's parameters, run and ramp error) |
 | `scripts/` | sizing and delay tables, synthesis, the netlist converters (SPICE and the split for co-simulation), the datasheet's plots and table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbenches, test inputs and the planted faults |
