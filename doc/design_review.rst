@@ -81,7 +81,7 @@ Second review
    * - S1
      - A track bench that trims at its own corner hides the drift of the trimmed offset. At 125 C, 1.18 mV of drift and residual with a DAC 0.8 % low moves the bobble to 152 and 160.
      - high
-     - CODE is the lower of the last two counts. The track bench trims at 27 C and 1.8 V and keeps that code at its corner.
+     - The track bench trims at 27 C and 1.8 V and keeps that code at its corner. CODE was then the lower of the last two counts, and is now the upper with half an LSB in each DAC (R22), which keeps that case at 144/152 with CODE 152.
      - track bench (``trim_code``, ``error_lsb``), ``tests/test_rtl.py``
    * - S2
      - The production search takes one decision per bit. With about 0.12 mV of noise a deciding comparison 0.095 mV from the flip is wrong about one time in five.
@@ -131,7 +131,7 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
    * - R15
      - CODE is the lower of the last two counts, so it reads up to one LSB low before any offset, and in the fine range the trimmed offset adds up to 0.3 LSB.
      - medium
-     - The band is stated as it is and not centred, because centring needs half an LSB of offset current in each range's DAC, a circuit change. The datasheet gives the band with the model's transfer curve.
+     - The band is stated as it is and not centred, because centring needs half an LSB of offset current in each range's DAC, a circuit change. The datasheet gives the band with the model's transfer curve. The band was centred later (R22).
      - the linearity record of the model in the design notes (``make linearity``, -1.25 to 0 LSB at the worst corner), and the datasheet's error plot
 
 Review of the whole design
