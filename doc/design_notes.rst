@@ -583,7 +583,7 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-The CI run that the README's results name, a clean clone of commit f2d46bb with an empty HOME on 8 cores, took 944 s and 3101 s of CPU (0.86 core-hours). Its track run at tt printed 8 s for the search, 26 s for the block figures, 523 s for the load step with the logic on transistors (465 s and 61,476 iterations for the step), 136 s for the co-simulated step and 1.2 s for the model's step and ramp, about 694 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 140 to 145 s in their printed parts, and the 60 trim samples 15.1 to 24.0 s each (1002 s in all), within their 40 s, with no other work on the machine. The track run at tt is therefore the one budget that stays missed, for the reasons of the three attempts below.
+The CI run that the README's results name, a clean clone of commit f2d46bb with an empty HOME on 8 cores, took 944 s and 3101 s of CPU (0.86 core-hours). Its track run at tt printed 8 s for the search, 26 s for the block figures, 523 s for the load step with the logic on transistors (465 s and 61,476 iterations for the step), 136 s for the co-simulated step and 1.2 s for the model's step and ramp, about 694 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 140 to 145 s in their printed parts, and the 60 trim samples 15.1 to 24.0 s each (1002 s in all), within their 40 s, with no other work on the machine. Pinned to two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit 6f135c8, whose changes from f2d46bb are documents, labels and about-strings), CI took 1665 s and 3127 s of CPU (0.87 core-hours) with the same figure in every row, and its track run at tt printed about 671 s. The track run at tt is therefore the one budget that stays missed, for the reasons of the three attempts below.
 
 The table below is from the CI run of commit 02d0149, a clean clone with an empty HOME on 8 cores, in which up to eight runs at a time shared the machine. The track, trim and power benches print their own CPU time, and the track bench prints it for the search, the model's block figures, the ramp, the reset and idle clocks, and the step. They are records, not limits of any test.
 

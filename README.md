@@ -106,7 +106,7 @@ The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its thre
 
 Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0694 and 0.0713 LSB against 0.0555), and they gate nothing. At 300 samples they read the same before and after this run's DAC change (design notes, stretch handover figures on new mismatch draws). The settled error reads 0.75 LSB because the climbing count passes 144 one clock before the bobble, in which CODE reads 152 (0.25 LSB). The model's linearity record at finer resolution (`make linearity` at commit fa41f86, outside CI) and the datasheet give the code error over the whole range. The trimmed offset moved by at most 0.0169 mV between the input common modes of tracking on the 20 mismatch samples at tt (`make common_mode` before this run's changes, design notes), so the offset rows keep the 150 mA point.
 
-`.ci/run` took 944 s on 8 cores and 3101 s of CPU (0.86 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 694 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). The 60 trim samples took 15.1 to 24.0 s each, within their 40 s.
+`.ci/run` took 944 s on 8 cores and 3101 s of CPU (0.86 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 694 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). The 60 trim samples took 15.1 to 24.0 s each, within their 40 s. Pinned to two cores (`taskset -c 0,1 .ci/run` on a clean clone of commit 6f135c8, which changes only documents, labels and about-strings from f2d46bb, with an empty HOME and the locked limits beside it), it took 1665 s (27.8 minutes) and 3127 s of CPU (0.87 core-hours), with both configurations in SIGNOFF PASS and the same figure in every row.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
