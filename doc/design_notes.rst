@@ -327,6 +327,9 @@ Folded trim cascodes and switches
 Benches
 -------
 
+Comparisons in ngspice's control language
+   The first DAC step deck set the half-LSB pins of its settled operating points with ``$code >= 16``, and ngspice's control language reads ``<`` and ``>`` as file redirection, so the pins took wrong levels there. The deck now compares with ``ge`` and ``lt``, and the DAC step script checks the half-LSB pins of the transient against the range of every count that it reads from the pins. This was mended before the bench's first commit.
+
 Supply ramp stopped with a time step too small
    The first track bench fed IREF from an ideal 16 uA source. While the supply ramped, the coarse reference could not yet sink that current, the source drove IREF far above the rail, and ngspice stopped near 2.6 us (VDD about 0.46 V) with a time step too small (``signoff sim signoff/ragtrack.toml track --corner tt``, and scratch batch runs of its deck). A PMOS mirror from the rail as the source cured it but read the DAC gain as -0.42 % in the same command, its own VSD error. The bench source is now the ideal current with a PMOS clamp to the rail, which is off in normal operation, and the gain reads +0.045 % at tt in the CI run that the README names.
 
