@@ -7,7 +7,7 @@ FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/ragtrack_ctrl/base
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: build tables logic layout layout_image datasheet track trim linearity common_mode test clean
+.PHONY: build tables logic layout antenna layout_image datasheet track trim linearity common_mode test clean
 
 build: tables logic layout
 
@@ -57,6 +57,10 @@ layout: build/gds/cmp_core.gds
 build/gds/cmp_core.gds: layout/cmp_core.py cells/cmp_core.spice
 	$(PYTHON) layout/cmp_core.py --netlist cells/cmp_core.spice --out $@
 
+# signoff does not check antennas, so Magic's own check runs on every drawn cell.
+antenna: layout
+	$(PYTHON) layout/antenna.py
+
 # The picture needs KLayout's Python module, which the EDA Python carries.
 layout_image: build/gds/cmp_core.gds layout/render.py
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/render.py build/gds/cmp_core.gds doc/cmp_core_layout.png
@@ -87,6 +91,7 @@ common_mode: logic layout
 # The sizing tables, the flow and the layout are independent and each runs on one core, so they build side by side.
 test:
 	$(MAKE) -j 3 build
+	$(MAKE) antenna
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
