@@ -2,6 +2,7 @@ import argparse
 import re
 import sys
 from collections import defaultdict
+from itertools import dropwhile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,8 +28,10 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET5: (72, 5)}
 
 # RULES, IN NM
 CUT = 170
@@ -40,10 +43,16 @@ PAD_REACH = PAD_GAP + CUT + 80
 FACING_GAP = 2 * (PAD_GAP + CUT + 100) + 270  # two gate pads in one gap, npc.2 apart
 LINE = 260
 TRACK = 300
-TRACK_PITCH = 600
+TRACK_PITCH = 500
 TRACK_MARGIN = 650
 RISER = 400
-RISER_PITCH = 1000
+SUPPLY_RISER = 1200
+RISER_PITCH = 800
+BAND_GAP = 1000
+GLOBAL_TRACK = 400
+GLOBAL_PITCH = 800
+GLOBAL_MARGIN = 600
+RAIL = 3200
 RING = 290
 RING_CLEARANCE = 1500
 SAME_RUN_GAP = 400
@@ -189,15 +198,22 @@ def balance(rows, spans, pairs):
 # DRAWING
 
 class Drawing:
+    """Shapes in nm. While axis is set, every shape is drawn mirrored about the vertical line x = axis."""
+
     def __init__(self, name):
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
         self.drawn = defaultdict(int)
         self.lines = []
         self.risers = []
+        self.axis = None
+
+    def x(self, value):
+        return value if self.axis is None else 2 * self.axis - value
 
     def box(self, layer, x0, y0, x1, y1):
         assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+        x0, x1 = sorted((self.x(x0), self.x(x1)))
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
@@ -205,7 +221,7 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         number, kind = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=kind))
+        self.cell.add(gdstk.Label(text, (self.x(x) / 1000, y / 1000), layer=number, texttype=kind))
 
     def via1(self, x, y):
         self.square(VIA1, x, y, 150)
@@ -213,15 +229,36 @@ class Drawing:
     def via2(self, x, y):
         self.square(VIA2, x, y, 200)
 
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 200)
+
+    def stack(self, x, y, low, high):
+        """Vias and landing pads from metal low up to metal high (1 to 5) at one point."""
+        pads = {1: (MET1, 320), 2: (MET2, 400), 3: (MET3, 400), 4: (MET4, 1400), 5: (MET5, 1600)}
+        vias = {1: (VIA1, 150), 2: (VIA2, 200), 3: (VIA3, 200), 4: (VIA4, 800)}
+        for level in range(low, high + 1):
+            layer, size = pads[level]
+            if level >= 3 and high >= 4:
+                size = max(size, 1400 if level < 5 else 1600)
+            self.square(layer, x, y, size)
+        for level in range(low, high):
+            layer, size = vias[level]
+            if level == 3 and high >= 4:
+                for dx in (-300, 300):
+                    for dy in (-300, 300):
+                        self.square(layer, x + dx, y + dy, size)
+            else:
+                self.square(layer, x, y, size)
+
     def line(self, net, x, y0, y1):
         low, high = min(y0, y1), max(y0, y1)
         self.box(MET1, x - LINE // 2, low, x + LINE // 2, high)
-        self.lines.append((net, x, low, high))
+        self.lines.append((net, self.x(x), low, high))
 
-    def riser(self, net, x, y0, y1):
+    def riser(self, net, x, y0, y1, width=RISER):
         low, high = min(y0, y1) - 200, max(y0, y1) + 200
-        self.box(MET3, x - RISER // 2, low, x + RISER // 2, high)
-        self.risers.append((net, x, low, high))
+        self.box(MET3, x - width // 2, low, x + width // 2, high)
+        self.risers.append((net, self.x(x), low, high, width))
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -266,6 +303,7 @@ class Column:
     bottom_way: str = "down"
     run: object = None
     x: int = 0
+    length: int | None = None  # a shorter gate than the row's, drawn on the row's bottom
 
     @property
     def centre(self):
@@ -319,31 +357,34 @@ class Comb:
     def extent(self):
         return (min(c.x for c in self.columns) - PAD_REACH, max(c.x + c.width for c in self.columns) + PAD_REACH)
 
+    def gate_length(self, column):
+        return column.length or self.length
+
     def plan(self):
         """Terminals as (net, x, y above the comb's bottom, way)."""
         self.terminals = []
-        middle = SOURCE_DRAIN + self.length // 2
         for column in self.columns:
             self.terminals.append((column.bottom, column.centre, 145, column.bottom_way))
-            self.terminals.append((column.top, column.centre, SOURCE_DRAIN + self.length + 145, column.top_way))
+            self.terminals.append((column.top, column.centre, SOURCE_DRAIN + self.gate_length(column) + 145, column.top_way))
         for group in runs(self.columns):
             head = group[0]
             if head.pad == "right":
                 x = group[-1].x + group[-1].width + PAD_GAP + CUT // 2
             else:
                 x = head.x - PAD_GAP - CUT // 2
-            self.terminals.append((head.gate, x, middle, head.gate_way))
+            self.terminals.append((head.gate, x, SOURCE_DRAIN + self.gate_length(head) // 2, head.gate_way))
         return self.terminals
 
     def draw(self, drawing, y):
-        gate_low, gate_high = y + SOURCE_DRAIN, y + SOURCE_DRAIN + self.length
         for column in self.columns:
-            drawing.box(DIFF, column.x, y, column.x + column.width, y + self.height)
+            gate_high = y + SOURCE_DRAIN + self.gate_length(column)
+            drawing.box(DIFF, column.x, y, column.x + column.width, gate_high + SOURCE_DRAIN)
             contact_row(drawing, column.x, column.width, y + 60)
             contact_row(drawing, column.x, column.width, gate_high + 60)
             if column.device:
                 drawing.drawn[column.device] += column.width
         for group in runs(self.columns):
+            gate_low, gate_high = y + SOURCE_DRAIN, y + SOURCE_DRAIN + self.gate_length(group[0])
             left, right = group[0].x - ENDCAP, group[-1].x + group[-1].width + ENDCAP
             if group[0].pad == "right":
                 cut = group[-1].x + group[-1].width + PAD_GAP
@@ -353,7 +394,7 @@ class Comb:
                 left = cut - 80
             drawing.box(POLY, left, gate_low, right, gate_high)
             middle = (gate_low + gate_high) // 10 * 5
-            half = max(self.length // 2, 135)
+            half = max((gate_high - gate_low) // 2, 135)
             drawing.box(POLY, cut - 80, middle - half, cut + CUT + 80, middle + half)
             poly_contact(drawing, cut, middle - CUT // 2)
         low, high = min(c.x for c in self.columns) - 125, max(c.x + c.width for c in self.columns) + 125
@@ -459,53 +500,125 @@ class Channel:
         rail = self.rail or rail
         self.rows = merge(arrange(above - below, pairs, rail) + arrange(above & below, pairs, rail)
                           + arrange(below - above, pairs, rail)[::-1])
+        # A tapped channel carries a ground track over its tap strip.
+        if self.tapped and rail not in self.rows:
+            self.rows.append(rail)
+
+    def strip_ys(self, rail):
+        """Every ground track of a tapped channel carries a strip, so both nets of a pair lie beside one."""
+        return [y for net, y in zip(self.rows, self.ys) if net == rail]
 
 
-def ring(drawing, box, kind):
+class Band:
+    """Riser slots beside a column of blocks, one for a net and two for a supply."""
+
+    def __init__(self, nets, supplies, left):
+        self.left, self.x, slot = left, defaultdict(list), 0
+        for net in nets:
+            size = 2 if net in supplies and net not in self.x else 1
+            self.x[net].append(left + (2 * slot + size) * RISER_PITCH // 2)
+            slot += size
+        self.width = slot * RISER_PITCH
+
+
+def ring(drawing, box, kind, crossings):
+    """A tap ring with li and met1 on every side and contacts at the cut pitch. The met1 of the top and bottom
+    sides stays open where a drop crosses them."""
     x0, y0, x1, y1 = box
     sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
     for side in sides:
         drawing.box(TAP, *side)
         drawing.box(LI, *side)
         drawing.box(PSDM if kind == "p" else NSDM, side[0] - 125, side[1] - 125, side[2] + 125, side[3] + 125)
-    for x in range(x0 + 2 * CUT_PITCH, x1 - 2 * CUT_PITCH, CUT_PITCH):
-        for y in (y0 + 60, y1 - RING + 60):
-            drawing.box(LICON, x, y, x + CUT, y + CUT)
-    for y in range(y0 + 2 * CUT_PITCH, y1 - 2 * CUT_PITCH, CUT_PITCH):
-        for x in (x0 + 60, x1 - RING + 60):
-            drawing.box(LICON, x, y, x + CUT, y + CUT)
+    for y in (y0, y1 - RING):
+        for x in range(x0 + 2 * CUT_PITCH, x1 - 2 * CUT_PITCH, CUT_PITCH):
+            drawing.box(LICON, x, y + 60, x + CUT, y + 60 + CUT)
+        crossing = sorted(x for x, low, high in crossings if x0 <= x <= x1 and low < y + RING + 200 and high > y - 200)
+        segments, start = [], x0
+        for x in crossing:
+            if x - 450 > start:
+                segments.append((start, x - 450))
+            start = max(start, x + 450)
+        if x1 > start:
+            segments.append((start, x1))
+        for low, high in segments:
+            if high - low < 600 and low != x0 and high != x1:
+                continue
+            drawing.box(MET1, low, y, high, y + RING)
+            for x in range(x0 + 2 * CUT_PITCH, x1 - 2 * CUT_PITCH, CUT_PITCH):
+                if low + 100 <= x and x + CUT <= high - 100:
+                    drawing.box(MCON, x, y + 60, x + CUT, y + 60 + CUT)
+    for x in (x0, x1 - RING):
+        drawing.box(MET1, x, y0, x + RING, y1)
+        for y in range(y0 + 2 * CUT_PITCH, y1 - 2 * CUT_PITCH, CUT_PITCH):
+            drawing.box(LICON, x + 60, y, x + 60 + CUT, y + CUT)
+            drawing.box(MCON, x + 60, y, x + 60 + CUT, y + CUT)
     if kind == "n":
         drawing.box(NWELL, x0 - 180, y0 - 180, x1 + 180, y1 + 180)
 
 
 def tie_ring(drawing, box, net, channels):
-    """Join a ring to each track of its net that crosses the ring's left side."""
+    """Join a ring on both sides to each track of its net that reaches the side."""
     x0, y0, x1, y1 = box
-    x = x0 + RING // 2
-    tied = 0
-    for channel in channels:
-        for row, y in enumerate(channel.ys):
-            if channel.rows[row] != net or not y0 + 600 < y < y1 - 600 or channel.spans[row][0] >= x0:
-                continue
-            drawing.box(MCON, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
-            drawing.box(MET1, x - 160, y - 160, x + 160, y + 160)
-            drawing.via1(x, y)
-            tied += 1
-    if not tied:
-        sys.exit(f"the ring at {box} meets no {net} track")
+    ties = {"left": 0, "right": 0}
+    for side, x in (("left", x0 + RING // 2), ("right", x1 - RING // 2)):
+        for channel in channels:
+            for row, y in enumerate(channel.ys):
+                low, high = channel.spans[row]
+                if channel.rows[row] != net or not y0 + 600 < y < y1 - 600 or not low <= x - 160 < x + 160 <= high:
+                    continue
+                drawing.box(MET1, x - 160, y - 160, x + 160, y + 160)
+                drawing.via1(x, y)
+                ties[side] += 1
+    if not all(ties.values()):
+        sys.exit(f"the ring at {box} meets no {net} track on its {[side for side, count in ties.items() if not count]} side")
+
+
+def tap_strip(drawing, x0, x1, y, rail, axis):
+    """A p-tap strip under a ground track, stitched to it wherever no drop of another net passes, at places
+    mirrored about the block's axis so that the stitches load both halves of every pair alike."""
+    drawing.box(TAP, x0, y - RING // 2, x1, y + RING // 2)
+    drawing.box(LI, x0, y - RING // 2, x1, y + RING // 2)
+    drawing.box(PSDM, x0 - 125, y - RING // 2 - 125, x1 + 125, y + RING // 2 + 125)
+    for x in range(x0 + 2 * CUT_PITCH, x1 - 2 * CUT_PITCH, CUT_PITCH):
+        drawing.box(LICON, x, y - CUT // 2, x + CUT, y + CUT // 2)
+    lines = [(net, drawing.x(x), low, high) for net, x, low, high in drawing.lines if low < y + 400 and high > y - 400]
+    cuts = []
+    for net, x, low, high in sorted(lines, key=lambda line: line[1]):
+        if net == rail and low <= y - 160 and high >= y + 160 and x0 + 400 < x < x1 - 400:
+            if all(abs(x - other) >= 400 for other in cuts):
+                drawing.square(MCON, x, y, CUT)
+                cuts.append(x)
+    def free(x):
+        return x0 + 2 * CUT_PITCH <= x <= x1 - 2 * CUT_PITCH and all(abs(x - other) >= 700 for _, other, _, _ in lines) \
+            and all(abs(x - other) >= 400 for other in cuts)
+
+    for x in range(axis // 5 * 5, x1 - 2 * CUT_PITCH, 4 * CUT_PITCH):
+        image = 2 * axis - x
+        if not (free(x) and free(image)) or abs(x - image) < 400 and x != image:
+            continue
+        for place in {x, image}:
+            drawing.square(MCON, place, y, CUT)
+            drawing.square(MET1, place, y, 320)
+            drawing.via1(place, y)
+            cuts.append(place)
+    if not cuts:
+        sys.exit(f"the tap strip at y={y / 1000} um has no stitch to its track")
 
 
 class Block:
     """Elements stacked from the top down, with channels of met2 tracks between them."""
 
-    def __init__(self, name, items, band, pairs, rail):
-        self.name, self.items, self.band, self.pairs, self.rail = name, items, band, pairs, rail
+    def __init__(self, name, items, pairs, rail):
+        self.name, self.items, self.pairs, self.rail = name, items, pairs, rail
         self.risers = {}
 
     def channels(self):
         return [item for item in self.items if isinstance(item, Channel)]
 
     def plan(self):
+        for channel in self.channels():
+            channel.terminals.clear()
         for index, item in enumerate(self.items):
             if isinstance(item, Channel):
                 continue
@@ -522,9 +635,26 @@ class Block:
     def nets(self):
         return {net for channel in self.channels() for net in channel.rows}
 
-    def place(self, drawing, top, left, global_nets):
-        self.left = left
-        x_shift = left + self.band * RISER_PITCH + RING_CLEARANCE + RING
+    def band_nets(self, shared, supplies):
+        """Nets that need a riser: those in more than one channel, those shared with other blocks, and supplies."""
+        counts = defaultdict(int)
+        for channel in self.channels():
+            for net in set(channel.rows):
+                counts[net] += 1
+        return {net for net, count in counts.items() if count > 1 or net in shared or net in supplies}
+
+    def width(self):
+        low = min(item.extent[0] for item in self.items if hasattr(item, "extent"))
+        high = max(item.extent[1] for item in self.items if hasattr(item, "extent"))
+        return high - low + 2 * (RING_CLEARANCE + RING)
+
+    def height(self):
+        self.plan()
+        return sum(item.height for item in self.items)
+
+    def place(self, drawing, top, band, supplies):
+        self.left, self.band = band.left, band
+        x_shift = band.left + band.width + RING_CLEARANCE + RING
         low = min(item.extent[0] for item in self.items if hasattr(item, "extent"))
         for item in self.items:
             if isinstance(item, Comb):
@@ -543,17 +673,10 @@ class Block:
             y -= item.height
         self.bottom = y
 
-        # RISER BAND
-        counts = defaultdict(int)
-        for channel in self.channels():
-            for net in set(channel.rows):
-                counts[net] += 1
-        band = arrange([net for net, count in counts.items() if count > 1 or net in global_nets], self.pairs, self.rail)
-        if len(band) > self.band:
-            sys.exit(f"block {self.name} needs {len(band)} risers and has room for {self.band}")
         self.risers = defaultdict(list)
-        for index, net in enumerate(band):
-            self.risers[net].append(left + RISER_PITCH // 2 + index * RISER_PITCH)
+        for net in self.nets():
+            if net in band.x:
+                self.risers[net] += band.x[net]
 
         for index, item in enumerate(self.items):
             if isinstance(item, (Comb, Resistors)):
@@ -578,20 +701,30 @@ class Block:
             reach = []
             for row, net in enumerate(channel.rows):
                 xs = ends[row] + self.risers.get(net, [])
-                if not xs:
+                if net in supplies and net in self.risers:
+                    xs += [self.risers[net][0] - 600]
+                if not xs and net not in supplies:
                     sys.exit(f"{net} has a track in {channel.name} with neither a drop nor a riser")
-                reach.append((min(xs) - 200, max(xs) + 200))
+                reach.append((min(xs) - 200, max(xs) + 200) if xs else (self.right, self.right))
             # A track that reaches the band runs on to the channel's far end, so that drops of mirrored devices
             # in either half of a row cross it alike. A shielded pair's tracks end at its last drop, to load it less.
             right = max(high for _, high in reach)
             reach = [(low, right) if net in self.risers and net not in self.pairs.shielded else (low, high)
                      for (low, high), net in zip(reach, channel.rows)]
             channel.spans = balance(channel.rows, reach, self.pairs)
+            # Supply tracks run on to both sides of the ring, which they tie.
+            ring_left, ring_right = band.left + band.width - 20, self.right + 20
+            channel.spans = [(min(low, ring_left), max(high, ring_right)) if net in supplies else (low, high)
+                             for (low, high), net in zip(channel.spans, channel.rows)]
             for row, net in enumerate(channel.rows):
                 y_track = channel.ys[row]
                 drawing.box(MET2, channel.spans[row][0], y_track - TRACK // 2, channel.spans[row][1], y_track + TRACK // 2)
                 for x in self.risers.get(net, []):
-                    drawing.via2(x, y_track)
+                    if net in supplies and x == self.risers[net][0]:
+                        for dx in (-400, 0, 400):
+                            drawing.via2(x + dx, y_track)
+                    else:
+                        drawing.via2(x, y_track)
 
     def depth(self, channel, net, way):
         """The row where a drop ends: its own, or its shielded partner's where that lies farther, so that both drops match."""
@@ -606,15 +739,44 @@ class Block:
         return [y for channel in self.channels() for other in nets for y in channel.ys_of(other)]
 
 
+def block_rings(drawing, block, supplies):
+    """Tap strips, then one ring around the block, or two split at its gaps with the well ring around the PMOS."""
+    x0, x1 = block.band.left + block.band.width, block.right
+    combs = [item for item in block.items if isinstance(item, Comb)]
+    axis = (min(item.extent[0] for item in combs) + max(item.extent[1] for item in combs)) // 10 * 5
+    for index, item in enumerate(block.items):
+        if isinstance(item, Channel) and item.tapped:
+            for y in item.strip_ys(block.rail):
+                tap_strip(drawing, x0, x1, y, block.rail, axis)
+    crossings = [(drawing.x(x), low, high) for _, x, low, high in drawing.lines]
+    gaps = [index for index, item in enumerate(block.items) if isinstance(item, Gap)]
+    if not gaps:
+        parts = [((x0, block.bottom, x1, block.tops[0]), block.items)]
+    else:
+        upper = block.tops[gaps[0]] - block.items[gaps[0]].height // 2 - RING // 2
+        lower = block.tops[gaps[-1]] - block.items[gaps[-1]].height // 2 + RING // 2
+        parts = [((x0, upper, x1, block.tops[0]), block.items[:gaps[0]]), ((x0, block.bottom, x1, lower), block.items[gaps[-1]:])]
+    for box, items in parts:
+        kinds = {item.kind for item in items if isinstance(item, Comb)}
+        if len(kinds) > 1:
+            sys.exit(f"block {block.name} mixes NMOS and PMOS inside one ring")
+        kind = kinds.pop() if kinds else "n"
+        net = supplies["VDD"] if kind == "p" else block.rail
+        ring(drawing, box, "n" if kind == "p" else "p", crossings)
+        tie_ring(drawing, box, net, block.channels())
+        block.rings = getattr(block, "rings", []) + [(box, net)]
+
+
 def check_lines(drawing):
     """Fail on met1 lines or met3 risers of different nets that touch."""
-    for shapes, width, space, what in ((drawing.lines, LINE, 140, "met1 lines"), (drawing.risers, RISER, 300, "met3 risers")):
+    for shapes, space, what in ((drawing.lines, 140, "met1 lines"), (drawing.risers, 300, "met3 risers")):
+        shapes = [shape + (LINE,) if len(shape) == 4 else shape for shape in shapes]
         by_x = sorted(shapes, key=lambda shape: shape[1])
-        for index, (net, x, low, high) in enumerate(by_x):
-            for other, x2, low2, high2 in by_x[index + 1:]:
-                if x2 - x >= width + space:
+        for index, (net, x, low, high, width) in enumerate(by_x):
+            for other, x2, low2, high2, width2 in by_x[index + 1:]:
+                if x2 - x >= (SUPPLY_RISER + width) // 2 + space:
                     break
-                if other != net and low2 < high + space and low < high2 + space:
+                if other != net and x2 - x < (width + width2) // 2 + space and low2 < high + space and low < high2 + space:
                     sys.exit(f"{what} of {net} and {other} collide near x={x / 1000} um, y={low / 1000} to {high / 1000} um")
 
 
@@ -678,32 +840,6 @@ def mirrored(slots, pairs):
     return [(slot, "right") for slot in side + single] + [(slot, "left") for slot in reversed(other)]
 
 
-def spread(groups, slots):
-    """Slots for the units of each group, mirrored about the centre and spread along the array."""
-    singles = [name for name, count in sorted(groups.items(), key=lambda item: -item[1]) if count % 2]
-    halves = {name: count // 2 for name, count in groups.items()}
-    pairs = sum(halves.values())
-    if 2 * pairs + len(singles) != slots:
-        sys.exit(f"trim array: {pairs} pairs and {len(singles)} single units do not fill {slots} slots")
-    order, placed = [], defaultdict(int)
-    for step in range(pairs):
-        choices = [name for name in halves if placed[name] < halves[name]]
-        name = max(choices, key=lambda n: (halves[n] * (step + 1) / pairs - placed[n], halves[n]))
-        placed[name] += 1
-        order.append(name)
-
-    # Odd units sit in the middle, the largest group's at the very centre.
-    positions = [None] * slots
-    first = pairs
-    middle = sorted(range(first, first + len(singles)), key=lambda index: abs(index - (slots - 1) / 2))
-    for index, name in zip(middle, singles):
-        positions[index] = name
-    for step, name in enumerate(order):
-        positions[first - 1 - step] = name
-        positions[first + len(singles) + step] = name
-    return positions
-
-
 def take(devices, names):
     found = [devices.pop(name) for name in names if name in devices]
     if len(found) != len(names):
@@ -711,8 +847,9 @@ def take(devices, names):
     return found
 
 
-def line_up(columns, left, pitch, phase):
-    """Columns side by side from left with pack's spacing, each centred on phase plus a multiple of pitch."""
+def clear_of(columns, left, avoid, clearance=450):
+    """Columns side by side from left with pack's spacing, each moved on until its drops keep clear of the
+    x in avoid. Returns the right end of the last column."""
     previous = None
     for column in columns:
         if previous:
@@ -722,106 +859,244 @@ def line_up(columns, left, pitch, phase):
                 gap = max((PAD_REACH if previous.pad == "right" else ENDCAP) + RUN_SPACE + (PAD_REACH if column.pad == "left" else ENDCAP),
                           SAME_RUN_GAP)
             left = previous.x + previous.width + gap
-        centre = left + column.width // 2
-        centre += (phase - centre) % pitch
-        column.x = centre - column.width // 2
+        column.x = left
+        while any(abs(column.centre - x) < clearance for x in avoid):
+            column.x += 50
         previous = column
-    return columns
+    return previous.x + previous.width
 
 
-def trim_block(devices, vss, pairs, slot_pitch=3000):
+def spread(groups, slots):
+    """Groups along one row of slots, each as evenly as its count allows."""
+    order, placed = [], defaultdict(int)
+    total = sum(groups.values())
+    if total != slots:
+        sys.exit(f"trim array: {total} units do not fill {slots} slots")
+    for step in range(slots):
+        choices = [name for name in groups if placed[name] < groups[name]]
+        name = max(choices, key=lambda n: (groups[n] * (step + 1) / slots - placed[n], groups[n], str(n)))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def array_plan(groups, columns):
+    """Groups of the two unit rows. Slot (c, 0) and its image (columns - 1 - c, 1) hold one group, so every
+    group of pairs has its centroid at the array's centre. The odd units of the two largest groups share the
+    centre column, and the other odd units, or a unit and a dummy, take the two ends."""
+    singles = sorted((name for name, count in groups.items() if count % 2), key=lambda n: (-groups[n], str(n)))
+    if len(singles) % 2:
+        singles.append(None)
+    if 2 * columns != sum(groups.values()) + singles.count(None) or len(singles) > 4:
+        sys.exit(f"trim array: {sum(groups.values())} units do not fill two rows of {columns}")
+    top, bottom = [None] * columns, [None] * columns
+    taken = set()
+    for (first, second), column in zip(zip(singles[0::2], singles[1::2]), (columns // 2, 0)):
+        top[column], bottom[columns - 1 - column] = first, second
+        taken.add(column)
+    rest = {name: count // 2 for name, count in groups.items() if count // 2}
+    free = [column for column in range(columns) if column not in taken]
+    for column, name in zip(free, spread(rest, len(free))):
+        top[column] = bottom[columns - 1 - column] = name
+    return top, bottom
+
+
+def inverter_chain(devices, gates):
+    """The inverters that drive the given gate nets: their NMOS and PMOS, by output."""
+    found = defaultdict(dict)
+    for device in list(devices.values()):
+        if device.model in MOS and device.drain in gates:
+            found[device.drain][device.model] = devices.pop(device.name)
+    if any(len(pair) != 2 for pair in found.values()):
+        sys.exit(f"trim inverters without both devices: {sorted(found)}")
+    return found
+
+
+def trim_block(devices, vss, vdd, pairs, pitch=2000):
     units = [d for d in devices.values() if d.model in MOS and re.fullmatch(r"Xunit\d+_\d+|Xunith|Xtrimref\d+", d.name)]
     for unit in units:
         devices.pop(unit.name)
     if not units:
         sys.exit("no trim units in the netlist")
     unit_width, unit_length = units[0].width, units[0].length
-    if any((u.width, u.length, u.gate, u.source) != (unit_width, unit_length, units[0].gate, vss) for u in units):
+    if any((u.width, u.length, u.gate, u.source, u.count) != (unit_width, unit_length, units[0].gate, vss, 1) for u in units):
         sys.exit("trim units differ in size, gate or source")
+    gate = units[0].gate
 
     groups = defaultdict(list)
     for unit in units:
-        groups[unit.drain] += [unit.name] * unit.count
+        groups[unit.drain].append(unit.name)
     cascodes = {d.source: d for d in devices.values() if d.model in MOS and d.source in groups and d.drain not in groups}
     if set(cascodes) != set(groups):
         sys.exit(f"trim groups without a cascode: {sorted(set(groups) - set(cascodes))}")
-    switches = defaultdict(list)
     for cascode in cascodes.values():
         devices.pop(cascode.name)
-    for device in list(devices.values()):
-        if device.model == MOS[0] and any(device.source == c.drain for c in cascodes.values()):
-            switches[device.source].append(devices.pop(device.name))
-
-    # A cascode narrower per unit than the reference's would hold its units at a lower VDS.
-    share = {c.name: c.width * c.count / len(groups[c.source]) for c in cascodes.values()}
-    if len(set(share.values())) != 1:
-        sys.exit(f"trim cascodes differ in width per unit: {share}")
-
-    total = sum(len(names) for names in groups.values())
-    positions = spread({net: len(names) for net, names in groups.items()}, total)
-    outputs = sorted({s.drain for group in switches.values() for s in group})
-    lengths = {s.length for group in switches.values() for s in group}
+    switches = [devices.pop(d.name) for d in list(devices.values())
+                if d.model == MOS[0] and any(d.source == c.drain for c in cascodes.values())]
+    outputs = sorted({s.drain for s in switches})
+    lengths = {s.length for s in switches}
     cascode_lengths = {c.length for c in cascodes.values()}
     if len(outputs) != 2 or len(lengths) != 1 or len(cascode_lengths) != 1:
         sys.exit("trim switches must steer to two outputs, and switches and cascodes must each share one length")
     if min(cascode_lengths) < 270:
         sys.exit("cascode gates under 0.27 um need a taller pad")
+    share = {c.name: c.width * c.count / len(groups[c.source]) for c in cascodes.values()}
+    if len(set(share.values())) != 1:
+        sys.exit(f"trim cascodes differ in width per unit: {share}")
+    inverters = inverter_chain(devices, {s.gate for s in switches})
 
-    cover, array = [], []
-    slots = [None, None] + positions + [None, None]
-    taken = defaultdict(int)
-    for index, group in enumerate(slots):
-        x0 = index * slot_pitch
-        centre = x0 + slot_pitch // 2
-        cover.append(Column(None, unit_width, vss, vss, vss, "right", "up", "up", "up", "cover", centre - unit_width // 2))
-        if group is None:
-            side = "left" if index < 2 else "right"
-            array.append(Column(None, unit_width, vss, vss, vss, side, "up", "up", "up", f"dummy {side}", centre - unit_width // 2))
-            continue
-        unit = groups[group][taken[group]]
-        taken[group] += 1
-        array.append(Column(unit, unit_width, vss, group, units[0].gate, "right", "down", "up", "down", "units", centre - unit_width // 2))
+    # UNIT ROWS
+    # Two rows of units face each other across the channel of their drains, the lower row half a pitch along,
+    # so that the drops of the two rows never meet. Dummy columns close each row, and dummy rows lie above and below.
+    total = len(units)
+    columns = (total + 1) // 2 + ((total + 1) // 2 + 1) % 2
+    top_groups, bottom_groups = array_plan({net: len(names) for net, names in groups.items()}, columns)
+    queue = {net: list(names) for net, names in groups.items()}
 
-    # CASCODE ROW
-    # Cascode drops sit between slots and switch drops on slot centres, so neither meets a unit's drop
-    # or each other's in the channels. A group's fingers go half to each side and an odd one to the middle.
-    middle = len(slots) * slot_pitch // 2
-    size = {group: len(names) for group, names in groups.items()}
-    paired, single = [], []
-    for cascode in sorted(cascodes.values(), key=lambda c: (-size[c.source], c.name)):
-        finger = Column(cascode.name, cascode.width, cascode.source, cascode.drain, cascode.gate, "right", "down", "up", "down", "cascodes")
-        paired += [finger] * (cascode.count // 2)
-        if cascode.count % 2:
-            single = single + [finger] if len(single) % 2 else [finger] + single
-    cascode_row = line_up([Column(**vars(c)) for c in paired[::-1] + single + paired], 0, slot_pitch, 0)
-    low, high = cascode_row[0].x, cascode_row[-1].x + cascode_row[-1].width
-    shift = round((middle - (low + high) / 2) / slot_pitch) * slot_pitch
-    for column in cascode_row:
-        column.x += shift
+    # Each row ends in dummies on their own gate strip, and the units' gate pad sits between them and the units
+    # on one side, the left in the upper row and the right in the lower.
+    def unit_row(names, shift, drain_way, pad):
+        ends = [len(names) - len(list(dropwhile(lambda net: net is None, names))),
+                len(names) - len(list(dropwhile(lambda net: net is None, names[::-1])))]
+        row = []
+        for index, net in enumerate(names):
+            if net is None:
+                if ends[0] <= index < len(names) - ends[1]:
+                    sys.exit("a dummy inside a unit row would break its gate strip")
+                continue
+            top, bottom = (vss, net) if drain_way == "down" else (net, vss)
+            centre = shift + index * pitch + pitch // 2
+            row.append(Column(queue[net].pop(0), unit_width, top, bottom, gate, pad, drain_way, "up", "down", "units",
+                              centre - unit_width // 2))
+        gaps = {side: ENDCAP + RUN_SPACE + PAD_REACH if side == pad else pitch - unit_width for side in ("left", "right")}
+        left = [Column(None, unit_width, vss, vss, vss, "left", drain_way, "up", "down", "end left") for _ in range(ends[0] + 1)]
+        right = [Column(None, unit_width, vss, vss, vss, "right", drain_way, "up", "down", "end right") for _ in range(ends[1] + 1)]
+        x = row[0].x - gaps["left"] - unit_width
+        for column in left[::-1]:
+            column.x, x = x, x - pitch
+        x = row[-1].x + unit_width + gaps["right"]
+        for column in right:
+            column.x, x = x, x + pitch
+        return left + row + right
+
+    upper = unit_row(top_groups, 0, "down", "left")
+    lower = unit_row(bottom_groups, pitch // 2, "up", "right")
+
+    def dummy_row(reference, pad_way):
+        return [Column(None, unit_width, vss, vss, vss, "right", pad_way, "up", "down", "dummy row", column.x) for column in reference]
+
+    cover_top = dummy_row(upper, "up")
+    cover_bottom = dummy_row(lower, "down")
+
+    # CASCODE ROWS
+    # The cascodes share the units' width per unit in fingers of up to 17 um, in one row above the array and one
+    # below, each about the array's middle.
+    rows, widths = [[], []], [0, 0]
+    for cascode in sorted(cascodes.values(), key=lambda c: (-c.width * c.count, c.name)):
+        for _ in range(cascode.count):
+            target = 0 if widths[0] <= widths[1] else 1
+            rows[target].append(Column(cascode.name, cascode.width, cascode.source, cascode.drain, cascode.gate,
+                                       "right", "up", "up", "down", "cascodes"))
+            widths[target] += cascode.width
+    middle = (upper[0].x + upper[-1].x + upper[-1].width) // 2
+    cascode_rows = []
+    for row in rows:
+        row.sort(key=lambda column: -column.width)
+        ordered = pack(row[1::2][::-1] + row[0::2])
+        low, high = ordered[0].x, ordered[-1].x + ordered[-1].width
+        shift = (middle - (low + high) // 2) // 5 * 5
+        for column in ordered:
+            column.x += shift
+        cascode_rows.append(ordered)
+    cascode_top, cascode_bottom = cascode_rows
+    for column in cascode_top:
+        column.top, column.bottom = column.bottom, column.top
+    for column in cascode_bottom:
+        column.gate_way = "down"
 
     # SWITCH ROW
-    # One output's switches run outward from the middle, largest group first, and the other's are their
-    # mirror image, every pad outside.
+    # One output's switches run outward from their middle, largest group first, and the other's are their
+    # mirror image, every pad outside. The inverters that drive the switch gates close the row on the band's
+    # side, and the whole row is centred on the array. The drops of the row keep clear of the lower cascodes'.
+    above = [column.centre for column in cascode_bottom]
+    above.append(cascode_bottom[-1].x + cascode_bottom[-1].width + PAD_GAP + CUT // 2)
     group_of = {c.drain: c.source for c in cascodes.values()}
-    switch_row = []
+    size = {group: len(names) for group, names in groups.items()}
+    halves = {}
+    for output in outputs:
+        steering = sorted((s for s in switches if s.drain == output), key=lambda s: (-size[group_of[s.source]], group_of[s.source]))
+        halves[output] = [Column(s.name, s.width, s.source, s.drain, s.gate, "right", "down", "up", "down", s.name) for s in steering]
+    order = sorted(inverters, key=lambda net: min(s.name for s in switches if s.gate == net))
+    nfets = [Column(inverters[net][MOS[0]].name, inverters[net][MOS[0]].width, vss, net, inverters[net][MOS[0]].gate,
+                    "left", "down", "up", "down", ("inverter", net), length=inverters[net][MOS[0]].length) for net in order]
+    pfets = [Column(inverters[net][MOS[1]].name, inverters[net][MOS[1]].width, net, vdd, inverters[net][MOS[1]].gate,
+                    "left", "up", "up", "down", ("inverter", net)) for net in order]
+    inverter_width = clear_of(pfets, 0, [])
+    switch_middle = (middle + (inverter_width + FACING_GAP) // 2) // 500 * 500
+    avoid = above + [2 * switch_middle - x for x in above]
     for output, mirrored in ((outputs[0], False), (outputs[1], True)):
-        steering = sorted((s for group in switches.values() for s in group if s.drain == output),
-                          key=lambda s: (-size[group_of[s.source]], group_of[s.source]))
-        row = [Column(s.name, s.width, s.source, s.drain, s.gate, "right", "down", "up", "down", s.name) for s in steering]
-        line_up(row, middle + ENDCAP + RUN_SPACE // 2, slot_pitch, slot_pitch // 2)
+        clear_of(halves[output], switch_middle + ENDCAP + RUN_SPACE // 2, avoid)
         if mirrored:
-            for column in row:
-                column.x, column.pad = 2 * middle - column.x - column.width, "left"
-        switch_row += row
-    switch_row.sort(key=lambda column: column.x)
+            for column in halves[output]:
+                column.x, column.pad = 2 * switch_middle - column.x - column.width, "left"
+    switch_row = sorted(halves[outputs[0]] + halves[outputs[1]], key=lambda column: column.x)
+    start = switch_row[0].x - PAD_REACH - FACING_GAP - inverter_width
+    # The PMOS are the wider, so they set the inverters' pitch.
+    while clear_of(pfets, start, avoid) > switch_row[0].x - PAD_REACH - FACING_GAP:
+        start -= 500
+    for nfet, pfet in zip(nfets, pfets):
+        nfet.x = pfet.centre - nfet.width // 2
+    switch_row = nfets + switch_row
+    pfet_length = {d[MOS[1]].length for d in inverters.values()}
+    if len(pfet_length) != 1:
+        sys.exit("the trim inverters differ in length")
 
-    items = [Channel("trim_top"), Comb("cover", "n", unit_length, cover), Gap(800), Comb("units", "n", unit_length, array),
-             Channel("trim_groups", True), Comb("cascodes", "n", cascode_lengths.pop(), cascode_row), Channel("trim_cascodes", True),
-             Comb("switches", "n", lengths.pop(), switch_row), Channel("trim_out", True)]
-    return Block("trim", items, 24, pairs, vss)
+    cascode_length = cascode_lengths.pop()
+    items = [Channel("trim_top"), Comb("cascodes_top", "n", cascode_length, cascode_top),
+             Channel("trim_groups_top"), Comb("dummies_top", "n", unit_length, cover_top), Channel("trim_sources_top", True),
+             Comb("units_top", "n", unit_length, upper), Channel("trim_groups"), Comb("units_bottom", "n", unit_length, lower),
+             Channel("trim_sources_bottom", True), Comb("dummies_bottom", "n", unit_length, cover_bottom),
+             Channel("trim_groups_bottom"), Comb("cascodes_bottom", "n", cascode_length, cascode_bottom),
+             Channel("trim_cascodes", True), Comb("switches", "n", lengths.pop(), switch_row), Gap(1800), Channel("trim_out"),
+             Gap(1800), Comb("inverters", "p", pfet_length.pop(), pfets), Channel("trim_supply", rail=vdd)]
+    return Block("trim", items, pairs, vss)
+
+
+def load_row(devices, vss, pairs):
+    loads = take(devices, ["Xloadn", "Xloadp"])
+    width, length = loads[0].width, loads[0].length
+    for load in loads:
+        if (load.width, load.length, load.count) != (width, length, 1) or load.nets[2] != vss:
+            sys.exit(f"{load.name}: the loads must be equal single resistors with their body on {vss}")
+        if load.width not in (350, 690, 1410, 2850, 5730):
+            sys.exit(f"{load.name}: res_high_po has no body {load.width} nm wide")
+    if length % (SEGMENTS * 5) or SEGMENTS % 4:
+        sys.exit(f"a load of {length} nm does not split into {SEGMENTS} segments in groups of four on the 5 nm grid")
+    chains = []
+    for load in loads:
+        ends = [load.nets[0]] + [f"{load.name}_{k}" for k in range(1, SEGMENTS)] + [load.nets[1]]
+        chain = []
+        for k in range(SEGMENTS):
+            first, second = ends[k], ends[k + 1]
+            chain.append((load.name, first, second) if k % 2 == 0 else (load.name, second, first))
+        chains.append(chain)
+    first, second = sorted(loads, key=lambda load: load.name not in pairs.first_devices)
+    for k in range(1, SEGMENTS):
+        pairs.add(f"{first.name}_{k}", f"{second.name}_{k}")
+
+    # The segments stand ABBAABBA between two dummies, so both loads have their centroid at the middle.
+    places = {"A": [], "B": []}
+    for index in range(SEGMENTS * 2):
+        places["ABBA"[index % 4]].append(index)
+    segments = [(None, vss, vss)] + [None] * (2 * SEGMENTS) + [(None, vss, vss)]
+    for k in range(SEGMENTS):
+        segments[1 + places["A"][k]] = chains[0][k]
+        segments[1 + places["B"][SEGMENTS - 1 - k]] = chains[1][k]
+    return Resistors("loads", width, length // SEGMENTS, segments)
 
 
 def preamp_block(devices, vss, pairs):
+    loads = load_row(devices, vss, pairs)
     first, second = take(devices, ["Xinp", "Xinn"])
     tails, references = (sorted((d for d in devices.values() if re.fullmatch(rf"{name}\d+", d.name)),
                                 key=lambda d: int(d.name[len(name):])) for name in ("Xtail", "Xref"))
@@ -848,40 +1123,13 @@ def preamp_block(devices, vss, pairs):
         row.append(Column(device.name, device.width, device.drain, device.source, device.gate, "right", "up", "up", "down", "tail"))
     row = [dummy(tail.width, vss, "down", "left", "left"), dummy(tail.width, vss, "down", "left", "left")] + row \
         + [dummy(tail.width, vss, "down", "right", "right"), dummy(tail.width, vss, "down", "right", "right")]
-    items = [Channel("pair_out"), Comb("pair", "n", first.length, pack(pair)), Channel("pair_tail", True),
-             Comb("tail", "n", tail.length, pack(row)), Channel("tail_ground")]
-    return Block("preamp", items, 10, pairs, vss)
-
-
-def load_block(devices, vss, pairs):
-    loads = take(devices, ["Xloadn", "Xloadp"])
-    width, length = loads[0].width, loads[0].length
-    for load in loads:
-        if (load.width, load.length, load.count) != (width, length, 1) or load.nets[2] != vss:
-            sys.exit(f"{load.name}: the loads must be equal single resistors with their body on {vss}")
-        if load.width not in (350, 690, 1410, 2850, 5730):
-            sys.exit(f"{load.name}: res_high_po has no body {load.width} nm wide")
-    if length % (SEGMENTS * 5):
-        sys.exit(f"a load of {length} nm does not split into {SEGMENTS} segments on the 5 nm grid")
-    chains = []
-    for load in loads:
-        ends = [load.nets[0]] + [f"{load.name}_{k}" for k in range(1, SEGMENTS)] + [load.nets[1]]
-        chain = []
-        for k in range(SEGMENTS):
-            first, second = ends[k], ends[k + 1]
-            chain.append((load.name, first, second) if k % 2 == 0 else (load.name, second, first))
-        chains.append(chain)
-    first, second = sorted(loads, key=lambda load: load.name not in pairs.first_devices)
-    for k in range(1, SEGMENTS):
-        pairs.add(f"{first.name}_{k}", f"{second.name}_{k}")
-
-    # The chains interleave as mirror images, so each segment of one load faces its twin across the centre.
-    segments = [(None, vss, vss)] + [None] * (2 * SEGMENTS) + [(None, vss, vss)]
-    for k in range(SEGMENTS):
-        segments[1 + 2 * k] = chains[0][k]
-        segments[2 * SEGMENTS - 2 * k] = chains[1][k]
-    items = [Channel("load_top"), Resistors("loads", width, length // SEGMENTS, segments), Channel("load_bottom")]
-    return Block("loads", items, 8, pairs, vss)
+    pair, row = pack(pair), pack(row)
+    centre(row, pair)
+    middle = (min(c.x for c in pair) + max(c.x + c.width for c in pair)) // 2
+    loads.x = (middle - ((len(loads.segments) - 1) * SEGMENT_PITCH + loads.width) // 2) // 5 * 5
+    items = [Channel("load_top"), loads, Channel("pair_out"), Comb("pair", "n", first.length, pair), Channel("pair_tail", True),
+             Comb("tail", "n", tail.length, row), Channel("tail_ground")]
+    return Block("preamp", items, pairs, vss)
 
 
 def logic_block(devices, vss, vdd, pairs):
@@ -940,64 +1188,109 @@ def logic_block(devices, vss, vdd, pairs):
              Comb("logic_p", "p", length, top_row), Gap(1800), Channel("logic"), Gap(1800), Comb("logic_n", "n", length, bottom_row),
              Channel("latch_nodes", True), Comb("latch_cross", "n", strongarm[2].length, middle), Channel("latch_drains", True),
              Comb("latch_inputs", "n", strongarm[0].length, lower), Channel("latch_tail")]
-    return Block("logic", items, 30, pairs, vss)
+    return Block("logic", items, pairs, vss)
 
 
-def tap_strip(drawing, x0, x1, y):
-    drawing.box(TAP, x0, y - RING // 2, x1, y + RING // 2)
-    drawing.box(LI, x0, y - RING // 2, x1, y + RING // 2)
-    drawing.box(PSDM, x0 - 125, y - RING // 2 - 125, x1 + 125, y + RING // 2 + 125)
-    for x in range(x0 + 2 * CUT_PITCH, x1 - 2 * CUT_PITCH, CUT_PITCH):
-        drawing.box(LICON, x, y - CUT // 2, x + CUT, y + CUT // 2)
+def capacitors(drawing, caps, block, vss):
+    """Both MIM capacitors in a column over the trim units, on one VSS bottom plate that the units' ground
+    tracks hold from below. Returns the y of each top plate's met4 strap, by net."""
+    if len({(cap.width, cap.length, cap.count) for cap in caps}) != 1 or any(cap.nets[1] != vss for cap in caps):
+        sys.exit("the capacitors must be equal, with their bottom plates on VSS")
+    width, length = caps[0].width, caps[0].length
+    first = next(index for index, item in enumerate(block.items) if isinstance(item, Comb) and item.name == "dummies_top")
+    last = next(index for index, item in enumerate(block.items) if isinstance(item, Comb) and item.name == "dummies_bottom")
+    top, bottom = block.tops[first], block.tops[last] - block.items[last].height
+    plates = [cap for cap in caps for _ in range(cap.count)]
+    gap = 1000
+    needed = len(plates) * length + (len(plates) - 1) * gap
+    if needed > top - bottom:
+        sys.exit(f"the capacitors need {needed / 1000} um over an array {(top - bottom) / 1000} um tall")
+    x0 = block.band.left + block.band.width + RING + RING_CLEARANCE + 1500
+    y = top_plate = (top + bottom + needed) // 2 // 5 * 5
+    # The plate runs on towards the band, where via2 off the capacitors may reach the ground tracks below.
+    rim = block.band.left + block.band.width + RING
+    drawing.box(MET3, rim, y - needed - 300, x0 + width + 300, y + 300)
+    straps = defaultdict(list)
+    for cap in plates:
+        y0 = y - length
+        drawing.box(CAPM, x0, y0, x0 + width, y)
+        drawing.box(MET4, x0 + 200, y0 + 200, x0 + width - 200, y - 200)
+        for cx in range(x0 + 300, x0 + width - 300 - 199, 400):
+            for cy in range(y0 + 300, y - 300 - 199, 400):
+                drawing.box(VIA3, cx, cy, cx + 200, cy + 200)
+        straps[cap.nets[0]].append((y0 + y) // 2 // 5 * 5)
+        drawing.drawn[cap.name] += 1
+        y = y0 - gap
+    # The units' ground tracks under the plate hold it through via2 between the drops.
+    held = 0
+    for channel in block.channels():
+        if not channel.tapped:
+            continue
+        for row, net in enumerate(channel.rows):
+            y_track = channel.ys[row]
+            if net != vss or not bottom < y_track < top:
+                continue
+            drops = [x for other, x, low, high in drawing.lines if low <= y_track + 160 and high >= y_track - 160]
+            for x in range(rim + 500, x0 - 400, 500):
+                if all(abs(drawing.x(other) - x) >= 400 for other in drops):
+                    drawing.via2(x, y_track)
+                    held += 1
+    if not held:
+        sys.exit("the capacitors' bottom plate meets no ground track")
+    return straps, x0, (y - 300 + gap, top_plate + 300)
 
 
-def block_rings(drawing, block, vss, vdd):
-    x0, x1 = block.left + block.band * RISER_PITCH, block.right
-    for index, item in enumerate(block.items):
-        if isinstance(item, Channel) and item.tapped:
-            tap_strip(drawing, x0, x1, (block.tops[index] - item.height // 2) // 5 * 5)
-    if block.name != "logic":
-        box = (x0, block.bottom, x1, block.tops[0])
-        ring(drawing, box, "p")
-        tie_ring(drawing, box, vss, block.channels())
-        return
-    gaps = [index for index, item in enumerate(block.items) if isinstance(item, Gap)]
-    split_p = block.tops[gaps[0]] - 900 - RING // 2
-    split_n = block.tops[gaps[1]] - 900 + RING // 2
-    for box, kind, net in (((x0, split_p, x1, block.tops[0]), "n", vdd), ((x0, block.bottom, x1, split_n), "p", vss)):
-        ring(drawing, box, kind)
-        tie_ring(drawing, box, net, block.channels())
+def strap(drawing, x_from, x_to, y):
+    drawing.box(MET4, min(x_from, x_to) - 500, y - 500, max(x_from, x_to) + 500, y + 500)
+    drawing.via3(x_to, y)
 
 
-def capacitors(drawing, devices, left, top, global_nets):
-    """Both MIM capacitors in a row under the global channel. Returns {net: [(riser x, riser y)]}."""
-    caps = take(devices, ["Xcapn", "Xcapp"])
-    ends, x = defaultdict(list), left + 2000
-    for cap in caps:
-        width, length = cap.width, cap.length
-        for _ in range(cap.count):
-            plate_top = top - 5000
-            x0, y0 = x, plate_top - length
-            drawing.box(CAPM, x0, y0, x0 + width, plate_top)
-            drawing.box(MET3, x0 - 200, y0 - 200, x0 + width + 200, plate_top + 200)
-            drawing.box(MET4, x0 + 200, y0 + 200, x0 + width - 200, plate_top - 200)
-            for cx in range(x0 + 300, x0 + width - 300 - 199, 400):
-                for cy in range(y0 + 300, plate_top - 300 - 199, 400):
-                    drawing.box(VIA3, cx, cy, cx + 200, cy + 200)
-            strap = x0 + width // 2
-            drawing.box(MET4, strap - 1000, plate_top - 400, strap + 1000, plate_top + 3000)
-            drawing.box(MET3, strap - 1000, plate_top + 1900, strap + 1000, plate_top + 3000)
-            for cx in (strap - 700, strap + 500):
-                for cy in (plate_top + 2150, plate_top + 2550):
-                    drawing.box(VIA3, cx, cy, cx + 200, cy + 200)
-            ends[cap.nets[0]].append((strap, plate_top + 2500))
-            ends[cap.nets[1]].append((x0 + 800, plate_top))
-            drawing.drawn[cap.name] += 1
-            x += width + 6000
-    for net in ends:
-        if net not in global_nets:
-            sys.exit(f"capacitor net {net} reaches no other block")
-    return ends, x
+def rail(drawing, net, x_from, x_to, y, stacks):
+    """A met5 rail from x_from to x_to, with via stacks down at each (x, lowest metal, tracks there). A stack that
+    reaches met2 lands on a track of its own net inside the rail's width, or keeps clear of every track."""
+    drawing.box(MET5, min(x_from, x_to) - 800, y - RAIL // 2, max(x_from, x_to) + 800, y + RAIL // 2)
+    for x, low, tracks in stacks:
+        at = y
+        if low <= 2:
+            candidates = sorted(range(y - 850, y + 851, 50), key=lambda c: abs(c - y))
+            own = sorted((track for other, track in tracks if other == net and abs(track - y) <= 850), key=lambda c: abs(c - y))
+            clear = [c for c in candidates if all(abs(c - track) >= 490 for _, track in tracks)]
+            if not own and not clear:
+                sys.exit(f"no room for a via stack of {net} at x={x / 1000} um near y={y / 1000} um")
+            at = (own or clear)[0]
+        drawing.stack(x, at, low, 5)
+
+
+def tracks_at(block, x, drawing):
+    """Net and y of the met2 tracks of a block that reach x (in the block's own coordinates)."""
+    return [(net, y) for channel in block.channels() for net, y, (low, high) in zip(channel.rows, channel.ys, channel.spans)
+            if low - 500 <= x <= high + 500]
+
+
+def free_y(low, high, taken, rails=(), keep_out=()):
+    """The y nearest the middle of low and high that keeps a rail's stacks clear of the met4 at every y taken,
+    the rail clear of the other rails, and both its edges off every span in keep_out."""
+    middle = (low + high) // 2
+    for step in range(0, (high - low) // 2 + 100, 100):
+        for y in (middle - step, middle + step):
+            edges = (y - RAIL // 2, y + RAIL // 2)
+            if low <= y <= high and all(abs(y - other) >= 2000 for other in taken) \
+                    and all(abs(y - other) >= RAIL + 1600 for other in rails) \
+                    and not any(bottom < edge < top for edge in edges for bottom, top in keep_out):
+                return y // 5 * 5
+    sys.exit(f"no free y for a rail between {low / 1000} and {high / 1000} um")
+
+
+def matched_spans(blocks, pairs):
+    """The y span of every pair of matched tracks, which a rail must cover whole or not at all."""
+    spans = []
+    for block in blocks:
+        for channel in block.channels():
+            for index, net in enumerate(channel.rows):
+                if pairs.partner.get(net) in channel.rows:
+                    ys = [channel.ys[index]] + channel.ys_of(pairs.partner[net])
+                    spans.append((min(ys) - 400, max(ys) + 400))
+    return spans
 
 
 def main():
@@ -1015,77 +1308,162 @@ def main():
         if device.model not in (*MOS, RESISTOR, CAPACITOR):
             sys.exit(f"{device.name}: no drawing for {device.model}")
     vss, vdd = "VSS", "VDD"
+    supplies = {vss: vss, vdd: vdd}
     drawing = Drawing(args.cell)
     pool = dict(devices)
     pairs = mirror(devices)
 
-    trim = trim_block(pool, vss, pairs)
+    trim = trim_block(pool, vss, vdd, pairs)
     preamp = preamp_block(pool, vss, pairs)
-    loads = load_block(pool, vss, pairs)
-    cap_devices = {name: pool[name] for name in ("Xcapn", "Xcapp") if name in pool}
+    caps = take(pool, ["Xcapn", "Xcapp"])
     logic = logic_block({n: d for n, d in pool.items() if d.model in MOS}, vss, vdd, pairs)
     for name in [n for n, d in pool.items() if d.model in MOS]:
-        pool.pop(name)
-    for name in cap_devices:
         pool.pop(name)
     if pool:
         sys.exit(f"devices with no place in the layout: {sorted(pool)}")
 
-    # GLOBAL NETS
-    blocks = [trim, preamp, loads, logic]
-    for block in blocks:
+    # SHARED NETS
+    # The trim block stands left of the band, mirrored, and the preamp and the logic right of it, one above the other.
+    right = [preamp, logic]
+    for block in (trim, *right):
         block.plan()
-        for channel in block.channels():
-            channel.terminals.clear()
-    users = defaultdict(set)
-    for block in blocks:
-        for net in block.nets():
-            users[net].add(block.name)
-    for cap in cap_devices.values():
-        for net in cap.nets[:2]:
-            users[net].add("caps")
-    global_nets = sorted(net for net, names in users.items() if len(names) > 1)
+    trim_users = trim.nets() | {net for cap in caps for net in cap.nets[:2]}
+    right_users = preamp.nets() | logic.nets()
+    global_nets = sorted((trim_users & right_users) - {vss})
+    inside_right = (preamp.nets() & logic.nets()) | set(global_nets)
+    cap_nets = {cap.nets[0] for cap in caps}
+
+    def band_order(nets):
+        rest = [net for net in arrange(sorted(set(nets) - set(supplies)), pairs, vss)]
+        return [vss, vdd] + rest
+
+    trim_band = band_order(trim.band_nets(set(global_nets) | cap_nets, supplies))
+    right_band = band_order(preamp.band_nets(inside_right, supplies) | logic.band_nets(inside_right, supplies))
 
     # PLACEMENT
-    trim.place(drawing, 0, -trim.band * RISER_PITCH - RING_CLEARANCE - RING, global_nets)
+    band = Band(trim_band, supplies, 0)
+    drawing.axis = 0
+    trim.place(drawing, 0, band, supplies)
+    block_rings(drawing, trim, supplies)
+    straps, cap_left, plates = capacitors(drawing, caps, trim, vss)
+    # The trim block is drawn about x = 0 and mirrored onto negative x, so its band ends at x = 0.
+    trim_far = trim.right
     global_channel = Channel("global", rows=arrange(global_nets, pairs, vss))
-    global_top = trim.bottom - 1500
-    global_channel.place(global_top)
-    row_top = global_top - global_channel.height - 1500
-    left = 0
-    for block in (preamp, loads):
-        block.place(drawing, row_top, left, global_nets)
-        left = block.right + 1000
-    cap_ends, left = capacitors(drawing, cap_devices, left, row_top, global_nets)
-    logic.place(drawing, row_top, left, global_nets)
-    for block in blocks:
-        block_rings(drawing, block, vss, vdd)
+    global_height = 2 * GLOBAL_MARGIN + (len(global_channel.rows) - 1) * GLOBAL_PITCH
+    right_band = Band(right_band, supplies, BAND_GAP)
+    drawing.axis = None
+    preamp.place(drawing, 0, right_band, supplies)
+    # The global tracks cross the bands on met4 beside the preamp, where only the preamp's ground riser runs, and
+    # clear of the capacitors' straps, which cross the trim band on met4 as well.
+    strap_ys = [y for ys in straps.values() for y in ys]
+    # They start below the top of the preamp, which the analog ground rail takes above the capacitors.
+    for global_top in range(preamp.tops[0] - 8000, preamp.bottom + global_height, -100):
+        ys = [global_top - GLOBAL_MARGIN - index * GLOBAL_PITCH for index in range(len(global_channel.rows))]
+        if all(abs(y - other) >= 1300 for y in ys for other in strap_ys):
+            break
+    else:
+        sys.exit("no room for the global tracks beside the preamp")
+    global_channel.ys = ys
+    logic.place(drawing, preamp.bottom - 2000, right_band, supplies)
 
-    # RISERS AND GLOBAL TRACKS
-    reach = defaultdict(list)
-    risers = [(net, x, block.riser_ends(net)) for block in blocks for net, xs in block.risers.items() for x in xs]
-    risers += [(net, x, [y]) for net, points in cap_ends.items() for x, y in points]
-    # Both risers of a shielded pair reach the farther of its two rows, so that they are of one length.
-    for net, x, ys in risers:
-        if net in global_nets:
-            ys = ys + global_channel.ys_of(net) + (global_channel.ys_of(pairs.partner[net]) if net in pairs.shielded else [])
-            reach[net].append(x)
-            for y in global_channel.ys_of(net):
-                drawing.via2(x, y)
-        drawing.riser(net, x, min(ys), max(ys))
-    spans = [(min(reach[net]) - 300, max(reach[net]) + 300) for net in global_channel.rows]
-    global_channel.spans = balance(global_channel.rows, spans, pairs)
-    for (low, high), y in zip(global_channel.spans, global_channel.ys):
-        drawing.box(MET2, low, y - TRACK // 2, high, y + TRACK // 2)
+    for block in right:
+        block_rings(drawing, block, supplies)
+
+    # RISERS
+    # Each block's ground riser holds only its own tracks, so the logic's ground meets the preamp's at the port alone.
+    def global_ys(net):
+        nets = {net, pairs.partner[net]} if net in pairs.shielded else {net}
+        return [y for other in nets for y in global_channel.ys_of(other)]
+
+    taken = {y for ys in straps.values() for y in ys} | set(global_channel.ys)
+    risers = []
+    drawing.axis = 0
+    for net, xs in band.x.items():
+        for x in xs:
+            ys = trim.riser_ends(net) + global_ys(net)
+            if net in cap_nets or pairs.partner.get(net) in cap_nets:
+                ys += [y for other in (net, pairs.partner.get(net)) for y in straps.get(other, [])]
+            width = SUPPLY_RISER if net in supplies and x == xs[0] else RISER
+            if ys:
+                drawing.riser(net, x, min(ys), max(ys), width)
+                risers.append((net, -x))
+    for net, ys in straps.items():
+        for y in ys:
+            strap(drawing, cap_left, band.x[net][0], y)
+    drawing.axis = None
+    for net, xs in right_band.x.items():
+        for x in xs:
+            width = SUPPLY_RISER if net in supplies and x == xs[0] else RISER
+            if net == vss:
+                for block in right:
+                    ys = block.riser_ends(net) + (global_ys(net) if block is preamp else [])
+                    if ys:
+                        drawing.riser(net, x, min(ys), max(ys), width)
+            else:
+                ys = preamp.riser_ends(net) + logic.riser_ends(net) + global_ys(net)
+                if ys:
+                    drawing.riser(net, x, min(ys), max(ys), width)
+            risers.append((net, x))
+
+    # GLOBAL TRACKS
+    for net, y in zip(global_channel.rows, global_channel.ys):
+        xs = [x for other, x in risers if other == net]
+        if len(xs) < 2:
+            sys.exit(f"the global track of {net} joins {len(xs)} riser")
+        drawing.box(MET4, min(xs) - 300, y - GLOBAL_TRACK // 2, max(xs) + 300, y + GLOBAL_TRACK // 2)
+        for x in xs:
+            drawing.via3(x, y)
     check_lines(drawing)
+
+    # SUPPLY RAILS
+    # Rails on met5 over each block, held by via stacks on the block's supply riser and on the far side of its ring.
+    analog_low = max(trim.rings[0][0][1], preamp.rings[0][0][1]) + 1500
+    analog_high = min(trim.rings[0][0][3], preamp.rings[0][0][3]) - 1500
+    # A rail over one capacitor's top plate and not the other's would load one preamp output alone.
+    y_analog = free_y(analog_low, analog_high, taken, keep_out=matched_spans([trim, preamp], pairs) + [plates])
+    trim_vss = -band.x[vss][0]
+    rail(drawing, vss, -(trim_far - RING // 2), max(preamp.right - RING // 2, logic.right - RING // 2), y_analog,
+         [(-(trim_far - RING // 2), 1, tracks_at(trim, trim_far - RING // 2, drawing)), (trim_vss, 3, []),
+          (right_band.x[vss][0], 3, []), (preamp.right - RING // 2, 1, tracks_at(preamp, preamp.right - RING // 2, drawing))])
+    logic_ground = next(box for box, net in logic.rings if net == vss)
+    logic_supply = next(box for box, net in logic.rings if net == vdd)
+    y_logic = free_y(logic_ground[1] + 1500, logic_ground[3] - 1500, taken, keep_out=matched_spans([logic], pairs))
+    link_x = logic.right - RING // 2
+    rail(drawing, vss, right_band.x[vss][0], link_x, y_logic, [(right_band.x[vss][0], 3, []), (link_x, 1, tracks_at(logic, link_x, drawing))])
+    y_logic_vdd = free_y(logic_supply[1] + 1500, logic_supply[3] - 1500, taken, keep_out=matched_spans([logic], pairs))
+    rail(drawing, vdd, right_band.x[vdd][0], link_x - 3000, y_logic_vdd, [(right_band.x[vdd][0], 3, [])])
+    loads = next(index for index, item in enumerate(preamp.items) if isinstance(item, Resistors))
+    y_loads = free_y(preamp.tops[loads] - preamp.items[loads].height, preamp.tops[0] - RAIL // 2, taken, [y_analog],
+                     matched_spans([preamp], pairs))
+    rail(drawing, vdd, right_band.x[vdd][0], preamp.right - 2000, y_loads, [(right_band.x[vdd][0], 3, [])])
+    trim_supply = next(box for box, net in trim.rings if net == vdd)
+    y_trim_vdd = (trim_supply[1] + trim_supply[3]) // 10 * 5
+    rail(drawing, vdd, -(trim_far - RING // 2), -band.x[vdd][0], y_trim_vdd,
+         [(-(trim_far - RING // 2), 1, tracks_at(trim, trim_far - RING // 2, drawing)), (-band.x[vdd][0], 3, [])])
+    # The logic's ground meets the analog ground at the port, by a met4 link on the logic's far side.
+    drawing.box(MET4, link_x - 700, y_logic - 700, link_x + 700, y_analog + 700)
+    drawing.square(VIA4, link_x, y_analog, 800)
+    port_at = {vss: (MET5, link_x, y_analog)}
 
     # PORT LABELS
     for port in ports:
-        channel = next((c for c in [global_channel] + [c for b in blocks for c in b.channels()] if port in c.rows), None)
-        if channel is None:
+        if port in port_at:
+            layer, x, y = port_at[port]
+            drawing.label(layer, port, x, y)
+            continue
+        found = None
+        for block, mirrored in ((trim, True), (preamp, False), (logic, False)):
+            channel = next((c for c in block.channels() if port in c.rows), None)
+            if channel is not None:
+                found = (channel, mirrored)
+                break
+        if found is None:
             sys.exit(f"port {port} has no track to carry its label")
+        channel, mirrored = found
         row = channel.rows.index(port)
+        drawing.axis = 0 if mirrored else None
         drawing.label(MET2, port, channel.spans[row][0] + 200, channel.ys[row])
+        drawing.axis = None
 
     # DRAWN AGAINST THE NETLIST
     faults = []
