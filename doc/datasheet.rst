@@ -168,7 +168,23 @@ While TEST is high the counter holds, the DACs are driven from FCODE and DOUT sh
 Layout
 ------
 
-cmp_core, the comparator and trim core, is drawn by ``layout/cmp_core.py``. The other blocks are schematics, and the logic is the kit's standard cells placed and routed by the stock OpenROAD flow.
+cmp_core, the comparator and trim core, is drawn by ``layout/cmp_core.py``. The other blocks are schematics, and the logic is the kit's standard cells placed and routed by the stock OpenROAD flow. The core is 221.9 by 88.9 um (19,722 um2, ``signoff run signoff/cmp_core.toml`` in the CI run of commit CIRUN), with no DRC error in Magic or KLayout, an LVS match and no antenna violation in Magic's check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - Contents
+   * - left
+     - the trim array, two rows of 41 unit slots inside a ring of dummies, with the cascodes above and below it and the steering switches and trim inverters under it. The two 800 fF MIM capacitors lie over the array
+   * - middle
+     - the riser bands of both halves, with the met4 tracks that join them
+   * - top right
+     - the preamp input pair and tail, and the two load resistors above them, interleaved ABBAABBA
+   * - bottom right
+     - the StrongARM latch, the latch buffers, the SR latch and the clock buffer
+   * - over every block
+     - supply rails on met5. The logic's ground meets the analog ground only at the VSS pin, on the right edge
 
 .. image:: cmp_core_layout.png
    :alt: layout of cmp_core

@@ -261,41 +261,97 @@ Flow steps out of order under a parallel make
 Layout
 ------
 
-The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write ``build/gds/cmp_core.gds``. The script reads every device's nets, width, length and finger count from ``cells/cmp_core.spice``, and it stops if a device of the netlist is not drawn or a drawn one is not in the netlist. Every finger is a column of diffusion under a horizontal gate strip, so the fingers of a row share one strip, and their source and drain contacts face the channels above and below. A met1 drop runs from each contact to its met2 track, met3 risers join the tracks of one net, and a global channel between the trim array and the lower row carries the nets that several blocks share. ``make layout_image`` renders ``doc/cmp_core_layout.png``.
+The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write ``build/gds/cmp_core.gds``. The script reads every device's nets, width, length and finger count from ``cells/cmp_core.spice``, and it stops if a device of the netlist is not drawn or a drawn one is not in the netlist. Every finger is a column of diffusion under a horizontal gate strip, so the fingers of a row share one strip, and their source and drain contacts face the channels above and below. A met1 drop runs from each contact to its met2 track (0.5 um pitch), met3 risers in a band beside each column of blocks join the tracks of one net, and met4 tracks across the two bands join the nets that the trim block shares with the others. ``make layout_image`` renders ``doc/cmp_core_layout.png``.
 
-- The 64 trim units, the half-step unit and the 17 reference units form one row of 81 slots at a 3 um pitch, with two dummy units at each end and a row of dummies above. Each group is mirrored about the centre slot, so every group of two or more units has its centroid there, and the single units of group 0 and of the half step sit next to it.
-- Below the units, each group's cascode is a few folded fingers in one row about the centre, and the steering switches of OUTP and OUTN run outward from the centre in two rows that mirror each other.
-- The preamp input pair is one row in the order ABBAABBA, in fingers of 6 um, with a dummy at each end. The tail and its reference share one row, with the reference fingers placed symmetrically and two dummies at each end.
+- The trim block stands on the left, drawn mirrored, so that its riser band meets the band of the other blocks in the middle. The preamp with its loads stands top right and the latch and logic below it, on one band.
+- The 64 trim units, the half-step unit and the 17 reference units fill two rows of 41 slots at a 2 um pitch, the lower row half a pitch along, so that the drains of both rows drop into one channel without meeting. A slot and its point image through the array's centre hold one group, so every group of two or more units has its centroid at the centre. The odd units of the reference and of group 0 share the centre column, and the half-step unit and a dummy take the two ends. Dummy columns close each row and a dummy row lies above and below, one ring of dummies.
+- The cascodes stand in a row above and a row below the array, in fingers of up to 17 um. The steering switches and the NMOS of the trim inverters share the row under the lower cascodes, the OUTP and OUTN switches mirrored about their middle. The inverters' PMOS stand in a well row under the switches' output channel, so TRIM and TRIMB never leave the trim block.
+- The two MIM capacitors lie in a column over the trim array. Their bottom plate is one met3 plate on VSS, held from below by via2 onto the units' ground tracks beside the capacitors, and their top plates are strapped on met4 to the OUTP and OUTN risers.
+- The preamp input pair is one row in the order ABBAABBA, in fingers of 6 um, with a dummy at each end. The tail and its reference share one row, with the reference fingers placed symmetrically and two dummies at each end. Each load resistor is four 16 um segments of res_high_po in the order ABBAABBA between two dummy segments, joined in series in metal, so that both loads have their centroid at the middle.
 - The StrongARM inputs are drawn ABBAABBA, and each cross-coupled pair ABBA in a row of its own, with dummies. The SR latch and the inverters are drawn as mirror images about the row's centre.
-- Each load resistor is four 16 um segments of res_high_po, interleaved with the other load's between two dummy segments and joined in series in metal.
-- Each MIM capacitor has its bottom plate (VSS) on met3 and its top plate brought out on met4 to a met3 riser.
-- Every NMOS block sits in a p-tap ring, and the PMOS in an n-tap ring inside their well. Tap strips also cross the channels of the trim array, the preamp and the latch inputs.
+- Every NMOS block sits in a p-tap ring and the PMOS in an n-tap ring inside their well. Each ring carries met1 with contacts at the cut pitch on every side, open only where a drop crosses it, and the block's supply tracks run on to both of its sides and tie it there. The tapped channels carry a p-tap strip under every ground track, stitched to it where its drops land and at places mirrored about the block's axis.
+- Supply rails of 3.2 um on met5 lie over every block, held by via stacks on the block's 1.2 um supply riser and on the far side of its ring. The logic's ground (its rail, riser and ring) meets the analog ground of the trim array, the preamp and the capacitors only at the VSS port, through a met4 link on the logic's far side.
 
-The wiring of the two halves is mirrored. The script takes the matched device pairs from the netlist and gives the two nets of each pair (OUTP and OUTN, INN and INP, X1 and X2, Q1 and Q2, and the SR latch's pairs) adjacent tracks of one length in every channel and riser band, side A always on the same side. The preamp outputs and the latch's nets get a VSS or VDD track on each side, OUTP and OUTN share their channel with LTAIL alone, and Q1 and Q2 never run beside them.
+The wiring of the two halves is mirrored. The script takes the matched device pairs from the netlist and gives the two nets of each pair (OUTP and OUTN, INN and INP, X1 and X2, Q1 and Q2, and the SR latch's pairs) adjacent tracks of one length in every channel and riser band, side A always on the same side. The preamp outputs and the latch's nets get a VSS or VDD track on each side, OUTP and OUTN share their channel with LTAIL alone, and Q1 and Q2 never run beside them. A rail covers both tracks of a pair or neither, and no rail runs over the capacitors. The layout fault (Xright5 wired to OUTN) is caught by LVS.
 
-The trim units have dummies on three sides only, because the cascode row takes the fourth. The layout fault (Xright5 wired to OUTN) is caught by LVS.
-
-.. list-table:: Drawn core, from ``signoff run -j 3 signoff/cmp_core.toml`` on commit 39c9070
+.. list-table:: Drawn core, from ``signoff run signoff/cmp_core.toml`` in the CI run of commit CIRUN
    :header-rows: 1
 
    * - Figure
      - Value
      - Where
    * - Area of the bounding box
-     - 35092 um2 (310.9 by 112.9 um)
-     - check lvs
+     - 19722 um2 (221.9 by 88.9 um), 56 % of the first drawing's 35092 um2
+     - check lvs, project row cmp_core_area
    * - Wiring capacitance, C only
-     - 2158 fF
+     - 1801 fF, against 2158 fF
      - check pex
-   * - Wiring capacitance on OUTP and OUTN
-     - 193.8 fF and 193.0 fF
-     - the same extracted netlist
    * - Transistors in the extracted netlist
-     - 307, of which 101 are dummies with every terminal on one net
+     - 321, of which 103 are dummies with every terminal on one net
      - the same extracted netlist
    * - Decision time at 1 mV overdrive
-     - 16.64 ns worst to DEC's first crossing, 26.33 ns to its last (CI run of commit d3e189c)
-     - ss_hot, drop 0 V (8.70 ns best)
+     - 31.35 ns worst to DEC's crossing, against 32.49 ns
+     - ss_hot, drop 0 V (15.47 ns best)
+   * - Antenna violations
+     - 0 (2 on the first drawing, 561.6 against 400)
+     - ``make antenna``
+
+The matched nets carry this wiring capacitance (``python3 layout/net_capacitance.py NETLIST OUTP:OUTN INP:INN X1:X2 Q1:Q2``). Before is the extraction of commit 4918752's layout by ``signoff run signoff/cmp_core.toml --only lvs,pex`` on this machine, after is the extraction of the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before
+     - After
+   * - OUTP and OUTN
+     - 193.80 and 192.99 fF (+0.42 %)
+     - CAPOUT
+   * - INP and INN
+     - 14.22 and 14.14 fF (+0.54 %)
+     - CAPIN
+   * - X1 and X2
+     - 54.52 and 54.53 fF (-0.02 %)
+     - CAPX
+   * - Q1 and Q2
+     - 97.18 and 97.05 fF (+0.14 %)
+     - CAPQ
+
+We read the drawing in KLayout crops of the far side of the trim ring, the tap strips and their stitches, the capacitors' rim and straps, and the ring split of the logic block, where the drops cross the rings. On the extraction we read Q1, Q2, SETN, RESETN, DEC, OUTP and OUTN at ss, 1.62 V and 125 C with 1 mV of overdrive (a scratch copy of the decide run with those nodes saved). On the rising edge at 3 us both StrongARM outputs fall together and Q2 dips to 0.81 V before it returns. SETN falls 28.5 ns after the clock crosses half the supply, DEC crosses once 29.5 ns after it, and RESETN dips by 40 mV as SETN falls. When the clock falls, Q2 overshoots to 1.89 V as Q1 is precharged and settles within 10 ns, in the half of the clock where the SR latch holds. OUTP and OUTN stand still before each rising edge, 7.46 and -4.82 mV apart, and dip together by about 0.1 V as the latch fires.
+
+The C-only extraction shows nothing of the supply network, so we extracted both drawings once more with resistance (``parasitics = "rc"`` in a scratch configuration that was not kept) and solved their resistor networks alone in ngspice, with the VSS port at 0 V. A current of 1 mA into the source of the StrongARM's tail switch raised the sources of the preamp's tail by 6.39 mV on the first drawing and by 1.6 uV now. The resistance from a tail finger's source to the port reads 256 ohm before and 245 ohm now, nearly all of it in the finger's own contacts and li. A decide run on the resistive extraction (52,964 resistors) had not finished after 30 minutes and was stopped.
+
+The entries below, down to the dummies on the units' gate strip, were met on the drawing above. The rest were met on the first drawing, whose trim array was one row of 81 slots.
+
+Antenna on the trim lines
+   Magic's antenna check of the first drawing (``make antenna``) reported a ratio of 561.6 against 400 on met2 at the gates of Xright0 and Xleft0. TRIMB0 and TRIM0 ran 195 um on met2 from the trim inverters in the logic block, and met the inverters' drains only on met3. One run of Magic's check found Xright0 alone, because Magic checks a net once, from its first gate in the extraction, with only the gates that join it at or below the metal under check. The project's check therefore runs once for each metal with the layers above it cut away. The inverters now stand beside the switches, and the check finds no violation.
+
+Dummies on the units' gate strip
+   The first two-dimensional array closed each unit row with dummies on the units' gate strip and put the dummy of the 82nd slot beside the centre. LVS counted 56 NMOS against 55 (``signoff run signoff/cmp_core.toml --only drc,lvs``), because a dummy with its gate on ITRIM and its drain and source on VSS is not one that LVS drops. The dummies now have strips of their own with their gates on VSS, the units' gate pad stands between them and the units, and the odd slot went to the end of a row, where its dummy joins the end dummies.
+
+Via2 on the shield risers
+   Every ground riser took three via2 on each ground track, where only the supply riser is wide enough, so 252 via2 stood off the 0.4 um shield risers (KLayout m3.4_a, same command). Only the 1.2 um supply riser takes three.
+
+Via2 under the capacitors
+   The via2 that hold the bottom plate to the ground tracks first stood under the top plates (Magic capm.8, 157 places). The bottom plate now runs on towards the band, and the via2 stand there.
+
+Global tracks across a capacitor strap
+   With the met4 tracks across the bands moved beside the preamp's tail, LVS found VSS and ITAIL shorted. Those tracks crossed the lower capacitor's met4 strap in the trim band. They are now placed clear of both straps.
+
+A rail over one capacitor
+   The first analog ground rail on met5 crossed the upper capacitor's top plate and not the lower's, and OUTP carried 173.73 fF against 180.27 fF on OUTN (3.6 %, ``layout/net_capacitance.py`` on the extraction). No rail runs over the capacitors now, and a rail's edges keep off every pair of matched tracks. OUTP and OUTN then carried 172.45 and 172.38 fF.
+
+A tap strip beside one half of a pair
+   A tapped channel first held one strip, under the ground track nearest its middle, which in the latch's channel of VSS, X1, X2 and VSS is the track beside X1. Its stitches were placed from the ring's left side. X1 carried 51.34 fF against 51.07 fF on X2 (0.54 %). Every ground track of a tapped channel now has a strip, stitched at places mirrored about the block's axis, and X1 and X2 carried 52.02 and 52.05 fF.
+
+Via stacks on the far side of a ring
+   A stack down to the ring on the far side of the trim block stood 0.12 um from the end of a ground track (KLayout m2.2), and once moved onto that track it stood 50 nm off the track's tie, where two via1 overlapped (KLayout via.1a_b). A stack now lands exactly on a track of its own net within the rail's width, or keeps 0.49 um from every track.
+
+Supply risers side by side
+   At a riser pitch of 0.8 um the 1.4 um supply risers of VSS and VDD stood 0.2 um apart (the script's check of the met3 risers). They are now 1.2 um wide, two slots each.
+
+Inverters at the NMOS pitch
+   The trim inverters' PMOS were first placed at the pitch of their narrower NMOS, and their gate pads met the next PMOS (Magic poly.11, li.c2 and licon.9). The PMOS now set the pitch.
 
 Latch-up distance in the trim array
    With guard rings alone, Magic's full rules found 234 n-diffusions farther than 15 um from a p-tap (LU.2), all in the trim array, which is 255 um wide and 42 um tall (``signoff run signoff/cmp_core.toml --only drc,lvs``). P-tap strips now cross the three channels of the trim array and the channels of the preamp and the latch inputs, joined to the rings at both ends. The met1 drops pass over them.

@@ -137,7 +137,7 @@ The first circuit was read as a netlist and rerun on a clean clone, with the cod
 Review of the whole design
 --------------------------
 
-The whole design was read as it stood, rerun on a clean clone on 8 cores and pinned to two, and run on load cases beyond the locked step and on the waveforms of VS, VL and DEC. The rows below are those on run cost, on figures that could not fail, on the error band, on DAC settling at the decision edge and on the latch's glitch at 1 mV. The findings on the layout (R24 to R27) are taken up on their own.
+The whole design was read as it stood, rerun on a clean clone on 8 cores and pinned to two, and run on load cases beyond the locked step and on the waveforms of VS, VL and DEC. The rows below are those on run cost, on figures that could not fail, on the error band, on DAC settling at the decision edge, on the latch's glitch at 1 mV and on the drawn core (R24 to R27).
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +188,26 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
      - medium
      - The first buffer inverter of each side takes its PMOS source from the other StrongARM output, so it switches only once its own output is a PMOS threshold below the other. The layout follows, with equal drops on Q1 and Q2. The decision time is 32.5 ns worst (ss_hot), against 100 ns.
      - project row decision_crossings on ``decide.crossings`` at every corner and drop in both configurations, ``tests/test_decision_time.py`` (one and three crossings, in either order)
+   * - R24
+     - Magic's antenna check of cmp_core reported a ratio of 561.6 against 400 on the met2 of Xright0's gate. TRIMB0 ran 195 um on met2 from the trim inverter in the logic block to a 0.5 by 0.5 um gate, and joined the inverter's drain only on met3. TRIM0 to Xleft0 was drawn the same way. signoff does not check antennas.
+     - high
+     - The trim inverters stand in the switch row, with their PMOS in a well row under the switches' output channel, so TRIM and TRIMB never leave the trim block and every TRIMB line meets its inverter's drains on met1 and met2. Magic's antenna check runs in ``make test`` on every drawn cell, once for each metal with the layers above it cut away, so that a gate that joins the rest of its net only higher up is checked on its own, and fails on any violation.
+     - ``make antenna`` (``layout/antenna.py``) in CI, ``tests/test_antenna.py`` (a planted long gate line that must fail beside the layout as drawn, which must pass), the pending row antennas with its 'tool:' reason
+   * - R25
+     - Of 26 tap shapes in cmp_core only the left sides carried contacts to metal. At 12.8 ohm a square of li, the far side of the preamp and logic rings was about 1 kohm from its tie and the trim ring about 2 kohm.
+     - medium
+     - Every side of every ring carries met1 with contacts at the cut pitch, left open only where a drop crosses it. Supply tracks run on to both sides of their ring and tie it there. Each tapped channel has a strip under every ground track, stitched to it at the drops that land on it and at places mirrored about the block's axis.
+     - the layout picture, the DRC and LVS of ``signoff run signoff/cmp_core.toml``, the layout script's stop on a ring tied on one side only or a strip with no stitch
+   * - R26
+     - The global VDD was one 0.3 um met2 track of about 42 ohm to the logic, and VSS two such tracks of about 40 ohm. The clock buffer, SR latch and StrongARM returned along the VSS track that tied the preamp's tail and its ring.
+     - medium
+     - Rails of 3.2 um on met5 lie over every block, held by via stacks on the block's 1.2 um supply riser and on the far side of its ring. The logic's ground (its rail, riser and ring) meets the analog ground of the trim array, the preamp and the capacitors only at the VSS port, through a met4 link on the far side of the logic. The capacitors' bottom plates are on the analog ground.
+     - the layout picture, the decide, trim and noise rows on the extracted core
+   * - R27
+     - cmp_core was 310.9 by 112.9 um (35,092 um2), and 43 % had nothing drawn. The single-row trim array set the width, its dummy row added 2,400 um2, the MIM capacitors had a region of their own, and every block had its own riser band.
+     - medium
+     - The trim units stand in two rows of 41 slots, each slot with its point image holding one group, inside a ring of dummy rows and columns. The capacitors lie over the array with their bottom plates on VSS. The preamp and its loads are one block, the preamp and the logic share one riser band beside the trim block's, and the global tracks cross the two bands on met4. The core is 221.9 by 88.9 um (19,722 um2).
+     - project row cmp_core_area on ``cmp_core.area_um2`` in ``signoff/cmp_core.toml``, at most 21,000 um2
    * - R28
      - The guard against ngspice dropping the loads' noise accepted a resistor share of zero.
      - low

@@ -50,8 +50,7 @@ def test_loads_of_a_bus_input(kit):
 
 
 def test_routed_port_cells(kit):
-    if not ROUTED.is_file():
-        pytest.skip("no routed netlist, run make build")
+    assert ROUTED.is_file(), "no routed netlist, run make build"
     part = cosim.split(ROUTED.read_text(), kit[1], ROUTED_ORDER, ["C", "F", "COARSE_HALF", "FINE_HALF"], ["DEC"])
     gates = {f"C{bit}" for bit in range(5)} | {f"F{bit}" for bit in range(3)} | {"COARSE_HALF", "FINE_HALF"}
     outputs = {part.nets.spice(converter.net_key(pins[pin])) for cell, _, pins in part.kept_cells()
@@ -96,8 +95,8 @@ def test_verilog_ports(kit):
     assert "input1" not in text
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus Verilog")
 def test_verilog_compiles(kit, tmp_path):
+    assert shutil.which("iverilog"), "no Icarus Verilog"
     source = tmp_path / "tiny_digital.v"
     source.write_text(cosim.verilog(split(TINY.read_text(), kit), "tiny_ctrl_digital", "tiny_cosim.v"))
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"

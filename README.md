@@ -116,7 +116,7 @@ Two commands cover normal work:
 
 ```
 make track    # the 0 to 150 mA step at the typical corner, printing the code each clock
-make test     # the unit tests, then signoff run on each configuration in signoff/
+make test     # the build, Magic's antenna check of the drawn core, the unit tests, then signoff run on each configuration in signoff/
 ```
 
 `signoff sim signoff/ragtrack.toml rtl` runs the self-checking logic bench around the real-number model and the power-up reset test in Icarus, each on the RTL and on the routed netlist.
@@ -131,7 +131,7 @@ The project needs these tools on the machine:
 - ngspice 45 with libngspice, which the trim and track benches drive from Python, and its Icarus shim (ivlng) for d_cosim.
 - Yosys with read_slang, and Icarus Verilog.
 - OpenROAD and OpenROAD-flow-scripts with the sky130hd platform in `FLOW_HOME`.
-- Magic, netgen and KLayout, which signoff runs for the drawn core, and KLayout's Python module in `PYTHON_EXE` for the layout picture.
+- Magic, netgen and KLayout, which signoff runs for the drawn core, Magic also for the project's antenna check (`make antenna`), and KLayout's Python module in `PYTHON_EXE` for the layout picture.
 - The SKY130 PDK under `PDK_ROOT`, and Python 3 with pytest and gdstk, which `.ci/run` installs from PyPI when they are missing.
 - matplotlib, which `make datasheet` and `make linearity` need to draw their plots. A fresh machine lacks it and CI draws no plot, so install it by hand with `python3 -m pip install matplotlib`.
 
@@ -140,7 +140,7 @@ The project needs these tools on the machine:
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `layout/` | the gdstk generator of the cmp_core layout and its picture renderer |
+| `layout/` | the gdstk generator of the cmp_core layout, its antenna check, its picture renderer and the wiring capacitance of matched nets |
 | `rtl/` | the control logic |
 | `model/` | the real-number model of the analog blocks and its Icarus testbench |
 | `flow/` | configuration, constraints and run script of the OpenROAD flow for the logic |
