@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI run of commit f2d46bb (``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), which ended in SIGNOFF PASS, at the four corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V with -40 C and 125 C, ff at 1.98 V and 125 C). Min and Max are taken over the corners and mismatch samples of each row, and Typ is the tt figure where the row has one. The source column says what was simulated. "Extracted core" means that cmp_core was simulated from its drawn layout (capacitance only) and the other analog blocks from their schematics. "Schematic" means the DAC and bias blocks alone, and "model" the real-number model against the transistors on the same step. The noise figure is an estimate from ``.noise`` of the preamp, because ngspice has no periodic noise analysis. DEC crosses half the supply once in every decision at every corner. The track runs at the four corners settled in the 144/152 bobble with CODE 152, and the model matched the transistors' code on every clock from the step to the end of the run. At tt the logic ran on transistors, and at the other corners it was co-simulated in Icarus behind its port cells on transistors, which read the same code and count as the transistors at tt. The two mismatch samples at ss and 125 C entered tracking from test mode at code 136 and settled within 0.75 LSB, the reading of the climb at 144 before the bobble. In the same run the DAC current at each decision edge of the tracking moves stayed within 0.021 LSB of its settled value at every corner, and the model's code error over a ramp through both ranges and back stayed within 0.712 LSB.
+Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI run of commit e2705c6 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-22), which ended in SIGNOFF PASS, at the four corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V with -40 C and 125 C, ff at 1.98 V and 125 C). Min and Max are taken over the corners and mismatch samples of each row, and Typ is the tt figure where the row has one. The source column says what was simulated. "Extracted core" means that cmp_core was simulated from its drawn layout (capacitance only) and the other analog blocks from their schematics. "Schematic" means the DAC and bias blocks alone, and "model" the real-number model against the transistors on the same step. The noise figure is an estimate from ``.noise`` of the preamp, because ngspice has no periodic noise analysis. DEC crosses half the supply once in every decision at every corner. The track runs at the four corners settled in the 144/152 bobble with CODE 152, and the model matched the transistors' code on every clock from the step to the end of the run. At tt the logic ran on transistors, and at the other corners it was co-simulated in Icarus behind its port cells on transistors, which read the same code and count as the transistors at tt. The two mismatch samples at ss and 125 C entered tracking from test mode at code 136 and settled within 0.75 LSB, the reading of the climb at 144 before the bobble. In the same run the DAC current at each decision edge of the tracking moves stayed within 0.021 LSB of its settled value at every corner, and the model's code error over a ramp through both ranges and back stayed within 0.712 LSB.
 
 .. include:: datasheet_characteristics.rst
 
@@ -168,7 +168,7 @@ While TEST is high the counter holds, the DACs are driven from FCODE and DOUT sh
 Layout
 ------
 
-cmp_core, the comparator and trim core, is drawn by ``layout/cmp_core.py``. The other blocks are schematics, and the logic is the kit's standard cells placed and routed by the stock OpenROAD flow. The core is 221.9 by 88.9 um (19,722 um2, ``signoff run signoff/cmp_core.toml`` in the CI run of commit CIRUN), with no DRC error in Magic or KLayout, an LVS match and no antenna violation in Magic's check.
+cmp_core, the comparator and trim core, is drawn by ``layout/cmp_core.py``. The other blocks are schematics, and the logic is the kit's standard cells placed and routed by the stock OpenROAD flow. The core is 221.9 by 88.9 um (19,722 um2, ``signoff run signoff/cmp_core.toml`` in the CI run of commit e2705c6), with no DRC error in Magic or KLayout, an LVS match and no antenna violation in Magic's check.
 
 .. list-table::
    :header-rows: 1

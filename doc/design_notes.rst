@@ -274,7 +274,7 @@ The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write
 
 The wiring of the two halves is mirrored. The script takes the matched device pairs from the netlist and gives the two nets of each pair (OUTP and OUTN, INN and INP, X1 and X2, Q1 and Q2, and the SR latch's pairs) adjacent tracks of one length in every channel and riser band, side A always on the same side. The preamp outputs and the latch's nets get a VSS or VDD track on each side, OUTP and OUTN share their channel with LTAIL alone, and Q1 and Q2 never run beside them. A rail covers both tracks of a pair or neither, and no rail runs over the capacitors. The layout fault (Xright5 wired to OUTN) is caught by LVS.
 
-.. list-table:: Drawn core, from ``signoff run signoff/cmp_core.toml`` in the CI run of commit CIRUN
+.. list-table:: Drawn core, from ``signoff run signoff/cmp_core.toml`` in the CI run of commit e2705c6
    :header-rows: 1
 
    * - Figure
@@ -306,16 +306,16 @@ The matched nets carry this wiring capacitance (``python3 layout/net_capacitance
      - After
    * - OUTP and OUTN
      - 193.80 and 192.99 fF (+0.42 %)
-     - CAPOUT
+     - 172.49 and 172.41 fF (+0.05 %)
    * - INP and INN
      - 14.22 and 14.14 fF (+0.54 %)
-     - CAPIN
+     - 15.42 and 15.35 fF (+0.47 %)
    * - X1 and X2
      - 54.52 and 54.53 fF (-0.02 %)
-     - CAPX
+     - 52.02 and 52.05 fF (-0.06 %)
    * - Q1 and Q2
      - 97.18 and 97.05 fF (+0.14 %)
-     - CAPQ
+     - 87.70 and 87.53 fF (+0.18 %)
 
 We read the drawing in KLayout crops of the far side of the trim ring, the tap strips and their stitches, the capacitors' rim and straps, and the ring split of the logic block, where the drops cross the rings. On the extraction we read Q1, Q2, SETN, RESETN, DEC, OUTP and OUTN at ss, 1.62 V and 125 C with 1 mV of overdrive (a scratch copy of the decide run with those nodes saved). On the rising edge at 3 us both StrongARM outputs fall together and Q2 dips to 0.81 V before it returns. SETN falls 28.5 ns after the clock crosses half the supply, DEC crosses once 29.5 ns after it, and RESETN dips by 40 mV as SETN falls. When the clock falls, Q2 overshoots to 1.89 V as Q1 is precharged and settles within 10 ns, in the half of the clock where the SR latch holds. OUTP and OUTN stand still before each rising edge, 7.46 and -4.82 mV apart, and dip together by about 0.1 V as the latch fires.
 
@@ -471,6 +471,8 @@ Trimmed offset over the input common mode
    Every offset row is measured with the inputs at the 150 mA point, 0.15 V below VDD, while tracking puts them within 16 mV of VDD in the fine range and 0.25 V below it at full scale. ``make common_mode`` (``signoff sim signoff/ragtrack.toml common_mode --corner tt --samples 20 -j 3`` with the bench of commit 40e7f8f, outside CI) trims each of the 20 mismatch samples at 27 C and 1.8 V, as the trim bench does, and then finds the trimmed offset to 2.5 uV with the inputs 4, 16, 150 and 250 mV below VDD, each from an operating point of its own.
 
    The offset moved by at most 0.0169 mV from its value at the 150 mA point (sample 6, +0.1209 mV at 4 mV and +0.1378 mV at 150 mV), and by 0.0094 mV or less on 15 of the 20 samples. The move has the same sign on most samples, lower near VDD and higher at full scale, by about 0.1 mV over the 0.25 V. Samples 1 to 6 were run again with the resolution set to 0.625 uV, with the same worst move, 0.0169 mV on sample 6. The worst move is below 0.02 mV, so the offset rows keep the 150 mA point. Against the margin of offset_trimmed_27c in the CI run of commit d3e189c (0.2263 mV against 0.3 mV) it is about a quarter, and the other supplies and corners were not run here.
+
+   With the redrawn core, ``make common_mode`` on the bench and layout of commit e2705c6 (outside CI) read a largest move of 0.0206 mV, on sample 11 (+0.1453 mV at 4 mV against +0.1247 mV at 150 mV), above the 0.02 mV that this entry used before. What the offset rows need is the worst offset over the samples, and its magnitude moved from 0.1734 mV at 150 mV (sample 12) to 0.1791 mV at 4 and 16 mV and 0.1828 mV at 250 mV (sample 1), by at most 0.0094 mV. These samples are other dies than those above, because the kit hands out its mismatch draws in the order of the extracted instances. That is under a tenth of the margin, 0.0127 mV at tt and 0.0106 mV against the worst figure of offset_trimmed_27c in the CI run of that commit (0.1938 mV), so the offset rows keep the 150 mA point. The other supplies and corners were not run.
 
 Mismatch samples of the settled error
    The two samples of settled_error_mismatch ran the whole step, about 900 s each, for a figure that only needs the settled band. They now enter tracking from test mode: TEST holds the count at FCODE 136 until it falls in the high half of the clock after the load step, and the bench reads 12 clocks after that. Each sample keeps its own trim search at 27 C and 1.8 V and its supply ramp, and co-simulates the logic. ``signoff sim signoff/ragtrack.toml track --corner ss_hot --samples 2 -j 3`` at commit 40e7f8f read 136, 144 and then the 144/152 bobble on both samples, with error_lsb 0.75 and no bad step, in 74 and 81 s for the step.
@@ -642,7 +644,7 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-The CI run that the README's results name, a clean clone of commit f2d46bb with an empty HOME on 8 cores, took 944 s and 3101 s of CPU (0.86 core-hours). Its track run at tt printed 8 s for the search, 26 s for the block figures, 523 s for the load step with the logic on transistors (465 s and 61,476 iterations for the step), 136 s for the co-simulated step and 1.2 s for the model's step and ramp, about 694 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 140 to 145 s in their printed parts, and the 60 trim samples 15.1 to 24.0 s each (1002 s in all), within their 40 s, with no other work on the machine. Pinned to two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit 6f135c8, whose changes from f2d46bb are documents, labels and about-strings), CI took 1665 s and 3127 s of CPU (0.87 core-hours) with the same figure in every row, and its track run at tt printed about 671 s. The track run at tt is therefore the one budget that stays missed, for the reasons of the three attempts below.
+The CI run that the README's results name, a clean clone of commit e2705c6 with an empty HOME on 8 cores, took 951 s and 3118 s of CPU (0.87 core-hours). Its track run at tt printed 11 s for the search, 26 s for the block figures, 463 s for the load step with the logic on transistors (395 s and 60,486 iterations for the step), 110 s for the co-simulated step and 1.0 s for the model's step and ramp, about 611 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 144 to 164 s in their printed parts, and the 60 trim samples 15.2 to 22.7 s each (1051 s in all), within their 40 s. The CI run of commit f2d46bb, before the core was redrawn, printed about 694 s for the track run at tt with 61,476 iterations for the step, so the step's work is within 2 % of what it was and the lower CPU time comes from the host. Pinned to two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit 6f135c8, whose changes from f2d46bb are documents, labels and about-strings), CI took 1665 s and 3127 s of CPU (0.87 core-hours), and its track run at tt printed about 671 s. The track run at tt is therefore the one budget that stays missed, for the reasons of the three attempts below.
 
 The table below is from the CI run of commit 02d0149, a clean clone with an empty HOME on 8 cores, in which up to eight runs at a time shared the machine. The track, trim and power benches print their own CPU time, and the track bench prints it for the search, the model's block figures, the ramp, the reset and idle clocks, and the step. They are records, not limits of any test.
 

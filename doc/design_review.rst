@@ -176,7 +176,7 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
    * - R21
      - Every offset row was measured with the inputs 0.15 V below VDD, and the offset at the other input common modes of tracking was nowhere shown.
      - low
-     - ``make common_mode`` measures the trimmed offset at 4, 16, 150 and 250 mV below VDD on the 20 mismatch samples at tt. It moved by at most 0.0169 mV against 0.02 mV, so the offset rows keep the 150 mA point (design notes, trimmed offset over the input common mode).
+     - ``make common_mode`` measures the trimmed offset at 4, 16, 150 and 250 mV below VDD on the 20 mismatch samples at tt. On the redrawn core the worst offset moved by at most 0.0094 mV from its value at the 150 mA point, under a tenth of its margin, so the offset rows keep that point (design notes, trimmed offset over the input common mode).
      - the run of ``make common_mode`` recorded in the design notes, ``tests/test_common_mode.py``
    * - R22
      - The model's linearity record read -1.17 to -1.25 LSB in the fine range and down to -1.03 LSB in the coarse range at every corner, because CODE was the lower of the bobble and the offset adds to it. Full scale read 240, and a load of 15.9 mA read 15.

@@ -47,14 +47,15 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 
 ## Results
 
-These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit f2d46bb on 2026-12-21, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
+These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit e2705c6 on 2026-12-22, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
 
-The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match, 35092 um2, and these rows on its C-only extraction.
+The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match and these rows, the first two on its C-only extraction. Magic's antenna check (`make antenna`, which signoff does not make) found no violation.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 32.491 ns | ss_hot drop=0.0 | met on the extracted layout |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core alone | at most 100 | 31.35 ns | ss_hot drop=0.0 | met on the extracted layout |
 | crossings of half the supply by DEC from the rising clock edge to the falling edge, 1 mV overdrive, extracted core alone | at least 1, at most 1 | 1 crossings | every corner and drop | met on the extracted layout |
+| bounding box of the drawn comparator core | at most 21000 | 19722 um2 (221.9 by 88.9 um) | the layout | met, project row |
 
 The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its three planted faults was caught. Its trim, decide, noise, track and power benches simulate cmp_core as extracted from its layout (C only) and the other analog blocks as schematics. The logic runs as the routed netlist of the OpenROAD flow, on standard cells extracted from their layouts, in the power bench and in the track bench at tt. At ss_cold, ss_hot and ff_hot and on the mismatch samples the track bench co-simulates the logic in Icarus, with the cells on the DAC gates and on DEC as extracted transistors, and at tt it runs the step on both and compares them. signoff's own table calls these rows "met on the schematic", because most of their blocks are schematics. The model rows compare or run the real-number model with block parameters that the track bench's search deck takes from the same blocks at each corner.
 
@@ -63,12 +64,12 @@ The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its thre
 | 0 to 150 mA load step settles within 1 LSB, typical corner alone | at most 40 | 33 clocks | tt | met, cmp_core extracted |
 | 0 to 150 mA load step settles within 1 LSB, every corner | at most 40 | 33 clocks | tt | met, cmp_core extracted |
 | code error once settled, in LSB of the present range | at most 1 | 0.75 LSB | tt | met, cmp_core extracted |
-| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.2338 mV | tt sample 14 | met, cmp_core extracted |
-| offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.7465 mV | ss_cold sample 6 | met, cmp_core extracted |
-| stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.7465 mV | ss_cold sample 6 | met, cmp_core extracted (stretch) |
-| trim range, half of the offset difference between codes 63 and 0 | at least 10 | 11.103 mV | tt sample 15 | met, cmp_core extracted |
-| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 32.497 ns | ss_hot drop=0.0 | met, cmp_core extracted |
-| input noise of the preamp from .noise, 1 kHz to 1 GHz, rms | at most 0.12 | 0.05816 mV | tt | met, cmp_core extracted |
+| offset after the 27 C trim, at 27 C from 1.62 to 1.98 V, extracted core | at most 0.3 | 0.1938 mV | ss_cold sample 1 | met, cmp_core extracted |
+| offset after the 27 C trim, at -40 C and 125 C, extracted core | at most 2 | 0.6785 mV | ss_cold sample 1 | met, cmp_core extracted |
+| stretch: offset after the 27 C trim, at -40 C and 125 C | at most 1 | 0.6785 mV | ss_cold sample 1 | met, cmp_core extracted (stretch) |
+| trim range, half of the offset difference between codes 63 and 0 | at least 10 | 11.037 mV | ff_hot sample 9 | met, cmp_core extracted |
+| decision time at 1 mV overdrive, inputs from VDD-0.3 V to VDD, extracted core | at most 100 | 31.347 ns | ss_hot drop=0.0 | met, cmp_core extracted |
+| input noise of the preamp from .noise, 1 kHz to 1 GHz, rms | at most 0.12 | 0.05872 mV | tt | met, cmp_core extracted |
 | coarse code 15 current error, schematic, -40 C | at most 0.1111 | 0.030018 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
 | coarse code 16 current error, schematic, -40 C | at most 0.1111 | 0.033865 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
 | error of the step from coarse code 15 to 16, schematic, -40 C | at most 0.1111 | 0.015229 LSB | tt temp=-40, sigma of 30 samples | met, schematic |
@@ -78,7 +79,7 @@ The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its thre
 | stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.069448 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
 | stretch: handover error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.033067 LSB | tt temp=-40, sigma of 30 samples | met, schematic (stretch) |
 | stretch: handover step error, 4.5 sigma within 0.25 LSB | at most 0.0555 | 0.071272 LSB | tt temp=-40, sigma of 30 samples | missed, schematic (stretch) |
-| power while tracking, sense current excluded, on transistors | at most 150 | 115.18 uW | tt | met, cmp_core extracted |
+| power while tracking, sense current excluded, on transistors | at most 150 | 115.04 uW | tt | met, cmp_core extracted |
 | model code against the transistors' code on the same load step, every clock from the step to the end of the run | at most 1 | 0 LSB | tt | met, model against transistors, cmp_core extracted |
 | failed checks of the self-checking logic bench | at most 0 | 0 checks | tt | met, RTL and routed netlist |
 | outputs still unknown after reset in Icarus | at most 0 | 0 outputs | tt | met, RTL and routed netlist |
@@ -104,9 +105,9 @@ The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its thre
 | highest code on the idle clocks before the load step, with no load | at most 0 | 0 codes | tt | met, cmp_core extracted |
 | crossings of half the supply by DEC from the rising clock edge to the falling edge, 1 mV overdrive, extracted core | at least 1, at most 1 | 1 crossings | tt drop=0.0 | met, cmp_core extracted |
 
-Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0694 and 0.0713 LSB against 0.0555), and they gate nothing. At 300 samples they read the same before and after this run's DAC change (design notes, stretch handover figures on new mismatch draws). The settled error reads 0.75 LSB because the climbing count passes 144 one clock before the bobble, in which CODE reads 152 (0.25 LSB). The model's linearity record at finer resolution (`make linearity` at commit fa41f86, outside CI) and the datasheet give the code error over the whole range. The trimmed offset moved by at most 0.0169 mV between the input common modes of tracking on the 20 mismatch samples at tt (`make common_mode` before this run's changes, design notes), so the offset rows keep the 150 mA point.
+Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0694 and 0.0713 LSB against 0.0555), and they gate nothing. At 300 samples they read the same before and after the coarse cells gained their cancelling gates (design notes, stretch handover figures on new mismatch draws). The settled error reads 0.75 LSB because the climbing count passes 144 one clock before the bobble, in which CODE reads 152 (0.25 LSB). The model's linearity record at finer resolution (`make linearity` at commit fa41f86, outside CI) and the datasheet give the code error over the whole range. On the 20 mismatch samples at tt the worst trimmed offset moved by at most 0.0094 mV between the input common modes of tracking, under a tenth of its margin (`make common_mode` on the layout of commit e2705c6, outside CI, design notes), so the offset rows keep the 150 mA point.
 
-`.ci/run` took 944 s on 8 cores and 3101 s of CPU (0.86 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 694 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). The 60 trim samples took 15.1 to 24.0 s each, within their 40 s. Pinned to two cores (`taskset -c 0,1 .ci/run` on a clean clone of commit 6f135c8, which changes only documents, labels and about-strings from f2d46bb, with an empty HOME and the locked limits beside it), it took 1665 s (27.8 minutes) and 3127 s of CPU (0.87 core-hours), with both configurations in SIGNOFF PASS and the same figure in every row.
+`.ci/run` took 951 s on 8 cores and 3118 s of CPU (0.87 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 611 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). Its step ran 60,486 iterations, within 2 % of the 61,476 of the CI run of commit f2d46bb, whose track run at tt took 694 s, so the lower figure comes from the host rather than from less work. The 60 trim samples took 15.2 to 22.7 s each, within their 40 s. Pinned to two cores, the run of commit 6f135c8, before the core was redrawn, took 1665 s (27.8 minutes) and 3127 s of CPU, about the CPU time of this run.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
