@@ -321,7 +321,7 @@ We read the drawing in KLayout crops of the far side of the trim ring, the tap s
 
 The C-only extraction shows nothing of the supply network, so we extracted both drawings once more with resistance (``parasitics = "rc"`` in a scratch configuration that was not kept) and solved their resistor networks alone in ngspice, with the VSS port at 0 V. A current of 1 mA into the source of the StrongARM's tail switch raised the sources of the preamp's tail by 6.39 mV on the first drawing and by 1.6 uV now. The resistance from a tail finger's source to the port reads 256 ohm before and 245 ohm now, nearly all of it in the finger's own contacts and li. A decide run on the resistive extraction (52,964 resistors) had not finished after 30 minutes and was stopped.
 
-The entries below, down to the dummies on the units' gate strip, were met on the drawing above. The rest were met on the first drawing, whose trim array was one row of 81 slots.
+The entries below, down to the inverters at the NMOS pitch, were met on the drawing above. The rest were met on the first drawing, whose trim array was one row of 81 slots.
 
 Antenna on the trim lines
    Magic's antenna check of the first drawing (``make antenna``) reported a ratio of 561.6 against 400 on met2 at the gates of Xright0 and Xleft0. TRIMB0 and TRIM0 ran 195 um on met2 from the trim inverters in the logic block, and met the inverters' drains only on met3. One run of Magic's check found Xright0 alone, because Magic checks a net once, from its first gate in the extraction, with only the gates that join it at or below the metal under check. The project's check therefore runs once for each metal with the layers above it cut away. The inverters now stand beside the switches, and the check finds no violation.
