@@ -270,7 +270,7 @@ The core is drawn by ``layout/cmp_core.py``, which ``make layout`` runs to write
 - The preamp input pair is one row in the order ABBAABBA, in fingers of 6 um, with a dummy at each end. The tail and its reference share one row, with the reference fingers placed symmetrically and two dummies at each end. Each load resistor is four 16 um segments of res_high_po in the order ABBAABBA between two dummy segments, joined in series in metal, so that both loads have their centroid at the middle.
 - The StrongARM inputs are drawn ABBAABBA, and each cross-coupled pair ABBA in a row of its own, with dummies. The SR latch and the inverters are drawn as mirror images about the row's centre.
 - Every NMOS block sits in a p-tap ring and the PMOS in an n-tap ring inside their well. Each ring carries met1 with contacts at the cut pitch on every side, open only where a drop crosses it, and the block's supply tracks run on to both of its sides and tie it there. The tapped channels carry a p-tap strip under every ground track, stitched to it where its drops land and at places mirrored about the block's axis.
-- Supply rails of 3.2 um on met5 lie over every block, held by via stacks on the block's 1.2 um supply riser and on the far side of its ring. The logic's ground (its rail, riser and ring) meets the analog ground of the trim array, the preamp and the capacitors only at the VSS port, through a met4 link on the logic's far side.
+- Supply rails of 3.2 um on met5 lie over every block, held by via stacks on the block's 1.2 um supply riser. The ground rails, and the trim block's VDD rail over its well, also stack down to the far side of their ring. The logic's ground (its rail, riser and ring) meets the analog ground of the trim array, the preamp and the capacitors only at the VSS port, through a met4 link on the logic's far side.
 
 The wiring of the two halves is mirrored. The script takes the matched device pairs from the netlist and gives the two nets of each pair (OUTP and OUTN, INN and INP, X1 and X2, Q1 and Q2, and the SR latch's pairs) adjacent tracks of one length in every channel and riser band, side A always on the same side. The preamp outputs and the latch's nets get a VSS or VDD track on each side, OUTP and OUTN share their channel with LTAIL alone, and Q1 and Q2 never run beside them. A rail covers both tracks of a pair or neither, and no rail runs over the capacitors. The layout fault (Xright5 wired to OUTN) is caught by LVS.
 

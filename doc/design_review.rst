@@ -201,7 +201,7 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
    * - R26
      - The global VDD was one 0.3 um met2 track of about 42 ohm to the logic, and VSS two such tracks of about 40 ohm. The clock buffer, SR latch and StrongARM returned along the VSS track that tied the preamp's tail and its ring.
      - medium
-     - Rails of 3.2 um on met5 lie over every block, held by via stacks on the block's 1.2 um supply riser and on the far side of its ring. The logic's ground (its rail, riser and ring) meets the analog ground of the trim array, the preamp and the capacitors only at the VSS port, through a met4 link on the far side of the logic. The capacitors' bottom plates are on the analog ground.
+     - Rails of 3.2 um on met5 lie over every block, held by via stacks on the block's 1.2 um supply riser. The ground rails, and the trim block's VDD rail over its well, also stack down to the far side of their ring. The logic's ground (its rail, riser and ring) meets the analog ground of the trim array, the preamp and the capacitors only at the VSS port, through a met4 link on the far side of the logic. The capacitors' bottom plates are on the analog ground.
      - the layout picture, the decide, trim and noise rows on the extracted core
    * - R27
      - cmp_core was 310.9 by 112.9 um (35,092 um2), and 43 % had nothing drawn. The single-row trim array set the width, its dummy row added 2,400 um2, the MIM capacitors had a region of their own, and every block had its own riser band.

@@ -1416,7 +1416,8 @@ def main():
     check_lines(drawing)
 
     # SUPPLY RAILS
-    # Rails on met5 over each block, held by via stacks on the block's supply riser and on the far side of its ring.
+    # Rails on met5 over each block, held by via stacks on the block's supply riser and, where a ring of the rail's net
+    # lies under its far end, on that ring.
     analog_low = max(trim.rings[0][0][1], preamp.rings[0][0][1]) + 1500
     analog_high = min(trim.rings[0][0][3], preamp.rings[0][0][3]) - 1500
     # A rail over one capacitor's top plate and not the other's would load one preamp output alone.
