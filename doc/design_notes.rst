@@ -317,11 +317,11 @@ The matched nets carry this wiring capacitance (``python3 layout/net_capacitance
      - 97.18 and 97.05 fF (+0.14 %)
      - 87.70 and 87.53 fF (+0.18 %)
 
-We read the drawing in KLayout crops of the far side of the trim ring, the tap strips and their stitches, the capacitors' rim and straps, and the ring split of the logic block, where the drops cross the rings. On the extraction we read Q1, Q2, SETN, RESETN, DEC, OUTP and OUTN at ss, 1.62 V and 125 C with 1 mV of overdrive (a scratch copy of the decide run with those nodes saved). On the rising edge at 3 us both StrongARM outputs fall together and Q2 dips to 0.81 V before it returns. SETN falls 28.5 ns after the clock crosses half the supply, DEC crosses once 29.5 ns after it, and RESETN dips by 40 mV as SETN falls. When the clock falls, Q2 overshoots to 1.89 V as Q1 is precharged and settles within 10 ns, in the half of the clock where the SR latch holds. OUTP and OUTN stand still before each rising edge, 7.46 and -4.82 mV apart, and dip together by about 0.1 V as the latch fires. At ff, 1.98 V and 125 C (the same scratch copy of that corner's run), X1 and X2 rise to 2.44 V for about a nanosecond after each rising clock edge, as the clock couples through the precharge devices before the tail pulls them down, and Q1 or Q2 rises to 2.24 V for about 5 ns after the falling edge. The schematic core does the same, to 2.68 V and 2.25 V, so the layout did not cause it. signoff does not check the voltages across devices, and these peaks were left as they are.
+We read the drawing in KLayout crops of the far side of the trim ring, the tap strips and their stitches, the capacitors' rim and straps, and the ring split of the logic block, where the drops cross the rings. On the extraction we read Q1, Q2, SETN, RESETN, DEC, OUTP and OUTN at ss, 1.62 V and 125 C with 1 mV of overdrive (a scratch copy of the decide run of the CI run of commit e2705c6, with those nodes saved). On the rising edge at 3 us both StrongARM outputs fall together and Q2 dips to 0.81 V before it returns. SETN falls 28.5 ns after the clock crosses half the supply, DEC crosses once 29.5 ns after it, and RESETN dips by 40 mV as SETN falls. When the clock falls, Q2 overshoots to 1.89 V as Q1 is precharged and settles within 10 ns, in the half of the clock where the SR latch holds. OUTP and OUTN stand still before each rising edge, 7.46 and -4.82 mV apart, and dip together by about 0.1 V as the latch fires. At ff, 1.98 V and 125 C (the same scratch copy of that corner's run), X1 and X2 rise to 2.44 V for about a nanosecond after each rising clock edge, as the clock couples through the precharge devices before the tail pulls them down, and Q1 or Q2 rises to 2.24 V for about 5 ns after the falling edge. The schematic core does the same, to 2.68 V and 2.25 V, so the layout did not cause it. signoff does not check the voltages across devices, and these peaks were left as they are.
 
-The C-only extraction shows nothing of the supply network, so we extracted both drawings once more with resistance (``parasitics = "rc"`` in a scratch configuration that was not kept) and solved their resistor networks alone in ngspice, with the VSS port at 0 V. A current of 1 mA into the source of the StrongARM's tail switch raised the sources of the preamp's tail by 6.39 mV on the first drawing and by 1.6 uV now. The resistance from a tail finger's source to the port reads 256 ohm before and 245 ohm now, nearly all of it in the finger's own contacts and li. A decide run on the resistive extraction (52,964 resistors) had not finished after 30 minutes and was stopped.
+The C-only extraction shows nothing of the supply network, so we extracted both drawings (the layouts of commits 4918752 and e2705c6) once more with resistance (``parasitics = "rc"`` in a scratch configuration that was not kept) and solved their resistor networks alone in ngspice, with the VSS port at 0 V. A current of 1 mA into the source of the StrongARM's tail switch raised the sources of the preamp's tail by 6.39 mV on the first drawing and by 1.6 uV now. The resistance from a tail finger's source to the port reads 256 ohm before and 245 ohm now, nearly all of it in the finger's own contacts and li. A decide run on the resistive extraction (52,964 resistors) had not finished after 30 minutes and was stopped.
 
-The entries below, down to the inverters at the NMOS pitch, were met on the drawing above. The rest were met on the first drawing, whose trim array was one row of 81 slots.
+The entries below, down to the inverters at the NMOS pitch, were met on the drawing above. Their rule names and counts come from ``signoff run signoff/cmp_core.toml --only drc,lvs,pex`` on the script as it stood at each step, and their capacitances from ``layout/net_capacitance.py`` on the extraction of that run. The rest were met on the first drawing, whose trim array was one row of 81 slots.
 
 Antenna on the trim lines
    Magic's antenna check of the first drawing (``make antenna``) reported a ratio of 561.6 against 400 on met2 at the gates of Xright0 and Xleft0. TRIMB0 and TRIM0 ran 195 um on met2 from the trim inverters in the logic block, and met the inverters' drains only on met3. One run of Magic's check found Xright0 alone, because Magic checks a net once, from its first gate in the extraction, with only the gates that join it at or below the metal under check. The project's check therefore runs once for each metal with the layers above it cut away. The inverters now stand beside the switches, and the check finds no violation.

@@ -176,7 +176,7 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
    * - R21
      - Every offset row was measured with the inputs 0.15 V below VDD, and the offset at the other input common modes of tracking was nowhere shown.
      - low
-     - ``make common_mode`` measures the trimmed offset at 4, 16, 150 and 250 mV below VDD on the 20 mismatch samples at tt. On the redrawn core the worst offset moved by at most 0.0094 mV from its value at the 150 mA point, under a tenth of its margin, so the offset rows keep that point (design notes, trimmed offset over the input common mode).
+     - ``make common_mode`` measures the trimmed offset at 4, 16, 150 and 250 mV below VDD on the 20 mismatch samples at tt. On the redrawn core (``make common_mode`` on the layout of commit e2705c6) the worst offset moved by at most 0.0094 mV from its value at the 150 mA point, under a tenth of its margin, so the offset rows keep that point (design notes, trimmed offset over the input common mode).
      - the run of ``make common_mode`` recorded in the design notes, ``tests/test_common_mode.py``
    * - R22
      - The model's linearity record read -1.17 to -1.25 LSB in the fine range and down to -1.03 LSB in the coarse range at every corner, because CODE was the lower of the bobble and the offset adds to it. Full scale read 240, and a load of 15.9 mA read 15.
@@ -206,7 +206,7 @@ The whole design was read as it stood, rerun on a clean clone on 8 cores and pin
    * - R27
      - cmp_core was 310.9 by 112.9 um (35,092 um2), and 43 % had nothing drawn. The single-row trim array set the width, its dummy row added 2,400 um2, the MIM capacitors had a region of their own, and every block had its own riser band.
      - medium
-     - The trim units stand in two rows of 41 slots, each slot with its point image holding one group, inside a ring of dummy rows and columns. The capacitors lie over the array with their bottom plates on VSS. The preamp and its loads are one block, the preamp and the logic share one riser band beside the trim block's, and the global tracks cross the two bands on met4. The core is 221.9 by 88.9 um (19,722 um2).
+     - The trim units stand in two rows of 41 slots, each slot with its point image holding one group, inside a ring of dummy rows and columns. The capacitors lie over the array with their bottom plates on VSS. The preamp and its loads are one block, the preamp and the logic share one riser band beside the trim block's, and the global tracks cross the two bands on met4. The core is 221.9 by 88.9 um (19,722 um2, CI run of commit e2705c6).
      - project row cmp_core_area on ``cmp_core.area_um2`` in ``signoff/cmp_core.toml``, at most 21,000 um2
    * - R28
      - The guard against ngspice dropping the loads' noise accepted a resistor share of zero.

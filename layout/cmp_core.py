@@ -2,7 +2,6 @@ import argparse
 import re
 import sys
 from collections import defaultdict
-from itertools import dropwhile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -513,12 +512,19 @@ class Band:
     """Riser slots beside a column of blocks, one for a net and two for a supply."""
 
     def __init__(self, nets, supplies, left):
-        self.left, self.x, slot = left, defaultdict(list), 0
+        self.left, self.x, self.supplies, slot = left, defaultdict(list), supplies, 0
         for net in nets:
             size = 2 if net in supplies and net not in self.x else 1
             self.x[net].append(left + (2 * slot + size) * RISER_PITCH // 2)
             slot += size
         self.width = slot * RISER_PITCH
+
+    def wide(self, net, x):
+        """The first riser of a supply is its wide one."""
+        return net in self.supplies and x == self.x[net][0]
+
+    def riser_width(self, net, x):
+        return SUPPLY_RISER if self.wide(net, x) else RISER
 
 
 def ring(drawing, box, kind, crossings):
@@ -720,7 +726,7 @@ class Block:
                 y_track = channel.ys[row]
                 drawing.box(MET2, channel.spans[row][0], y_track - TRACK // 2, channel.spans[row][1], y_track + TRACK // 2)
                 for x in self.risers.get(net, []):
-                    if net in supplies and x == self.risers[net][0]:
+                    if band.wide(net, x):
                         for dx in (-400, 0, 400):
                             drawing.via2(x + dx, y_track)
                     else:
@@ -761,7 +767,7 @@ def block_rings(drawing, block, supplies):
         if len(kinds) > 1:
             sys.exit(f"block {block.name} mixes NMOS and PMOS inside one ring")
         kind = kinds.pop() if kinds else "n"
-        net = supplies["VDD"] if kind == "p" else block.rail
+        net = supplies[1] if kind == "p" else block.rail
         ring(drawing, box, "n" if kind == "p" else "p", crossings)
         tie_ring(drawing, box, net, block.channels())
         block.rings = getattr(block, "rings", []) + [(box, net)]
@@ -956,8 +962,8 @@ def trim_block(devices, vss, vdd, pairs, pitch=2000):
     # Each row ends in dummies on their own gate strip, and the units' gate pad sits between them and the units
     # on one side, the left in the upper row and the right in the lower.
     def unit_row(names, shift, drain_way, pad):
-        ends = [len(names) - len(list(dropwhile(lambda net: net is None, names))),
-                len(names) - len(list(dropwhile(lambda net: net is None, names[::-1])))]
+        filled = [index for index, net in enumerate(names) if net is not None]
+        ends = [filled[0], len(names) - 1 - filled[-1]]
         row = []
         for index, net in enumerate(names):
             if net is None:
@@ -1261,7 +1267,7 @@ def rail(drawing, net, x_from, x_to, y, stacks):
         drawing.stack(x, at, low, 5)
 
 
-def tracks_at(block, x, drawing):
+def tracks_at(block, x):
     """Net and y of the met2 tracks of a block that reach x (in the block's own coordinates)."""
     return [(net, y) for channel in block.channels() for net, y, (low, high) in zip(channel.rows, channel.ys, channel.spans)
             if low - 500 <= x <= high + 500]
@@ -1308,7 +1314,7 @@ def main():
         if device.model not in (*MOS, RESISTOR, CAPACITOR):
             sys.exit(f"{device.name}: no drawing for {device.model}")
     vss, vdd = "VSS", "VDD"
-    supplies = {vss: vss, vdd: vdd}
+    supplies = (vss, vdd)
     drawing = Drawing(args.cell)
     pool = dict(devices)
     pairs = mirror(devices)
@@ -1383,9 +1389,8 @@ def main():
             ys = trim.riser_ends(net) + global_ys(net)
             if net in cap_nets or pairs.partner.get(net) in cap_nets:
                 ys += [y for other in (net, pairs.partner.get(net)) for y in straps.get(other, [])]
-            width = SUPPLY_RISER if net in supplies and x == xs[0] else RISER
             if ys:
-                drawing.riser(net, x, min(ys), max(ys), width)
+                drawing.riser(net, x, min(ys), max(ys), band.riser_width(net, x))
                 risers.append((net, -x))
     for net, ys in straps.items():
         for y in ys:
@@ -1393,7 +1398,7 @@ def main():
     drawing.axis = None
     for net, xs in right_band.x.items():
         for x in xs:
-            width = SUPPLY_RISER if net in supplies and x == xs[0] else RISER
+            width = right_band.riser_width(net, x)
             if net == vss:
                 for block in right:
                     ys = block.riser_ends(net) + (global_ys(net) if block is preamp else [])
@@ -1423,14 +1428,14 @@ def main():
     # A rail over one capacitor's top plate and not the other's would load one preamp output alone.
     y_analog = free_y(analog_low, analog_high, taken, keep_out=matched_spans([trim, preamp], pairs) + [plates])
     trim_vss = -band.x[vss][0]
-    rail(drawing, vss, -(trim_far - RING // 2), max(preamp.right - RING // 2, logic.right - RING // 2), y_analog,
-         [(-(trim_far - RING // 2), 1, tracks_at(trim, trim_far - RING // 2, drawing)), (trim_vss, 3, []),
-          (right_band.x[vss][0], 3, []), (preamp.right - RING // 2, 1, tracks_at(preamp, preamp.right - RING // 2, drawing))])
+    trim_side, preamp_side, link_x = -(trim_far - RING // 2), preamp.right - RING // 2, logic.right - RING // 2
+    rail(drawing, vss, trim_side, max(preamp_side, link_x), y_analog,
+         [(trim_side, 1, tracks_at(trim, -trim_side)), (trim_vss, 3, []), (right_band.x[vss][0], 3, []),
+          (preamp_side, 1, tracks_at(preamp, preamp_side))])
     logic_ground = next(box for box, net in logic.rings if net == vss)
     logic_supply = next(box for box, net in logic.rings if net == vdd)
     y_logic = free_y(logic_ground[1] + 1500, logic_ground[3] - 1500, taken, keep_out=matched_spans([logic], pairs))
-    link_x = logic.right - RING // 2
-    rail(drawing, vss, right_band.x[vss][0], link_x, y_logic, [(right_band.x[vss][0], 3, []), (link_x, 1, tracks_at(logic, link_x, drawing))])
+    rail(drawing, vss, right_band.x[vss][0], link_x, y_logic, [(right_band.x[vss][0], 3, []), (link_x, 1, tracks_at(logic, link_x))])
     y_logic_vdd = free_y(logic_supply[1] + 1500, logic_supply[3] - 1500, taken, keep_out=matched_spans([logic], pairs))
     rail(drawing, vdd, right_band.x[vdd][0], link_x - 3000, y_logic_vdd, [(right_band.x[vdd][0], 3, [])])
     loads = next(index for index, item in enumerate(preamp.items) if isinstance(item, Resistors))
@@ -1439,8 +1444,7 @@ def main():
     rail(drawing, vdd, right_band.x[vdd][0], preamp.right - 2000, y_loads, [(right_band.x[vdd][0], 3, [])])
     trim_supply = next(box for box, net in trim.rings if net == vdd)
     y_trim_vdd = (trim_supply[1] + trim_supply[3]) // 10 * 5
-    rail(drawing, vdd, -(trim_far - RING // 2), -band.x[vdd][0], y_trim_vdd,
-         [(-(trim_far - RING // 2), 1, tracks_at(trim, trim_far - RING // 2, drawing)), (-band.x[vdd][0], 3, [])])
+    rail(drawing, vdd, trim_side, -band.x[vdd][0], y_trim_vdd, [(trim_side, 1, tracks_at(trim, -trim_side)), (-band.x[vdd][0], 3, [])])
     # The logic's ground meets the analog ground at the port, by a met4 link on the logic's far side.
     drawing.box(MET4, link_x - 700, y_logic - 700, link_x + 700, y_analog + 700)
     drawing.square(VIA4, link_x, y_analog, 800)

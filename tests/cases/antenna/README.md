@@ -1,1 +1,1 @@
-Logs of Magic runs of the script that `layout/antenna.py` writes, on layouts of cmp_core, kept as Magic printed them. They are inputs of the parser tests in `tests/test_antenna.py`.
+Short logs written for the parser tests in `tests/test_antenna.py`, in the form of Magic's output of the script that `layout/antenna.py` writes: the end of the extraction, the antenna check with its violation blocks, and the script's own unit and end lines. The ratios and rectangles are those that the check reported on the first drawing of cmp_core.
