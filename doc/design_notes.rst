@@ -336,7 +336,7 @@ Via2 under the capacitors
    The via2 that hold the bottom plate to the ground tracks first stood under the top plates (Magic capm.8, 157 places). The bottom plate now runs on towards the band, and the via2 stand there.
 
 Global tracks across a capacitor strap
-   With the met4 tracks across the bands moved beside the preamp's tail, LVS found VSS and ITAIL shorted. Those tracks crossed the lower capacitor's met4 strap in the trim band. They are now placed clear of both straps.
+   With the met4 tracks across the bands moved beside the preamp's tail, LVS found VSS and ITAIL shorted. Those tracks crossed the lower capacitor's met4 strap in the trim band. They are now placed clear of both straps. Placed first at the top of the preamp, they left no room there for the analog ground rail, which must stay above the capacitors, so they start 8 um below the preamp's top.
 
 A rail over one capacitor
    The first analog ground rail on met5 crossed the upper capacitor's top plate and not the lower's, and OUTP carried 173.73 fF against 180.27 fF on OUTN (3.6 %, ``layout/net_capacitance.py`` on the extraction). No rail runs over the capacitors now, and a rail's edges keep off every pair of matched tracks. OUTP and OUTN then carried 172.45 and 172.38 fF.
@@ -349,6 +349,9 @@ Via stacks on the far side of a ring
 
 Supply risers side by side
    At a riser pitch of 0.8 um the 1.4 um supply risers of VSS and VDD stood 0.2 um apart (the script's check of the met3 risers). They are now 1.2 um wide, two slots each.
+
+Off-grid stitches and stacks
+   The trim block's VDD rail took the middle of its well ring, and the tap stitches the mirror images of their places about the block's axis, and both fell off the 5 nm grid (KLayout x.1b, 4 stacks and 112 stitches). The rail's y and the axis are now rounded to the grid.
 
 Inverters at the NMOS pitch
    The trim inverters' PMOS were first placed at the pitch of their narrower NMOS, and their gate pads met the next PMOS (Magic poly.11, li.c2 and licon.9). The PMOS now set the pitch.
