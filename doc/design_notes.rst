@@ -647,7 +647,7 @@ Nothing failed on the final sizes. Two earlier runs at the crossings showed the 
 Run budgets
 -----------
 
-The CI run that the README's results name, a clean clone of commit e2705c6 with an empty HOME on 8 cores, took 951 s and 3118 s of CPU (0.87 core-hours). Its track run at tt printed 11 s for the search, 26 s for the block figures, 463 s for the load step with the logic on transistors (395 s and 60,486 iterations for the step), 110 s for the co-simulated step and 1.0 s for the model's step and ramp, about 611 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 144 to 164 s in their printed parts, and the 60 trim samples 15.2 to 22.7 s each (1051 s in all), within their 40 s. The CI run of commit f2d46bb, before the core was redrawn, printed about 694 s for the track run at tt with 61,476 iterations for the step, so the step's work is within 2 % of what it was and the lower CPU time comes from the host. Pinned to two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit 6f135c8, whose changes from f2d46bb are documents, labels and about-strings), CI took 1665 s and 3127 s of CPU (0.87 core-hours), and its track run at tt printed about 671 s. The track run at tt is therefore the one budget that stays missed, for the reasons of the three attempts below.
+The CI run that the README's results name, a clean clone of commit e2705c6 with an empty HOME on 8 cores, took 951 s and 3118 s of CPU (0.87 core-hours). Its track run at tt printed 11 s for the search, 26 s for the block figures, 463 s for the load step with the logic on transistors (395 s and 60,486 iterations for the step), 110 s for the co-simulated step and 1.0 s for the model's step and ramp, about 611 s against 600. The co-simulated runs at ss_cold, ss_hot and ff_hot took 144 to 164 s in their printed parts, and the 60 trim samples 15.2 to 22.7 s each (1051 s in all), within their 40 s. The CI run of commit f2d46bb, before the core was redrawn, printed about 694 s for the track run at tt with 61,476 iterations for the step, so the step's work is within 2 % of what it was and the lower CPU time comes from the host. Pinned to two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit 6f135c8, whose changes from f2d46bb are documents, labels and about-strings), CI took 1665 s and 3127 s of CPU (0.87 core-hours), and its track run at tt printed about 671 s. A second CI run, on a clean clone of commit 7f7d498, whose layout and benches are those of e2705c6, gave the same table row for row in 880 s and 2903 s of CPU (0.81 core-hours). Its track run at tt printed 579 s for exactly the same iterations (69,031 for the load step on transistors, 84,027 co-simulated), and its trim samples 14.2 to 19.6 s. The reading falls on either side of the budget with the host, so the track run at tt stays the one budget that is not met, for the reasons of the three attempts below.
 
 The table below is from the CI run of commit 02d0149, a clean clone with an empty HOME on 8 cores, in which up to eight runs at a time shared the machine. The track, trim and power benches print their own CPU time, and the track bench prints it for the search, the model's block figures, the ramp, the reset and idle clocks, and the step. They are records, not limits of any test.
 

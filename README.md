@@ -107,7 +107,7 @@ The whole design (`signoff/ragtrack.toml`) met all 39 rows, and each of its thre
 
 Two stretch rows are missed (the 15 uA handover error and the handover step, 0.0694 and 0.0713 LSB against 0.0555), and they gate nothing. At 300 samples they read the same before and after the coarse cells gained their cancelling gates (design notes, stretch handover figures on new mismatch draws). The settled error reads 0.75 LSB because the climbing count passes 144 one clock before the bobble, in which CODE reads 152 (0.25 LSB). The model's linearity record at finer resolution (`make linearity` at commit fa41f86, outside CI) and the datasheet give the code error over the whole range. On the 20 mismatch samples at tt the worst trimmed offset moved by at most 0.0094 mV between the input common modes of tracking, under a tenth of its margin (`make common_mode` on the layout of commit e2705c6, outside CI, design notes), so the offset rows keep the 150 mA point.
 
-`.ci/run` took 951 s on 8 cores and 3118 s of CPU (0.87 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 611 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). Its step ran 60,486 iterations, within 2 % of the 61,476 of the CI run of commit f2d46bb, whose track run at tt took 694 s, so the lower figure comes from the host rather than from less work. The 60 trim samples took 15.2 to 22.7 s each, within their 40 s. Pinned to two cores, the run of commit 6f135c8, before the core was redrawn, took 1665 s (27.8 minutes) and 3127 s of CPU, about the CPU time of this run.
+`.ci/run` took 951 s on 8 cores and 3118 s of CPU (0.87 core-hours), against 30 minutes and 2.5 core-hours. The track run at tt took about 611 core-seconds in its printed parts against 600, which `signoff/pending` holds with the design notes' three attempts (run budgets). Its step ran 60,486 iterations, within 2 % of the 61,476 of the CI run of commit f2d46bb, whose track run at tt took 694 s, so the lower figure comes from the host rather than from less work. The 60 trim samples took 15.2 to 22.7 s each, within their 40 s. A second CI run, on a clean clone of commit 7f7d498 (same layout and benches, later documents), gave the same table row for row in 880 s and 2903 s of CPU (0.81 core-hours). Its track run at tt printed 579 s for the same iterations, so the budget is met in one run and missed in the other, and the row stays in `signoff/pending`. Pinned to two cores, the run of commit 6f135c8, before the core was redrawn, took 1665 s (27.8 minutes) and 3127 s of CPU, about the CPU time of this run.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the characteristics of this run, the production trim and the test mode.
 
