@@ -119,7 +119,7 @@ Every figure below comes from ``signoff run signoff/ragtrack.toml`` in the CI ru
 A step from no load to beyond full scale needs 45 moves of the count (16 of 1 uA and 29 of 8 uA), so it settles in 47 clocks, which the logic bench holds on the model. The specification's 40 clocks bind the 0 to 150 mA step.
 
 Transfer curve
-   Count n sinks n plus half an LSB of its range (a 0.5 uA unit in the fine DAC below 16, a 4 uA unit in the coarse DAC from 16 up), and CODE is the upper of the two counts of the bobble, so the error band is centred on the sense current and runs from -0.5 to +0.5 LSB before the offset. The trimmed offset moves it down, by up to 0.3 LSB in the fine range, where one LSB is 1 mV at the comparator, and by an eighth of that in the coarse range. The curve and its error come from the real-number model with each corner's block parameters (``make linearity`` at commit fa41f86, design notes, linearity record). At the worst corner (ss at 125 C) the error runs from -0.75 to +0.26 LSB in the fine range, and at every corner it stays within -0.534 to +0.484 LSB in the coarse range. Full scale (248 mA) reads 248, and a load of 15.9 mA reads 16. Count 15 sinks 15.5 uA and count 16 sinks 20 uA, so the DAC stays monotonic across the handover.
+   Count n sinks n plus half an LSB of its range (a 0.5 uA unit in the fine DAC below 16, a 4 uA unit in the coarse DAC from 16 up), and CODE is the upper of the two counts of the bobble, so the error band is centred on the sense current and runs from -0.5 to +0.5 LSB before the offset. The trimmed offset moves it either way, by up to 0.19 LSB at 27 C and up to 0.68 LSB at -40 C and 125 C in the fine range, where one LSB is 1 mV at the comparator, and by an eighth of that in the coarse range. The curve and its error come from the real-number model with each corner's block parameters without mismatch (``make linearity`` at commit fa41f86, design notes, linearity record). At the worst corner (ss at 125 C) the error runs from -0.75 to +0.26 LSB in the fine range, and at every corner it stays within -0.534 to +0.484 LSB in the coarse range. Full scale (248 mA) reads 248, and a load of 15.9 mA reads 16. Count 15 sinks 15.5 uA and count 16 sinks 20 uA, so the DAC stays monotonic across the handover.
 
 .. image:: linearity.png
    :alt: transfer curve and code error of the model
