@@ -49,7 +49,7 @@ Ragtrack is an 8-bit, two-range tracking current-sense ADC on SKY130 for the emi
 
 These figures are taken from `build/signoff/ragtrack/spec/table.md` and `build/signoff/cmp_core/spec/table.md`, written by `signoff run` inside `.ci/run`, run with an empty HOME on a clean clone of commit e2705c6 on 2026-12-22, with a read-only copy of the locked limits beside it. Both configurations ended in SIGNOFF PASS, and the locked limits compared equal.
 
-The locked limits have since gained the row bias_loop_stability, the phase margin of the bias loop through IREF, VPC, VCN and the reference cascodes. No bench measures it yet, so it stands in `signoff/pending`, and `signoff run signoff/ragtrack.toml` ends in SIGNOFF OPEN until it does. They also gained rows for the coarse and fine DAC arrays drawn and judged alone (`signoff/dac_coarse.limits.toml` and `signoff/dac_fine.limits.toml`), which no configuration includes yet, because neither array is drawn; both rows stand in `signoff/pending`.
+The locked limits have since gained the row bias_loop_stability (the phase margin of the bias loop through IREF, VPC, VCN and the reference cascodes), which no bench measures yet, and one row each for the coarse and fine DAC arrays drawn and judged alone (`signoff/dac_coarse.limits.toml` and `signoff/dac_fine.limits.toml`), which no configuration includes, because neither array is drawn. All three stand in `signoff/pending`, so `signoff run signoff/ragtrack.toml` ends in SIGNOFF OPEN, with every other figure equal to those below (CI run of commit b3995f9).
 
 The drawn comparator core alone (`signoff/cmp_core.toml`) passed with no DRC error in Magic or KLayout, an LVS match and these rows, the first two on its C-only extraction. Magic's antenna check (`make antenna`, which signoff does not make) found no violation.
 
